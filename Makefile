@@ -5,9 +5,14 @@ BUILD    := build
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlist clean
+RTL      := rtl/cal_cosim.sv rtl/cal_ctrl.sv
+COSIM    := $(BUILD)/cosim/cal_settle50.so $(BUILD)/cosim/cal_settle2.so
 
-all: netlist
+.PHONY: all netlist cosim stim clean
+
+all: netlist cosim stim
+
+cosim: $(COSIM)
 
 netlist: $(NETLISTS)
 
@@ -24,3 +29,36 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 
 clean:
 	rm -rf $(BUILD)
+
+# LOOP-BREAK COPY OF RGC
+# The stability bench needs the booster gate in series with its probe, so this
+# copy takes the gate of MB1 out to an extra port. It is made from the rgc netlist
+# and used by rgc_loop alone.
+$(BUILD)/netlist/rgc_break.spice: $(BUILD)/netlist/rgc.spice
+	awk '/^\.subckt rgc /{ $$2 = "rgc_break"; $$0 = $$0 " gbreak" } \
+	     toupper($$1) == "XMB1" { $$3 = "gbreak" } { print }' $< > $@
+	grep -q '^XMB1 [^ ]* gbreak ' $@
+
+ifneq ($(wildcard cells/rgc.sch),)
+netlist: $(BUILD)/netlist/rgc_break.spice
+endif
+
+# CONTROLLER FOR D_COSIM
+# vlnggen names its library after the first .v file, and there is none here, so
+# it writes .so in its own folder. ngspice takes every leading '-' word as its
+# own option, so the settle count goes in as a define.
+$(BUILD)/cosim/cal_settle%.so: $(RTL)
+	rm -rf $(@D)/settle$*
+	mkdir -p $(@D)/settle$*
+	cd $(@D)/settle$* && ngspice vlnggen +define+SETTLE_CYCLES=$* \
+	    $(addprefix $(abspath .)/,$(RTL)) > vlnggen.log 2>&1
+	test -f $(@D)/settle$*/.so
+	mv $(@D)/settle$*/.so $@
+
+# STIMULUS
+# Light starts after calibration: four PRBS7 periods, then the 127 counted bits.
+stim: $(BUILD)/stim/whole_prbs7.spice
+
+$(BUILD)/stim/whole_prbs7.spice: scripts/prbs7.tcl
+	@mkdir -p $(@D)
+	tclsh $< Iphoto vdd in 1.5e-6 800e-12 635 0 20e-6 100e-12 > $@

@@ -1,0 +1,65 @@
+* calibration from a settled operating point, mismatch sample
+
+.include ../spice/florga.spice
+
+.param vdd=1.2
+
+* SUPPLY AND BIAS
+Vsup vdd 0 {vdd}
+Ibias 0 ibias 50u
+Ribias ibias 0 1meg
+Cibias ibias 0 0.5p
+
+* CLOCK AND RESET
+Vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+Rclk clksrc clkin 50
+Vrst rst 0 pwl(0 0 12n 0 12.1n {vdd})
+
+* DARK PHOTODIODE AND LOAD
+Cdiode in 0 0.25p
+Cpad in 0 150f
+Cload outp outn 200f
+
+xdut in outp outn ibias clkin clk code5 code4 code3 code2 code1 code0 cmp vdd 0 florga
+
+* CONTROLLER WITH A SHORT SETTLE COUNT
+abin [clk rst cmp] [dclk drst dcmp] bridge_in
+.model bridge_in adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=20p fall_delay=20p
+acal [dclk drst dcmp] [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dbusy ddone] null controller
+.model controller d_cosim simulation="$ROOT/build/cosim/cal_settle2.so" delay=50p
+about [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dbusy ddone] [code5 code4 code3 code2 code1 code0 busy done] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p input_load=1f
+
+.meas tran tbusy when v(busy)={vdd/2} rise=1
+.meas tran tdone when v(done)={vdd/2} rise=1
+.meas tran done_ns param='tdone*1e9'
+.meas tran cal_cycles param='(tdone-tbusy)/20n'
+
+.control
+tran 10p 500n
+let vdiff = v(outp)-v(outn)
+
+* code 0 just before the first trial, code 32 (no DAC difference) just before its decision
+let before_trial = tbusy - 3n
+let before_decision = tbusy + 17n
+meas tran vd_code0 find vdiff at=$&before_trial
+meas tran vd_code32 find vdiff at=$&before_decision
+meas tran vd_trim find vdiff at=480n
+
+let offset_untrim_mv = vd_code32*1e3
+let residual_mv = vd_trim*1e3
+let offset_trim_mv = abs(vd_trim)*1e3
+* the top code reaches 62 units above code 32 and code 0 reaches 64 below
+let dac_half_range_mv = abs(vd_code32 - vd_code0)*1e3*62/64
+let dac_margin_mv = dac_half_range_mv - abs(offset_untrim_mv)
+let last = length(time) - 1
+let half = v(vdd)[last]/2
+let code_final = 32*(v(code5)[last] gt half) + 16*(v(code4)[last] gt half) + 8*(v(code3)[last] gt half) + 4*(v(code2)[last] gt half) + 2*(v(code1)[last] gt half) + (v(code0)[last] gt half)
+print offset_untrim_mv
+print residual_mv
+print offset_trim_mv
+print dac_half_range_mv
+print dac_margin_mv
+print code_final
+.endc
+.end

@@ -1,0 +1,84 @@
+* caldac step, range, mid codes and common mode
+.param vdd=1.2
+
+* SUPPLY AND BIAS
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 0.2
+Vidac vdd vdddac 0
+Ib vdd ibsrc 50u
+Rib ibsrc ibias 1meg
+Cib ibsrc 0 0.5p
+xbias ibias nbias pbias vdd 0 bias
+
+* CODE
+Vsel5 sel5 0 0
+Vsel4 sel4 0 0
+Vsel3 sel3 0 0
+Vsel2 sel2 0 0
+Vsel1 sel1 0 0
+Vsel0 sel0 0 0
+Bcode5 code5 0 v = v(vdd) * v(sel5)
+Bcode4 code4 0 v = v(vdd) * v(sel4)
+Bcode3 code3 0 v = v(vdd) * v(sel3)
+Bcode2 code2 0 v = v(vdd) * v(sel2)
+Bcode1 code1 0 v = v(vdd) * v(sel1)
+Bcode0 code0 0 v = v(vdd) * v(sel0)
+
+* S2D LOADS
+* The ideal sinks stand for the pair's drain currents, so the outputs sit near 0.9 V.
+xloadp vdd outp 0 rppd w=2u l=5.16u m=1 b=0
+xloadn vdd outn 0 rppd w=2u l=5.16u m=1 b=0
+Ipairp outp 0 430u
+Ipairn outn 0 430u
+
+xdut code5 code4 code3 code2 code1 code0 outp outn pbias vdddac 0 caldac
+
+.control
+set num_threads=1
+save all
+
+* CODE SWEEP
+let codes = vector(64)
+let vdiff = vector(64)
+let vcm = vector(64)
+let idac = vector(64)
+let k = 0
+while k < 64
+  let c = k
+  let b = 5
+  while b >= 0
+    let weight = 2 ^ b
+    if c >= weight
+      alter vsel$&b dc = 1
+      let c = c - weight
+    else
+      alter vsel$&b dc = 0
+    end
+    let b = b - 1
+  end
+  op
+  let vdiff[k] = v(outp) - v(outn)
+  let vcm[k] = (v(outp) + v(outn)) / 2
+  let idac[k] = i(vidac)
+  destroy all
+  let k = k + 1
+end
+
+* FIGURES
+let step_mv = 1000 * (vdiff[63] - vdiff[0]) / 63
+let range_mv = 1000 * (vdiff[63] - vdiff[0]) / 2
+let vdiff_31_mv = 1000 * vdiff[31]
+let vdiff_32_mv = 1000 * vdiff[32]
+let cm_shift_mv = 1000 * (vecmax(vcm) - vecmin(vcm))
+let dsteps = vector(63)
+let k = 0
+while k < 63
+  let dsteps[k] = vdiff[k + 1] - vdiff[k]
+  let k = k + 1
+end
+let dnl_worst_lsb = vecmax(abs(dsteps / (step_mv / 1000) - 1))
+let i_dac_ua = 1e6 * mean(idac)
+let vout_cm_v = vcm[32]
+print step_mv range_mv vdiff_31_mv vdiff_32_mv cm_shift_mv dnl_worst_lsb i_dac_ua vout_cm_v
+.endc
+.end

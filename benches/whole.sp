@@ -1,0 +1,52 @@
+* whole front end from the supply ramp through calibration and a PRBS7 burst
+
+.include ../spice/florga.spice
+.include $ROOT/build/stim/whole_prbs7.spice
+
+.param vdd=1.2
+
+* SUPPLY AND BIAS
+Vsup vsup 0 pwl(0 0 100n {vdd})
+Rsup vsup vdd 0.2
+Ibias 0 ibias pwl(0 0 100n 50u)
+Ribias ibias 0 1meg
+Cibias ibias 0 0.5p
+
+* CLOCK AND RESET
+Vclk clksrc 0 pulse(0 {vdd} 150n 100p 100p 9.9n 20n)
+Rclk clksrc clkin 50
+Vrst rst 0 pwl(0 0 180n 0 180.1n {vdd})
+
+* PHOTODIODE AND LOAD
+Cdiode in 0 0.25p
+Cpad in 0 150f
+Cload outp outn 200f
+
+xdut in outp outn ibias clkin clk code5 code4 code3 code2 code1 code0 cmp vdd 0 florga
+
+* CONTROLLER
+abin [clk rst cmp] [dclk drst dcmp] bridge_in
+.model bridge_in adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=20p fall_delay=20p
+acal [dclk drst dcmp] [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dbusy ddone] null controller
+.model controller d_cosim simulation="$ROOT/build/cosim/cal_settle50.so" delay=50p
+about [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dbusy ddone] [code5 code4 code3 code2 code1 code0 busy done] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p input_load=1f
+
+.meas tran tbusy when v(busy)={vdd/2} rise=1
+.meas tran tdone when v(done)={vdd/2} rise=1
+.meas tran cal_cycles param='(tdone-tbusy)/20n'
+.meas tran supply_power avg par('-v(vsup)*i(vsup)') from=0 to=2.02u
+.meas tran power_mw param='supply_power*1e3'
+.meas tran residual_mv find par('(v(outp)-v(outn))*1e3') at=1.49u
+.meas tran vref_final find v(xdut.vref) at=1.49u
+
+.control
+tran 10p 2.02u
+let msb_decision = tbusy + 20n
+meas tran vref_msb find v(xdut.vref) at=$&msb_decision
+let ref_error_mv = abs(vref_msb - vref_final)*1e3
+print ref_error_mv
+let eye = v(outp)-v(outn)
+wrdata whole_eye.txt eye
+.endc
+.end

@@ -1,0 +1,20 @@
+// Co-simulation wrapper of the calibration controller with one input and one output vector.
+`ifndef SETTLE_CYCLES
+`define SETTLE_CYCLES 50
+`endif
+
+module cal_cosim (
+    input  logic [2:0] stimulus,  // clk, rst_n, cmp
+    output logic [7:0] response   // code[5:0], busy, done
+);
+
+    cal_ctrl #(.SETTLE_CYCLES(`SETTLE_CYCLES)) controller (
+        .clk  (stimulus[2]),
+        .rst_n(stimulus[1]),
+        .cmp  (stimulus[0]),
+        .code (response[7:2]),
+        .busy (response[1]),
+        .done (response[0])
+    );
+
+endmodule

@@ -1,0 +1,71 @@
+// Offset calibration controller: waits for the reference to settle, then runs a binary search on the DAC code.
+module cal_ctrl #(
+    parameter int SETTLE_CYCLES = 50
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cmp,    // high when the output is positive
+    output logic [5:0] code,
+    output logic       busy,
+    output logic       done
+);
+
+    localparam int COUNT_WIDTH = $clog2(SETTLE_CYCLES + 1);
+
+    typedef enum logic [1:0] {
+        SETTLE,
+        TRIAL,
+        DECIDE,
+        FINISHED
+    } state_t;
+
+    state_t                 state;
+    logic [COUNT_WIDTH-1:0] settle_count;
+    logic [2:0]             bit_index;
+
+    // The comparator decides on the edge after a trial bit is set, so its
+    // answer is read one more edge later, in DECIDE.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= SETTLE;
+            settle_count <= '0;
+            bit_index    <= 3'd5;
+            code         <= '0;
+            busy         <= 1'b0;
+            done         <= 1'b0;
+        end else begin
+            case (state)
+                SETTLE: begin
+                    if (settle_count == COUNT_WIDTH'(SETTLE_CYCLES - 1)) begin
+                        state           <= TRIAL;
+                        code[bit_index] <= 1'b1;
+                        busy            <= 1'b1;
+                    end else begin
+                        settle_count <= settle_count + 1'b1;
+                    end
+                end
+
+                TRIAL: state <= DECIDE;
+
+                DECIDE: begin
+                    if (cmp) code[bit_index] <= 1'b0;
+                    if (bit_index == 3'd0) begin
+                        state <= FINISHED;
+                    end else begin
+                        bit_index           <= bit_index - 1'b1;
+                        code[bit_index - 1] <= 1'b1;
+                        state               <= TRIAL;
+                    end
+                end
+
+                FINISHED: begin
+                    busy <= 1'b0;
+                    done <= 1'b1;
+                end
+
+                default: state <= SETTLE;
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,118 @@
+#!/usr/bin/env tclsh
+# Counts wrong signs of the differential output at the bit centres of a PRBS7 burst.
+#   tclsh eye_count.tcl WRDATA_FILE FIRST_BIT_S BIT_S BITS SEQUENCE_OFFSET
+# The file holds two columns, time and outp - outn, as ngspice's wrdata writes them.
+
+source [file join [file dirname [info script]] prbs7.tcl]
+
+namespace eval eye {}
+
+proc eye::read_trace {path} {
+    if {![file readable $path]} {
+        error "eye_count: no trace file $path"
+    }
+    set stream [open $path r]
+    set times {}
+    set values {}
+    set number 0
+    while {[gets $stream line] >= 0} {
+        incr number
+        if {[string trim $line] eq ""} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2 || ![string is double -strict [lindex $words 0]] || ![string is double -strict [lindex $words 1]]} {
+            close $stream
+            error "eye_count: line $number of $path is not 'time value': $line"
+        }
+        lappend times [lindex $words 0]
+        lappend values [lindex $words 1]
+    }
+    close $stream
+    if {[llength $times] < 2} {
+        error "eye_count: $path holds no trace"
+    }
+    return [list $times $values]
+}
+
+# Linear interpolation, with a cursor so that rising times cost one pass
+proc eye::sample {times values instants} {
+    set found {}
+    set last [expr {[llength $times] - 1}]
+    set cursor 0
+    foreach instant $instants {
+        if {$instant < [lindex $times 0] || $instant > [lindex $times end]} {
+            error "eye_count: the trace does not reach [format %.4g $instant] s"
+        }
+        while {$cursor < $last - 1 && [lindex $times [expr {$cursor + 1}]] < $instant} {
+            incr cursor
+        }
+        set t0 [lindex $times $cursor]
+        set t1 [lindex $times [expr {$cursor + 1}]]
+        set v0 [lindex $values $cursor]
+        set v1 [lindex $values [expr {$cursor + 1}]]
+        lappend found [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($instant - $t0) / ($t1 - $t0) : $v0}]
+    }
+    return $found
+}
+
+# Margins of zeros and ones at one sampling phase: {errors zero_margin one_margin}
+proc eye::judge {samples expected} {
+    set errors 0
+    set zero inf
+    set one inf
+    foreach value $samples bit $expected {
+        if {$bit} {
+            set one [expr {min($one, $value)}]
+            if {$value <= 0} {incr errors}
+        } else {
+            set zero [expr {min($zero, -$value)}]
+            if {$value >= 0} {incr errors}
+        }
+    }
+    return [list $errors $zero $one]
+}
+
+# The sampling phase is the one with the fewest errors and then the widest eye,
+# searched over two bit periods after each bit's start, since the chain's delay
+# is not known here.
+proc eye::count {times values first period count offset {phases 32}} {
+    set expected [lrange [prbs7::sequence [expr {$offset + $count}]] $offset end]
+    set best {}
+    for {set step 0} {$step < $phases} {incr step} {
+        set phase [expr {2.0 * $period * $step / $phases}]
+        set instants {}
+        for {set index 0} {$index < $count} {incr index} {
+            lappend instants [expr {$first + $index * $period + $phase}]
+        }
+        lassign [judge [sample $times $values $instants] $expected] errors zero one
+        set opening [expr {min($zero, $one)}]
+        if {$best eq "" || $errors < [lindex $best 0]
+                || ($errors == [lindex $best 0] && $opening > [lindex $best 1])} {
+            set best [list $errors $opening $zero $one $phase]
+        }
+    }
+    return [concat [lindex $best 0] [lrange $best 2 end]]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "eye_count.tcl"} {
+    if {[llength $argv] != 5} {
+        puts stderr "usage: eye_count.tcl FILE FIRST_BIT BIT BITS OFFSET"
+        exit 2
+    }
+    lassign $argv path first period count offset
+    if {[catch {
+        foreach value [list $first $period $count $offset] {
+            if {![string is double -strict $value]} {
+                error "eye_count: '$value' is not a number"
+            }
+        }
+        lassign [eye::read_trace $path] times values
+        lassign [eye::count $times $values $first $period $count $offset] errors zero one phase
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+    puts "bit_errors = $errors"
+    puts [format "zero_margin_mv = %.4f" [expr {$zero * 1e3}]]
+    puts [format "one_margin_mv = %.4f" [expr {$one * 1e3}]]
+    puts [format "sample_phase_ps = %.1f" [expr {$phase * 1e12}]]
+}

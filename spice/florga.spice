@@ -1,0 +1,39 @@
+* Florga optical receiver front end
+
+.include core.spice
+
+.subckt florga in outp outn ibias clkin clk code5 code4 code3 code2 code1 code0 cmp vdd vss
+
+* BIAS AND CORE
+xbias ibias nbias pbias vdd vss bias
+xcore in vrgc vref s2dp s2dn nbias pbias vdd vss core
+xreflp vrgc vref vss reflp
+
+* POST-AMPLIFIERS AND BUFFER
+xpa1 s2dp s2dn pa1p pa1n nbias vdd vss postamp
+xpa2 pa1p pa1n pa2p pa2n nbias vdd vss postamp
+xbuf pa2p pa2n outp outn nbias vdd vss outbuf
+
+* OFFSET CALIBRATION
+xdac dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 s2dp s2dn pbias vdd vss caldac
+* inputs crossed, so that cmp is high for a positive output after the inverter
+xcomp outn outp clk cmpraw vdd vss comp
+xcmpinv cmp cmpraw vdd vss sg13g2_inv_1
+
+* DIGITAL EDGE
+xclkbuf clk clkin vdd vss sg13g2_buf_4
+xcode5 dcode5 code5 vdd vss sg13g2_buf_2
+xcode4 dcode4 code4 vdd vss sg13g2_buf_2
+xcode3 dcode3 code3 vdd vss sg13g2_buf_2
+xcode2 dcode2 code2 vdd vss sg13g2_buf_2
+xcode1 dcode1 code1 vdd vss sg13g2_buf_2
+xcode0 dcode0 code0 vdd vss sg13g2_buf_2
+
+* ESTIMATED WIRING
+xwdacp s2dp vss cparasitic c=15f
+xwdacn s2dn vss cparasitic c=15f
+xwref vref vss cparasitic c=10f
+xwclk clk vss cparasitic c=20f
+xwoutp outp vss cparasitic c=10f
+xwoutn outn vss cparasitic c=10f
+.ends florga
