@@ -54,7 +54,7 @@ print offset_mv
 * DECISION TIME AT 1 MV
 alter vdiff dc = (lo + hi) / 2 + 0.001
 alter @vpre[pulse] = [ -0.02 0 12n 100p 100p 1u 2u ]
-tran 10p 29n
+tran 10p 38n
 meas tran tclk when v(clk)=0.6 rise=2
 meas tran tout when v(out)=0.6 rise=1
 if tout > tclk

@@ -6,13 +6,13 @@ S {}
 E {}
 
 T {INPUT PAIR AND TAIL} -40 -480 0 0 0.3 0.3 {}
-T {tail switch, fast evaluation} 60 -410 0 0 0.15 0.15 {}
-T {20 um2 for 1.2 mV pair sigma} 60 -300 0 0 0.15 0.15 {}
+T {weak tail keeps the pair near weak inversion} 60 -410 0 0 0.15 0.15 {}
+T {20 um2 for 1.2 mV pair sigma, wide for gm/Id} 60 -300 0 0 0.15 0.15 {}
 T {matched to M1} 60 -190 0 0 0.15 0.15 {}
 T {wiring} 60 -80 0 0 0.15 0.15 {}
 T {wiring} 60 30 0 0 0.15 0.15 {}
 T {LATCH} 360 -480 0 0 0.3 0.3 {}
-T {long l for matching} 460 -410 0 0 0.15 0.15 {}
+T {large area, referred to the input near 0.6} 460 -410 0 0 0.15 0.15 {}
 T {matched to M3} 460 -300 0 0 0.15 0.15 {}
 T {long l for matching} 460 -190 0 0 0.15 0.15 {}
 T {matched to M5} 460 -80 0 0 0.15 0.15 {}
@@ -33,17 +33,17 @@ C {iopin.sym} -400 -320 0 0 {name=p3 lab=clk}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=out}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M0 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M0 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -290 0 0 {name=M1 w=10u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -290 0 0 {name=M1 w=20u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -320 0 1 {name=l5 lab=p}
 C {lab_pin.sym} -20 -290 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 20 -260 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 20 -290 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -180 0 0 {name=M2 w=10u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -180 0 0 {name=M2 w=20u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -210 0 1 {name=l9 lab=q}
 C {lab_pin.sym} -20 -180 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 20 -150 0 1 {name=l11 lab=tail}
@@ -54,12 +54,12 @@ C {lab_pin.sym} 0 -40 0 1 {name=l14 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 0 40 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 10 0 1 {name=l15 lab=q}
 C {lab_pin.sym} 0 70 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=M3 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=M3 w=8u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 1 {name=l17 lab=x}
 C {lab_pin.sym} 380 -400 0 0 {name=l18 lab=y}
 C {lab_pin.sym} 420 -370 0 1 {name=l19 lab=p}
 C {lab_pin.sym} 420 -400 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -290 0 0 {name=M4 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -290 0 0 {name=M4 w=8u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -320 0 1 {name=l21 lab=y}
 C {lab_pin.sym} 380 -290 0 0 {name=l22 lab=x}
 C {lab_pin.sym} 420 -260 0 1 {name=l23 lab=q}
