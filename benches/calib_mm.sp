@@ -30,18 +30,23 @@ acal [dclk drst dcmp] [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dbusy ddone] nu
 about [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dbusy ddone] [code5 code4 code3 code2 code1 code0 busy done] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p input_load=1f
 
-.meas tran tbusy when v(busy)={vdd/2} rise=1
-.meas tran tdone when v(done)={vdd/2} rise=1
-.meas tran done_ns param='tdone*1e9'
-.meas tran cal_cycles param='(tdone-tbusy)/20n'
-
 .control
 tran 10p 500n
 let vdiff = v(outp)-v(outn)
+let last = length(time) - 1
+let half = v(vdd)[last]/2
+
+* a run in which done never rises stops here with an error
+meas tran tbusy when v(busy)=$&half rise=1
+meas tran tdone when v(done)=$&half rise=1
+let done_ns = tdone*1e9
+let cal_cycles = (tdone - tbusy)/20e-9
+print done_ns
+print cal_cycles
 
 * code 0 just before the first trial, code 32 (no DAC difference) just before its decision
-let before_trial = tbusy - 3n
-let before_decision = tbusy + 17n
+let before_trial = tbusy - 3e-9
+let before_decision = tbusy + 17e-9
 meas tran vd_code0 find vdiff at=$&before_trial
 meas tran vd_code32 find vdiff at=$&before_decision
 meas tran vd_trim find vdiff at=480n
@@ -52,8 +57,6 @@ let offset_trim_mv = abs(vd_trim)*1e3
 * the top code reaches 62 units above code 32 and code 0 reaches 64 below
 let dac_half_range_mv = abs(vd_code32 - vd_code0)*1e3*62/64
 let dac_margin_mv = dac_half_range_mv - abs(offset_untrim_mv)
-let last = length(time) - 1
-let half = v(vdd)[last]/2
 let code_final = 32*(v(code5)[last] gt half) + 16*(v(code4)[last] gt half) + 8*(v(code3)[last] gt half) + 4*(v(code2)[last] gt half) + 2*(v(code1)[last] gt half) + (v(code0)[last] gt half)
 print offset_untrim_mv
 print residual_mv

@@ -32,18 +32,23 @@ acal [dclk drst dcmp] [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dbusy ddone] nu
 about [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dbusy ddone] [code5 code4 code3 code2 code1 code0 busy done] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p input_load=1f
 
-.meas tran tbusy when v(busy)={vdd/2} rise=1
-.meas tran tdone when v(done)={vdd/2} rise=1
-.meas tran cal_cycles param='(tdone-tbusy)/20n'
 .meas tran supply_power avg par('-v(vsup)*i(vsup)') from=0 to=2.02u
 .meas tran power_mw param='supply_power*1e3'
 .meas tran residual_mv find par('(v(outp)-v(outn))*1e3') at=1.49u
-.meas tran vref_final find v(xdut.vref) at=1.49u
 
 .control
 tran 10p 2.02u
-let msb_decision = tbusy + 20n
+let last = length(time) - 1
+let half = v(vdd)[last]/2
+meas tran tbusy when v(busy)=$&half rise=1
+meas tran tdone when v(done)=$&half rise=1
+let cal_cycles = (tdone - tbusy)/20e-9
+print cal_cycles
+
+* reference at the MSB decision against its settled dark level
+let msb_decision = tbusy + 20e-9
 meas tran vref_msb find v(xdut.vref) at=$&msb_decision
+meas tran vref_final find v(xdut.vref) at=1.49e-6
 let ref_error_mv = abs(vref_msb - vref_final)*1e3
 print ref_error_mv
 let eye = v(outp)-v(outn)

@@ -1,5 +1,22 @@
 Design notes
 ============
 
-- The s2d tail lost saturation at slow_cold with a 0.13 um pair. A 0.18 um pair lifted its source by about 35 mV.
-- The comparator offset sigma is 3.24 mV at tt over 20 samples, because the latch pair refers to the input at about 1:1. It is not fixed yet.
+Each entry is a design failure met while sizing a block, with its cause and fix. Figures come from the run named beside them.
+
+Single-to-differential pair
+---------------------------
+
+- The s2d tail lost saturation at slow_cold with a 0.13 um pair. A 0.18 um pair has a lower threshold and lifted the tail node by about 35 mV. The tail still keeps only 69 mV at slow_hot and 79 mV at slow_cold (hand runs of benches/chain_ac.sp at those corners), because vrgc sits at 0.84 V. This is open.
+- With light degeneration the chain fell to 1.0 to 1.07 GHz. Stronger degeneration, with its zero near 1.3 GHz, gave 1228 MHz with no peaking at tt (``signoff sim signoff/florga.toml chain_ac --corner tt``).
+- The outbuf tail was starved at the slow corners at 3 mA, so the current was cut to 2.6 mA with a 113 ohm load.
+
+Comparator
+----------
+
+- The offset sigma was 6.2 mV with a small latch pair, then 3.24 mV over 20 samples after the tail was weakened and the latch pair enlarged (``signoff sim signoff/florga.toml comp_offset --corner tt``, 20 mismatch samples). The latch pair still refers to the input at about 1:1. This is open, and the weak tail makes a 1 mV decision take about 6 ns.
+
+Input stage
+-----------
+
+- The booster load keeps 63 mV of margin at tt against 100 mV (``signoff sim signoff/florga.toml rgc_dc --corner tt``), because the gate of M1 sits at 0.87 V. A wider M1 lowered it by 60 mV but cut the stage bandwidth to 1.66 GHz. This is open.
+- With current-source loads on both boosters the operating point was overdetermined, and MP1 turned off. A 20 kohm rppd from vdd to the MB2 drain now sets that node, and MB2's source is tied to the input node.
