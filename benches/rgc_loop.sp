@@ -33,7 +33,6 @@ let tmag = db(t)
 let tph = 180/pi*cph(t)
 
 meas ac ugf when tmag=0 fall=last
-let pm_deg = 180 + tph[0]
 if ugf > 0
   let ugf_mhz = ugf/1e6
   meas ac phu find tph at=ugf

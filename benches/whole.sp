@@ -32,9 +32,6 @@ acal [dclk drst dcmp] [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dbusy ddone] nu
 about [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dbusy ddone] [code5 code4 code3 code2 code1 code0 busy done] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p input_load=1f
 
-.meas tran supply_power avg par('-v(vsup)*i(vsup)') from=0 to=2.02u
-.meas tran power_mw param='supply_power*1e3'
-.meas tran residual_mv find par('(v(outp)-v(outn))*1e3') at=1.49u
 
 .control
 tran 10p 2.02u
@@ -45,13 +42,22 @@ meas tran tdone when v(done)=$&half rise=1
 let cal_cycles = (tdone - tbusy)/20e-9
 print cal_cycles
 
+* mean supply power over the whole run, and the offset left after calibration in the dark
+let supply_power = -v(vsup)*i(vsup)
+meas tran power_avg avg supply_power from=0 to=2.02e-6
+let power_mw = power_avg*1e3
+print power_mw
+let eye = v(outp)-v(outn)
+meas tran residual find eye at=1.49e-6
+let residual_mv = residual*1e3
+print residual_mv
+
 * reference at the MSB decision against its settled dark level
 let msb_decision = tbusy + 20e-9
 meas tran vref_msb find v(xdut.vref) at=$&msb_decision
 meas tran vref_final find v(xdut.vref) at=1.49e-6
 let ref_error_mv = abs(vref_msb - vref_final)*1e3
 print ref_error_mv
-let eye = v(outp)-v(outn)
 wrdata whole_eye.txt eye
 .endc
 .end
