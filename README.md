@@ -1,8 +1,35 @@
 # Florga
 
-Florga is a 1.25 Gb/s optical receiver front end on IHP SG13G2: a regulated-cascode input stage with cascaded local feedback, a single-to-differential pair with a low-pass reference, two degenerated post-amplifiers, an output buffer and an offset calibration loop (6-bit PMOS DAC, StrongARM comparator, SystemVerilog controller co-simulated through Verilator).
+Florga is the optical receiver front end of a 1.25 Gb/s fibre-link transceiver on IHP SG13G2 (sg13_lv devices, 1.14 to 1.26 V, 0 to 85 C). It turns the current of a 0.25 pF photodiode into a differential voltage for a 200 fF load. A regulated-cascode input stage with cascaded local feedback drives a single-to-differential pair whose reference comes through an rppd and cap_cmim low-pass. Two degenerated post-amplifiers and an output buffer follow. At start-up a 6-bit PMOS steering DAC, a StrongARM comparator and a SystemVerilog successive-approximation controller, co-simulated through Verilator, cancel the offset of the chain.
 
-The project needs the `signoff` command. Only a last line of SIGNOFF PASS is signed off; the open items are listed in signoff/pending.
+```
+ iin ──► rgc ──┬──────────► s2d ──► pa1 ──► pa2 ──► outbuf ──┬──► outp/outn, 200 fF
+               └─► reflp ─►  ▲                               ▼
+                             └── caldac ◄── cal_ctrl ◄────── comp
+```
 
-- Main job: `make all && signoff sim signoff/florga.toml whole --corner tt`
-- Tests: `bash .ci/run`
+## Results
+
+Schematic figures at the typical corner. Each comes from the command named beside it. Everything not met yet is listed in signoff/pending.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Calibration cycles, busy to done | 13 | at most 40 | `signoff sim signoff/florga.toml whole --corner tt` |
+| Bit errors of a 127-bit PRBS7 burst | 0 | 0 | same run |
+| Smallest zero and one margins | 41.2 mV and 40.3 mV | | same run |
+| Mean supply power | 6.57 mW | at most 10 mW | same run |
+| Trimmed offset, two mismatch samples | 2.1 mV and 6.5 mV | at most 10 mV | `signoff sim signoff/florga.toml calib_mm --corner tt --samples 2` |
+| DAC margin, same samples | 110 mV and 126 mV | at least 0 | same run |
+| Booster-loop phase margin | 73.6 deg | at least 45 deg | `signoff sim signoff/florga.toml rgc_loop --corner tt` |
+| Booster load saturation margin | 63 mV | at least 100 mV | `signoff sim signoff/florga.toml rgc_dc --corner tt` |
+| Comparator offset sigma, 20 samples | 3.24 mV | at most 2 mV | `signoff sim signoff/florga.toml comp_offset --corner tt` |
+| Chain gain after the input stage, bandwidth | 19.7 dB, 1228 MHz | | `signoff sim signoff/florga.toml chain_ac --corner tt` |
+
+The transimpedance, bandwidth, noise and start-up benches are not written yet, nor are the Verilog-A model, the logic bench, the controller's flow and the drawn core.
+
+## Use
+
+The project needs the `signoff` command, which is installed on the design machines. Only a last line of SIGNOFF PASS is signed off. While rows stand in signoff/pending, the run ends SIGNOFF OPEN.
+
+- Main job, the whole-circuit bench at typical: `make all && signoff sim signoff/florga.toml whole --corner tt`
+- Tests, as CI runs them: `bash .ci/run`
