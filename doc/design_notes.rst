@@ -20,3 +20,9 @@ Input stage
 
 - The booster load keeps 63 mV of margin at tt against 100 mV (``signoff sim signoff/florga.toml rgc_dc --corner tt``), because the gate of M1 sits at 0.87 V. A wider M1 lowered it by 60 mV but cut the stage bandwidth to 1.66 GHz. This is open.
 - With current-source loads on both boosters the operating point was overdetermined, and MP1 turned off. A 20 kohm rppd from vdd to the MB2 drain now sets that node, and MB2's source is tied to the input node.
+
+Calibration
+-----------
+
+- The first calib_mm and whole decks read their .meas results from the control section, where they do not exist yet, so every run failed (first run of ``bash .ci/run``). The busy and done times are now measured in the control section after the transient.
+- Two of 24 mismatch samples leave more than 10 mV after calibration (11.3 mV at tt, sample 6, in ``bash .ci/run`` on a clean clone). The comparator offset of 3.24 mV sigma adds directly to the half-step residual, so the comparator must be fixed first.

@@ -10,7 +10,7 @@ Florga is the optical receiver front end of a 1.25 Gb/s fibre-link transceiver o
 
 ## Results
 
-Schematic figures at the typical corner. Each comes from the command named beside it. Everything not met yet is listed in signoff/pending.
+Schematic figures, at the typical corner unless the row names more. Each comes from the command named beside it. Everything not met yet is listed in signoff/pending.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -18,8 +18,10 @@ Schematic figures at the typical corner. Each comes from the command named besid
 | Bit errors of a 127-bit PRBS7 burst | 0 | 0 | same run |
 | Smallest zero and one margins | 41.2 mV and 40.3 mV | | same run |
 | Mean supply power | 6.57 mW | at most 10 mW | same run |
-| Trimmed offset, two mismatch samples | 2.1 mV and 6.5 mV | at most 10 mV | `signoff sim signoff/florga.toml calib_mm --corner tt --samples 2` |
-| DAC margin, same samples | 110 mV and 126 mV | at least 0 | same run |
+| Calibration cycles and bit errors at all four corners | 13 and 0 at each | at most 40, 0 | `bash .ci/run` on a clean clone, 2026-12-22 |
+| Trimmed offset, 6 samples at each of 4 corners | 0.07 to 11.3 mV, 2 of 24 over | at most 10 mV | same CI run |
+| DAC margin, same samples | 84.9 mV at least | at least 0 | same CI run |
+| Booster-loop phase margin at all four corners | 70.4 deg at least (fast_cold) | at least 45 deg | same CI run |
 | Booster-loop phase margin | 73.6 deg | at least 45 deg | `signoff sim signoff/florga.toml rgc_loop --corner tt` |
 | Booster load saturation margin | 63 mV | at least 100 mV | `signoff sim signoff/florga.toml rgc_dc --corner tt` |
 | Comparator offset sigma, 20 samples | 3.24 mV | at most 2 mV | `signoff sim signoff/florga.toml comp_offset --corner tt` |
