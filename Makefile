@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD    := build
@@ -8,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL      := rtl/cal_cosim.sv rtl/cal_ctrl.sv
 COSIM    := $(BUILD)/cosim/cal_settle50.so $(BUILD)/cosim/cal_settle2.so
 
-.PHONY: all netlist cosim stim clean
+.PHONY: all netlist cosim stim clean test
 
 all: netlist cosim stim
 
@@ -29,6 +31,20 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 
 clean:
 	rm -rf $(BUILD)
+
+# TESTS
+# The measurement scripts' own tests, then the sign-off of every configuration.
+# SIGNOFF OPEN passes while rows stand in signoff/pending.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: all
+	tclsh tests/measure.test | tee $(BUILD)/measure.log
+	grep -q "Failed	0" $(BUILD)/measure.log
+	@echo "signoff/pending:"; cat signoff/pending
+	set -o pipefail; for config in $(CONFIGS); do \
+	    signoff run $$config | tee $(BUILD)/signoff.$$(basename $$config .toml).log || exit 1; \
+	    tail -n 1 $(BUILD)/signoff.$$(basename $$config .toml).log | grep -q "SIGNOFF OPEN\|SIGNOFF PASS" || exit 1; \
+	done
 
 # LOOP-BREAK COPY OF RGC
 # The stability bench needs the booster gate in series with its probe, so this

@@ -1,4 +1,4 @@
-* chain_ac: s2d, reflp, pa1, pa2 and outbuf from an ideal rgc source into the comparator load
+* chain_ac: s2d, reflp, pa1, pa2 and outbuf from a source at the rgc output level into the comparator load
 .param vdd=1.2
 
 * SUPPLY AND BIAS
@@ -10,7 +10,8 @@ Rib ibsrc ibias 1meg
 Cib ibsrc 0 0.5p
 xbias ibias nbias pbias vdd 0 bias
 
-* RGC OUTPUT STAND-IN
+* SOURCE AT THE RGC OUTPUT
+* 500 ohm is about the output resistance of the input stage.
 Vsrc src 0 dc 0.84 ac 1
 Rsrc src vrgc 500
 
@@ -22,8 +23,7 @@ xpa2 pa1p pa1n pa2p pa2n nbias vddc 0 postamp
 xob pa2p pa2n outp outn nbias vddc 0 outbuf
 
 * DAC AT MID CODE
-Idacp vdd s2dp 32u
-Idacn vdd s2dn 32u
+xdac vdd 0 0 0 0 0 s2dp s2dn pbias vddc 0 caldac
 
 * COMPARATOR AND OUTPUT LOAD
 Cdiff outp outn 200f

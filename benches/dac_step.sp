@@ -24,12 +24,13 @@ Bcode2 code2 0 v = v(vdd) * v(sel2)
 Bcode1 code1 0 v = v(vdd) * v(sel1)
 Bcode0 code0 0 v = v(vdd) * v(sel0)
 
-* S2D LOADS
-* The ideal sinks stand for the pair's drain currents, so the outputs sit near 0.9 V.
-xloadp vdd outp 0 rppd w=2u l=5.16u m=1 b=0
-xloadn vdd outn 0 rppd w=2u l=5.16u m=1 b=0
-Ipairp outp 0 430u
-Ipairn outn 0 430u
+* PAIR AND ITS NEXT STAGE
+* Both inputs sit at the rgc output level, so the pair adds no difference.
+Vin src 0 0.84
+Rinp src inp 500
+Rinr src inr 500
+xs2d inp inr outp outn nbias vdd 0 s2d
+xpa1 outp outn pa1p pa1n nbias vdd 0 postamp
 
 xdut code5 code4 code3 code2 code1 code0 outp outn pbias vdddac 0 caldac
 

@@ -1,0 +1,48 @@
+* tia_noise: input-referred noise of the whole chain from .noise, photodiode to loaded output
+
+.include ../spice/florga.spice
+
+.param vdd=1.2
+
+* SUPPLY AND BIAS
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 0.2
+Ibias 0 ibias 50u
+Ribias ibias 0 1meg
+Cibias ibias 0 0.5p
+
+* CLOCK HELD LOW
+Vclk clksrc 0 dc 0
+Rclk clksrc clkin 50
+
+* PHOTODIODE AND LOAD
+Iin 0 in dc 0 ac 1
+Cdiode in 0 0.25p
+Cpad in 0 150f
+Cload outp outn 200f
+
+* DAC at mid code
+xdut in outp outn ibias clkin clk vdd 0 0 0 0 0 cmp vdd 0 florga
+
+.control
+op
+
+* MID-BAND TRANSIMPEDANCE
+ac lin 1 100e6 100e6
+let zt_mid = mag(v(outp) - v(outn))
+
+* OUTPUT NOISE TO 800 MHZ
+* The comparator is idle in reset here; ngspice has no periodic noise
+* analysis, so its sampling noise is not part of this figure.
+noise v(outp, outn) iin dec 40 1e6 800e6 0
+setplot noise2
+let vn_out = onoise_total
+if ac1.zt_mid > 0 and vn_out > 0
+  let in_pa_rthz = 1e12*vn_out/(ac1.zt_mid*sqrt(800e6))
+  let vn_out_uv = 1e6*vn_out
+  print in_pa_rthz vn_out_uv
+else
+  echo tia_noise: noise or transimpedance measurement failed
+end
+.endc
+.end
