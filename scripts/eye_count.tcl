@@ -4,33 +4,12 @@
 # The file holds two columns, time and outp - outn, as ngspice's wrdata writes them.
 
 source [file join [file dirname [info script]] prbs7.tcl]
+source [file join [file dirname [info script]] trace.tcl]
 
 namespace eval eye {}
 
 proc eye::read_trace {path} {
-    if {![file readable $path]} {
-        error "eye_count: no trace file $path"
-    }
-    set stream [open $path r]
-    set times {}
-    set values {}
-    set number 0
-    while {[gets $stream line] >= 0} {
-        incr number
-        if {[string trim $line] eq ""} continue
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2 || ![string is double -strict [lindex $words 0]] || ![string is double -strict [lindex $words 1]]} {
-            close $stream
-            error "eye_count: line $number of $path is not 'time value': $line"
-        }
-        lappend times [lindex $words 0]
-        lappend values [lindex $words 1]
-    }
-    close $stream
-    if {[llength $times] < 2} {
-        error "eye_count: $path holds no trace"
-    }
-    return [list $times $values]
+    trace::read $path eye_count
 }
 
 # Linear interpolation, with a cursor so that rising times cost one pass

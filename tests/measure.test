@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts eye_count.tcl]
+source [file join $root scripts settle_count.tcl]
 
 # SYNTHETIC TRACES
 # A trace of the burst as it leaves the chain: each bit held for one period,
@@ -88,5 +89,69 @@ test eye-short {a trace that ends before the burst fails} -body {
 test eye-command {the command exits non-zero on a missing file} -body {
     exec tclsh [file join $root scripts eye_count.tcl] /nonexistent 0 8e-10 127 0
 } -returnCodes error -match glob -result {*no trace file*}
+
+# SETTLING
+# A first-order step from zero to 0.85 V with tau = 80 ns reaches 0.25 mV of its
+# final value after tau*ln(0.85/0.25e-3) = 650.5 ns, 32.53 cycles of 20 ns.
+proc step_trace {start level tau stop {step 1e-9}} {
+    set times {}
+    set values {}
+    for {set time 0.0} {$time <= $stop} {set time [expr {$time + $step}]} {
+        lappend times $time
+        lappend values [expr {$level + ($start - $level) * exp(-$time / $tau)}]
+    }
+    return [list $times $values]
+}
+
+test settle-rising {a rising step settles at its known time} -body {
+    lassign [step_trace 0.0 0.85 80e-9 3e-6] times values
+    lassign [settle::time $times $values 0.25e-3 200e-9] settled final
+    list [format %.2f [expr {$settled / 20e-9}]] [format %.4f $final]
+} -result {32.53 0.8500}
+
+test settle-falling {a falling step settles at the same time} -body {
+    lassign [step_trace 1.70 0.85 80e-9 3e-6] times values
+    format %.2f [expr {[lindex [settle::time $times $values 0.25e-3 200e-9] 0] / 20e-9}]
+} -result 32.53
+
+test settle-tolerance {a tolerance 2.5 times tighter adds tau*ln(2.5)} -body {
+    lassign [step_trace 0.0 0.85 80e-9 3e-6] times values
+    set loose [lindex [settle::time $times $values 0.25e-3 200e-9] 0]
+    set tight [lindex [settle::time $times $values 0.1e-3 200e-9] 0]
+    format %.1f [expr {($tight - $loose) * 1e9}]
+} -result 73.3
+
+test settle-last-excursion {a late excursion sets the settling time} -body {
+    lassign [step_trace 0.0 0.85 80e-9 3e-6] times values
+    set index [lsearch -real -sorted -increasing -bisect $times 1.2e-6]
+    lset values $index 0.851
+    set settled [lindex [settle::time $times $values 0.25e-3 200e-9] 0]
+    expr {$settled > 1.19e-6 && $settled < 1.21e-6}
+} -result 1
+
+test settle-inside {a trace that starts within tolerance settles at once} -body {
+    lindex [settle::time {0 1e-6 2e-6 3e-6} {0.5 0.5 0.5 0.5} 0.25e-3 1e-6] 0
+} -result 0
+
+test settle-drifting {a trace still moving at its end fails} -body {
+    lassign [step_trace 0.0 0.85 800e-9 3e-6] times values
+    settle::time $times $values 0.25e-3 200e-9
+} -returnCodes error -match glob -result {*still moves*}
+
+test settle-short {a trace shorter than two windows fails} -body {
+    settle::time {0 1e-7} {0 0} 0.25e-3 200e-9
+} -returnCodes error -match glob -result {*shorter than two windows*}
+
+test settle-garbled {a garbled trace fails} -body {
+    trace::read [file join $root tests cases garbled_trace.txt] settle_count
+} -returnCodes error -match glob -result {*is not 'time value'*}
+
+test settle-command {the command exits non-zero on a missing file} -body {
+    exec tclsh [file join $root scripts settle_count.tcl] /nonexistent 0.25e-3 20e-9 200e-9
+} -returnCodes error -match glob -result {*no trace file*}
+
+test settle-command-number {the command exits non-zero on a garbled number} -body {
+    exec tclsh [file join $root scripts settle_count.tcl] /nonexistent 0.25x 20e-9 200e-9
+} -returnCodes error -match glob -result {*not a positive number*}
 
 cleanupTests

@@ -34,4 +34,6 @@ The transimpedance, bandwidth, noise and start-up benches are not written yet, n
 The project needs the `signoff` command, which is installed on the design machines. Only a last line of SIGNOFF PASS is signed off. While rows stand in signoff/pending, the run ends SIGNOFF OPEN.
 
 - Main job, the whole-circuit bench at typical: `make all && signoff sim signoff/florga.toml whole --corner tt`
-- Tests, as CI runs them: `bash .ci/run`
+- Tests, as .ci/run calls them: `make test`
+
+.ci/run installs the Debian packages that the build needs (make, tcl, g++, rsync) and then calls `make test`. xschem, ngspice, Verilator, `signoff` and the IHP SG13G2 PDK come with the design machine's image and are not installed by it.
