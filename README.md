@@ -10,24 +10,26 @@ Florga is the optical receiver front end of a 1.25 Gb/s fibre-link transceiver o
 
 ## Results
 
-Schematic figures, at the typical corner unless the row names more. Each comes from the command named beside it. Everything not met yet is listed in signoff/pending.
+Schematic figures, every block on transistors, from `bash .ci/run` on a clean clone of commit b579f3c (2026-12-22) unless the row names another run. doc/corners.rst gives every row at every corner, and the run time of each bench. Everything not met yet is listed in signoff/pending.
 
-| Figure | Value | Limit | Run |
+| Figure | Worst corner | Value | Limit |
 |---|---|---|---|
-| Calibration cycles, busy to done | 13 | at most 40 | `signoff sim signoff/florga.toml whole --corner tt` |
-| Bit errors of a 127-bit PRBS7 burst | 0 | 0 | same run |
-| Smallest zero and one margins | 41.2 mV and 40.3 mV | | same run |
-| Mean supply power | 6.57 mW | at most 10 mW | same run |
-| Calibration cycles and bit errors at all four corners | 13 and 0 at each | at most 40, 0 | `bash .ci/run` on a clean clone, 2026-12-22 |
-| Trimmed offset, 6 samples at each of 4 corners | 0.07 to 11.3 mV, 2 of 24 over | at most 10 mV | same CI run |
-| DAC margin, same samples | 84.9 mV at least | at least 0 | same CI run |
-| Booster-loop phase margin at all four corners | 70.4 deg at least (fast_cold) | at least 45 deg | same CI run |
-| Booster-loop phase margin | 73.6 deg | at least 45 deg | `signoff sim signoff/florga.toml rgc_loop --corner tt` |
-| Booster load saturation margin | 63 mV | at least 100 mV | `signoff sim signoff/florga.toml rgc_dc --corner tt` |
-| Comparator offset sigma, 20 samples | 3.24 mV | at most 2 mV | `signoff sim signoff/florga.toml comp_offset --corner tt` |
-| Chain gain after the input stage, bandwidth | 19.7 dB, 1228 MHz | | `signoff sim signoff/florga.toml chain_ac --corner tt` |
+| Transimpedance at 100 MHz | fast_cold | 71.7 dBohm | at least 66 dBohm |
+| Bandwidth, comparator clock held high | slow_cold | 774 MHz (open) | at least 800 MHz |
+| Peaking | slow_hot | 0.06 dB | at most 1.5 dB |
+| Input noise | fast_cold | 29.2 pA/rtHz (open) | at most 20 pA/rtHz |
+| Input resistance at 100 MHz (stretch) | slow_cold | 47.6 ohm | at most 50 ohm |
+| Booster-loop phase margin | fast_cold | 70.4 deg | at least 45 deg |
+| Booster load saturation margin | slow_cold | -117 mV (open) | at least 100 mV |
+| Start-up to 0.25 mV | slow_hot | 39.4 cycles | at most 50 |
+| Comparator offset sigma, 20 samples | tt | 3.24 mV (open) | at most 2 mV |
+| Trimmed offset, 6 samples a corner | tt | 11.3 mV, 2 of 24 over (open) | at most 10 mV |
+| DAC margin, same samples | slow_hot | 84.9 mV | at least 0 |
+| Calibration, busy to done | every corner | 13 cycles | at most 40 |
+| Bit errors of a 127-bit PRBS7 burst | every corner | 0 | 0 |
+| Mean supply power | tt | 6.57 mW | at most 10 mW |
 
-The transimpedance, bandwidth, noise and start-up benches are not written yet, nor are the Verilog-A model, the logic bench, the controller's flow and the drawn core.
+The Verilog-A model, the logic bench, the controller's flow and the drawn core are not built yet. The comparator's offset bench gives no sign-off figure at any corner, because some samples give no decision time (see doc/corners.rst).
 
 ## Use
 
@@ -35,5 +37,7 @@ The project needs the `signoff` command, which is installed on the design machin
 
 - Main job, the whole-circuit bench at typical: `make all && signoff sim signoff/florga.toml whole --corner tt`
 - Tests, as .ci/run calls them: `make test`
+
+On a machine with 8 cores CI took 11 min 42 s (the run of b579f3c above), most of it the four whole-circuit corners running side by side.
 
 .ci/run installs the Debian packages that the build needs (make, tcl, g++, rsync) and then calls `make test`. xschem, ngspice, Verilator, `signoff` and the IHP SG13G2 PDK come with the design machine's image and are not installed by it.
