@@ -40,4 +40,4 @@ The project needs the `signoff` command, which is installed on the design machin
 
 On a machine with 8 cores CI took 11 min 42 s (the run of b579f3c above), most of it the four whole-circuit corners running side by side.
 
-.ci/run installs the Debian packages that the build needs (make, tcl, g++, rsync) and then calls `make test`. xschem, ngspice, Verilator, `signoff` and the IHP SG13G2 PDK come with the design machine's image and are not installed by it.
+.ci/run installs the Debian packages that the build needs (make, tcl and g++), and rsync for the lock copy, and then calls `make test`. xschem, ngspice, Verilator, `signoff` and the IHP SG13G2 PDK come with the design machine's image and are not installed by it.
