@@ -12,7 +12,10 @@ xbias ibias nbias pbias vdd 0 bias
 Vmeas vdd vddr 0
 xdut in vrgc nbias pbias vddr 0 rgc
 Cpd in 0 0.4p
-Cload vrgc 0 50f
+
+* NEXT STAGE
+xlp vrgc vref 0 reflp
+xs2d vrgc vref s2dp s2dn nbias vdd 0 s2d
 
 * THRESHOLD REPLICAS
 xrepm1 xdut.in xdut.g1 xdut.in 0 sg13_lv_nmos w=24u l=0.25u ng=12

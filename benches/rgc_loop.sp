@@ -12,7 +12,10 @@ xbias ibias nbias pbias vdd 0 bias
 * DUT
 xdut in vrgc nbias pbias vdd 0 gbreak rgc_break
 Cpd in 0 0.4p
-Cload vrgc 0 50f
+
+* NEXT STAGE
+xlp vrgc vref 0 reflp
+xs2d vrgc vref s2dp s2dn nbias vdd 0 s2d
 
 * INJECTION
 * The break sits between the level-shifter node gb1 inside the cell and the MB1 gate.

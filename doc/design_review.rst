@@ -19,7 +19,7 @@ First round
      - Only M1's share of the photocurrent reaches RD. With the first budget's loop gains the chain came to 65.2 dBohm.
      - serious
      - Stage gain budgeted with the MP1 and sink share, that share held to 25% at fast_cold, post-amplifiers raised.
-     - tia_ac prints the share of the input current that reaches RD at 100 MHz beside the transimpedance. 88.8% at tt and 84.7% at slow_cold (``signoff sim signoff/florga.toml tia_ac`` at each corner). Transimpedance met at every corner in CI.
+     - tia_ac prints the share of the input current that reaches RD at 100 MHz beside the transimpedance. 88.8% at tt and 84.7% at slow_cold (``signoff sim signoff/florga.toml tia_ac`` at those two corners). Transimpedance met at every corner in CI.
    * - R2
      - The controller waited 50 cycles inside a 25-cycle mismatch run, so the trimmed offset was never trimmed.
      - serious
