@@ -1,7 +1,7 @@
 Figures at the corners
 ======================
 
-Every figure below is from the schematic, with every block on transistors. The row benches were run by ``bash .ci/run`` on a clean clone of commit b579f3c on 2026-12-22, which ended SIGNOFF OPEN. The block benches chain_ac and dac_step carry no row, so CI does not run them, and their figures come from ``signoff sim signoff/florga.toml BENCH --corner CORNER`` at the same commit.
+Every figure below is from the schematic, with every block on transistors. The row benches were run by ``bash .ci/run`` on a clean clone of commit 9cb5cf0 on 2026-12-22, which ended SIGNOFF OPEN. An earlier run on a clean clone of b579f3c gave the same figures except for rgc_loop and rgc_dc, whose benches took the real next stage in place of a capacitor between the two runs. The block benches chain_ac and dac_step carry no row, so CI does not run them, and their figures come from ``signoff sim signoff/florga.toml BENCH --corner CORNER`` at b579f3c, whose chain_ac and dac_step decks are unchanged since.
 
 The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives), slow_hot (ss, 1.14 V, 85 C, wcs passives) and fast_cold (ff, 1.26 V, 0 C, bcs passives).
 
@@ -48,10 +48,10 @@ Rows
      - 14.8
      - at most 50
    * - Booster-loop phase margin (deg)
-     - 73.6
-     - 116.4
-     - 90.0
-     - 70.4
+     - 74.0
+     - 116.8
+     - 90.2
+     - 70.8
      - at least 45
    * - Booster load saturation margin (mV)
      - 63
@@ -110,7 +110,7 @@ Rows
 
 The bandwidth is the worse of two AC runs, one with the comparator clock held low and one held high. Held low it is 1005 MHz at tt and 829 MHz at slow_cold.
 
-The comparator's offset bench gave no decision time at 1 mV in 6 samples at tt, 8 at slow_cold, 19 at slow_hot and none at fast_cold, so the sign-off gives no comparator figure. Its trip search reads a decision that comes after the 8.5 ns sampling instant as a low output. At slow_cold and slow_hot the spread of its results (8.2 and 28.4 mV) therefore measures slow decisions, not offset, and is not given here. The tt and fast_cold sigmas were computed from the offset_mv lines of the CI run's logs, as the sample standard deviation of the 20 results. At tt, the samples without a decision time make that figure uncertain too.
+The comparator's offset bench gave no decision time at 1 mV in 6 samples at tt, 8 at slow_cold, 19 at slow_hot and none at fast_cold, so the sign-off gives no comparator figure (the same in both runs). Its trip search reads a decision that comes after the 8.5 ns sampling instant as a low output. At slow_cold and slow_hot the spread of its results (8.2 and 28.4 mV) therefore measures slow decisions, not offset, and is not given here. The tt and fast_cold sigmas were computed from the offset_mv lines of the CI run's logs, as the sample standard deviation of the 20 results. At tt, the samples without a decision time make that figure uncertain too.
 
 Block benches
 -------------
@@ -162,7 +162,7 @@ Block benches
 Run time
 --------
 
-Each ngspice run is single-threaded. The times below are the wall time of each run, from the file times of its deck and its log, with up to eight runs sharing the eight cores of the CI machine. The whole CI run took 11 min 42 s, of which the sign-off's spec check took 683 s.
+Each ngspice run is single-threaded. The times below, from the b579f3c run, are the wall time of each run, from the file times of its deck and its log, with up to eight runs sharing the eight cores of the CI machine. That CI run took 11 min 42 s, of which the sign-off's spec check took 683 s. The 9cb5cf0 run took 10 min 9 s (spec check 590 s), with each whole-circuit corner near 290 s.
 
 .. list-table::
    :header-rows: 1

@@ -10,7 +10,7 @@ Florga is the optical receiver front end of a 1.25 Gb/s fibre-link transceiver o
 
 ## Results
 
-Schematic figures, every block on transistors, from `bash .ci/run` on a clean clone of commit b579f3c (2026-12-22) unless the row names another run. doc/corners.rst gives every row at every corner, and the run time of each bench. Everything not met yet is listed in signoff/pending.
+Schematic figures, every block on transistors, from `bash .ci/run` on a clean clone of commit 9cb5cf0 (2026-12-22) unless the row names another run. doc/corners.rst gives every row at every corner, and the run time of each bench. Everything not met yet is listed in signoff/pending.
 
 | Figure | Worst corner | Value | Limit |
 |---|---|---|---|
@@ -19,7 +19,7 @@ Schematic figures, every block on transistors, from `bash .ci/run` on a clean cl
 | Peaking | slow_hot | 0.06 dB | at most 1.5 dB |
 | Input noise | fast_cold | 29.2 pA/rtHz (open) | at most 20 pA/rtHz |
 | Input resistance at 100 MHz (stretch) | slow_cold | 47.6 ohm | at most 50 ohm |
-| Booster-loop phase margin | fast_cold | 70.4 deg | at least 45 deg |
+| Booster-loop phase margin | fast_cold | 70.8 deg | at least 45 deg |
 | Booster load saturation margin | slow_cold | -117 mV (open) | at least 100 mV |
 | Start-up to 0.25 mV | slow_hot | 39.4 cycles | at most 50 |
 | Comparator offset sigma, 20 samples | tt | 3.24 mV (open) | at most 2 mV |
@@ -38,6 +38,6 @@ The project needs the `signoff` command, which is installed on the design machin
 - Main job, the whole-circuit bench at typical: `make all && signoff sim signoff/florga.toml whole --corner tt`
 - Tests, as .ci/run calls them: `make test`
 
-On a machine with 8 cores CI took 11 min 42 s (the run of b579f3c above), most of it the four whole-circuit corners running side by side.
+On a machine with 8 cores CI took 10 min 9 s (the run of 9cb5cf0 above), most of it the four whole-circuit corners running side by side.
 
 .ci/run installs the Debian packages that the build needs (make, tcl and g++), and rsync for the lock copy, and then calls `make test`. xschem, ngspice, Verilator, `signoff` and the IHP SG13G2 PDK come with the design machine's image and are not installed by it.
