@@ -12,7 +12,7 @@ COSIM    := $(BUILD)/cosim/cal_settle50.so $(BUILD)/cosim/cal_settle2.so
 
 .PHONY: all netlist cosim stim clean test
 
-all: netlist cosim stim
+all: netlist cosim stim layout
 
 cosim: $(COSIM)
 
@@ -78,3 +78,24 @@ stim: $(BUILD)/stim/whole_prbs7.spice
 $(BUILD)/stim/whole_prbs7.spice: scripts/prbs7.tcl
 	@mkdir -p $(@D)
 	tclsh $< Iphoto vdd in 1.5e-6 800e-12 635 0 20e-6 100e-12 > $@
+
+# DRAWN CORE
+# The core's layout is drawn by layout/core.tcl. Its LVS netlist is the core of
+# spice/core.spice over copies of rgc and s2d without their estimated wire
+# loads, which the extraction replaces.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+layout: $(BUILD)/layout/core.gds $(BUILD)/netlist/core.spice
+
+$(BUILD)/layout/core.gds: layout/core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout.log 2>&1 < /dev/null
+	test -f $@
+
+$(BUILD)/netlist/core.spice: spice/core.spice $(BUILD)/netlist/rgc.spice $(BUILD)/netlist/s2d.spice
+	{ for cell in rgc s2d; do \
+	      sed -e '/cparasitic/d' -e "s/^\.subckt $$cell /.subckt core_$$cell /" $(BUILD)/netlist/$$cell.spice; \
+	  done; \
+	  sed -e 's/ rgc$$/ core_rgc/' -e 's/ s2d$$/ core_s2d/' spice/core.spice; } > $@
+	grep -q '^xrgc .* core_rgc$$' $@
+	grep -q '^xs2d .* core_s2d$$' $@
