@@ -55,9 +55,13 @@ $(BUILD)/netlist/rgc_break.spice: $(BUILD)/netlist/rgc.spice
 	     toupper($$1) == "XMB1" { $$3 = "gbreak" } { print }' $< > $@
 	grep -q '^XMB1 [^ ]* gbreak ' $@
 
-ifneq ($(wildcard cells/rgc.sch),)
-netlist: $(BUILD)/netlist/rgc_break.spice
-endif
+# The bias cell's replica loop is broken the same way, at the gate of M8.
+$(BUILD)/netlist/bias_break.spice: $(BUILD)/netlist/bias.spice
+	awk '/^\.subckt bias /{ $$2 = "bias_break"; $$0 = $$0 " gbreak" } \
+	     toupper($$1) == "XM8" { $$3 = "gbreak" } { print }' $< > $@
+	grep -q '^XM8 [^ ]* gbreak ' $@
+
+netlist: $(BUILD)/netlist/rgc_break.spice $(BUILD)/netlist/bias_break.spice
 
 # CONTROLLER FOR D_COSIM
 # vlnggen names its library after the first .v file, and there is none here, so
