@@ -103,3 +103,16 @@ $(BUILD)/netlist/core.spice: spice/core.spice $(BUILD)/netlist/rgc.spice $(BUILD
 	  sed -e 's/ rgc$$/ core_rgc/' -e 's/ s2d$$/ core_s2d/' spice/core.spice; } > $@
 	grep -q '^xrgc .* core_rgc$$' $@
 	grep -q '^xs2d .* core_s2d$$' $@
+
+# CROSSINGS
+# Each block's shortest bench once at the corners that the specification's
+# ranges allow beyond the sign-off four, beside slow_cold. Not run by CI; the
+# results are recorded in doc/crossings.rst.
+CROSSING_BENCHES := rgc_dc rgc_loop bias_loop chain_ac dac_step comp_offset tia_ac tia_noise startup
+CROSSING_CORNERS := slow_cold,fast_hot_low,slow_bcs,fast_wcs
+
+.PHONY: crossings
+crossings: all
+	signoff sim crossings/florga_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	    --samples 5 --out $(BUILD)/crossings -j 8 | tee $(BUILD)/crossings.log
+	cat $(BUILD)/crossings/spec/table.md
