@@ -23,7 +23,7 @@ xpa2 pa1p pa1n pa2p pa2n nbias vddc 0 postamp
 xob pa2p pa2n outp outn nbias vddc 0 outbuf
 
 * DAC AT MID CODE
-xdac vdd 0 0 0 0 0 s2dp s2dn pbias vddc 0 caldac
+xdac vdd 0 0 0 0 0 0 s2dp s2dn pbias vddc 0 caldac
 
 * COMPARATOR AND OUTPUT LOAD
 Cdiff outp outn 200f

@@ -10,19 +10,21 @@ Rib ibsrc ibias 1meg
 Cib ibsrc 0 0.5p
 xbias ibias nbias pbias vdd 0 bias
 
-* CODE
+* CODE AND HALF THROUGH THE KIT BUFFERS
 Vsel5 sel5 0 0
 Vsel4 sel4 0 0
 Vsel3 sel3 0 0
 Vsel2 sel2 0 0
 Vsel1 sel1 0 0
 Vsel0 sel0 0 0
-Bcode5 code5 0 v = v(vdd) * v(sel5)
-Bcode4 code4 0 v = v(vdd) * v(sel4)
-Bcode3 code3 0 v = v(vdd) * v(sel3)
-Bcode2 code2 0 v = v(vdd) * v(sel2)
-Bcode1 code1 0 v = v(vdd) * v(sel1)
-Bcode0 code0 0 v = v(vdd) * v(sel0)
+Vselh selh 0 0
+xbuf5 code5 sel5 vdd 0 sg13g2_buf_2
+xbuf4 code4 sel4 vdd 0 sg13g2_buf_2
+xbuf3 code3 sel3 vdd 0 sg13g2_buf_2
+xbuf2 code2 sel2 vdd 0 sg13g2_buf_2
+xbuf1 code1 sel1 vdd 0 sg13g2_buf_2
+xbuf0 code0 sel0 vdd 0 sg13g2_buf_2
+xbufh half selh vdd 0 sg13g2_buf_2
 
 * PAIR AND ITS NEXT STAGE
 * Both inputs sit at the rgc output level, so the pair adds no difference.
@@ -32,17 +34,24 @@ Rinr src inr 500
 xs2d inp inr outp outn nbias vdd 0 s2d
 xpa1 outp outn pa1p pa1n nbias vdd 0 postamp
 
-xdut code5 code4 code3 code2 code1 code0 outp outn pbias vdddac 0 caldac
+xdut code5 code4 code3 code2 code1 code0 half outp outn pbias vdddac 0 caldac
 
 .control
 set num_threads=1
 save all
 
-* CODE SWEEP
+* LOGIC HIGH
+op
+let vhigh = v(vdd)
+set vhigh = "$&vhigh"
+destroy all
+
+* CODE SWEEP, HALF LOW
 let codes = vector(64)
 let vdiff = vector(64)
 let vcm = vector(64)
 let idac = vector(64)
+let vhalf = vector(2)
 let k = 0
 while k < 64
   let c = k
@@ -50,7 +59,7 @@ while k < 64
   while b >= 0
     let weight = 2 ^ b
     if c >= weight
-      alter vsel$&b dc = 1
+      alter vsel$&b dc = $vhigh
       let c = c - weight
     else
       alter vsel$&b dc = 0
@@ -65,11 +74,35 @@ while k < 64
   let k = k + 1
 end
 
+* HALF STEP AT CODES 31 AND 32
+alter vsel5 dc = 0
+alter vsel4 dc = $vhigh
+alter vsel3 dc = $vhigh
+alter vsel2 dc = $vhigh
+alter vsel1 dc = $vhigh
+alter vsel0 dc = $vhigh
+alter vselh dc = $vhigh
+op
+let vhalf[0] = v(outp) - v(outn)
+destroy all
+alter vsel5 dc = $vhigh
+alter vsel4 dc = 0
+alter vsel3 dc = 0
+alter vsel2 dc = 0
+alter vsel1 dc = 0
+alter vsel0 dc = 0
+op
+let vhalf[1] = v(outp) - v(outn)
+destroy all
+
 * FIGURES
 let step_mv = 1000 * (vdiff[63] - vdiff[0]) / 63
 let range_mv = 1000 * (vdiff[63] - vdiff[0]) / 2
 let vdiff_31_mv = 1000 * vdiff[31]
 let vdiff_32_mv = 1000 * vdiff[32]
+let vdiff_31_half_mv = 1000 * vhalf[0]
+let half_step_mv = 1000 * (vhalf[1] - vdiff[32])
+let half_step_lsb = half_step_mv / step_mv
 let cm_shift_mv = 1000 * (vecmax(vcm) - vecmin(vcm))
 let dsteps = vector(63)
 let k = 0
@@ -80,6 +113,6 @@ end
 let dnl_worst_lsb = vecmax(abs(dsteps / (step_mv / 1000) - 1))
 let i_dac_ua = 1e6 * mean(idac)
 let vout_cm_v = vcm[32]
-print step_mv range_mv vdiff_31_mv vdiff_32_mv cm_shift_mv dnl_worst_lsb i_dac_ua vout_cm_v
+print step_mv range_mv vdiff_31_mv vdiff_32_mv vdiff_31_half_mv half_step_mv half_step_lsb cm_shift_mv dnl_worst_lsb i_dac_ua vout_cm_v
 .endc
 .end

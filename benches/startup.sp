@@ -21,7 +21,7 @@ Cpad in 0 150f
 Cload outp outn 200f
 
 * DAC at mid code, its inputs rising with the supply
-xdut in outp outn ibias clkin clk vdd 0 0 0 0 0 cmp vdd 0 florga
+xdut in outp outn ibias clkin clk vdd 0 0 0 0 0 0 cmp vdd 0 florga
 
 .option method=gear
 .control

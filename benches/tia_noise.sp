@@ -22,7 +22,7 @@ Cpad in 0 150f
 Cload outp outn 200f
 
 * DAC at mid code
-xdut in outp outn ibias clkin clk vdd 0 0 0 0 0 cmp vdd 0 florga
+xdut in outp outn ibias clkin clk vdd 0 0 0 0 0 0 cmp vdd 0 florga
 
 .control
 op

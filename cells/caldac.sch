@@ -10,8 +10,6 @@ T {8 uA copy of pbias} 60 -410 0 0 0.15 0.15 {}
 T {1:1 mirror} 60 -190 0 0 0.15 0.15 {}
 T {eight units, 1 uA each} 60 -80 0 0 0.15 0.15 {}
 T {wiring} 60 30 0 0 0.15 0.15 {}
-T {fixed unit, half-step shift} 60 140 0 0 0.15 0.15 {}
-T {always on, matches the bit switches} 60 250 0 0 0.15 0.15 {}
 T {BIT 0} 360 -480 0 0 0.3 0.3 {}
 T {1 unit, fingers of 2u, low Vdsat} 460 -410 0 0 0.15 0.15 {}
 T {code high steers to outp} 460 -300 0 0 0.15 0.15 {}
@@ -36,19 +34,26 @@ T {BIT 5} 2360 -480 0 0 0.3 0.3 {}
 T {32 units, fingers of 2u, low Vdsat} 2460 -410 0 0 0.15 0.15 {}
 T {code high steers to outp} 2460 -300 0 0 0.15 0.15 {}
 T {local inverter} 2460 -80 0 0 0.15 0.15 {}
-T {OUTPUT WIRING} 2760 -480 0 0 0.3 0.3 {}
-T {route to the s2d loads} 2860 -410 0 0 0.15 0.15 {}
+T {HALF STEP} 2760 -480 0 0 0.3 0.3 {}
+T {1 unit, matches bit 0} 2860 -410 0 0 0.15 0.15 {}
+T {half high steers to outp} 2860 -300 0 0 0.15 0.15 {}
+T {dump to vss while searching} 2860 -190 0 0 0.15 0.15 {}
+T {keeps the source saturated} 2860 -170 0 0 0.15 0.15 {}
+T {local inverter} 2860 -80 0 0 0.15 0.15 {}
+T {OUTPUT WIRING} 3160 -480 0 0 0.3 0.3 {}
+T {route to the s2d loads} 3260 -410 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=code[5]}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=code[4]}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=code[3]}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=code[2]}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=code[1]}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=code[0]}
-C {iopin.sym} -400 -160 0 0 {name=p7 lab=outp}
-C {iopin.sym} -400 -120 0 0 {name=p8 lab=outn}
-C {iopin.sym} -400 -80 0 0 {name=p9 lab=pbias}
-C {iopin.sym} -400 -40 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -400 0 0 0 {name=p11 lab=vss}
+C {iopin.sym} -400 -160 0 0 {name=p7 lab=half}
+C {iopin.sym} -400 -120 0 0 {name=p8 lab=outp}
+C {iopin.sym} -400 -80 0 0 {name=p9 lab=outn}
+C {iopin.sym} -400 -40 0 0 {name=p10 lab=pbias}
+C {iopin.sym} -400 0 0 0 {name=p11 lab=vdd}
+C {iopin.sym} -400 40 0 0 {name=p12 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M0 w=1.28u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=l1 lab=nref}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=pbias}
@@ -72,16 +77,6 @@ C {lab_pin.sym} 20 -70 0 1 {name=l16 lab=vdd}
 C {sg13g2_pr/cap_cpara.sym} 0 40 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 10 0 1 {name=l17 lab=pref}
 C {lab_pin.sym} 0 70 0 1 {name=l18 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M4 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 180 0 1 {name=l19 lab=sfix}
-C {lab_pin.sym} -20 150 0 0 {name=l20 lab=pref}
-C {lab_pin.sym} 20 120 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 20 150 0 1 {name=l22 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M5 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 1 {name=l23 lab=outn}
-C {lab_pin.sym} -20 260 0 0 {name=l24 lab=vss}
-C {lab_pin.sym} 20 230 0 1 {name=l25 lab=sfix}
-C {lab_pin.sym} 20 260 0 1 {name=l26 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MS0 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -370 0 1 {name=l27 lab=sb0}
 C {lab_pin.sym} 380 -400 0 0 {name=l28 lab=pref}
@@ -232,9 +227,34 @@ C {lab_pin.sym} 2420 10 0 1 {name=l143 lab=codeb5}
 C {lab_pin.sym} 2380 40 0 0 {name=l144 lab=code[5]}
 C {lab_pin.sym} 2420 70 0 1 {name=l145 lab=vss}
 C {lab_pin.sym} 2420 40 0 1 {name=l146 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2800 -400 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2800 -430 0 1 {name=l147 lab=outp}
-C {lab_pin.sym} 2800 -370 0 1 {name=l148 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2800 -290 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2800 -320 0 1 {name=l149 lab=outn}
-C {lab_pin.sym} 2800 -260 0 1 {name=l150 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=MSH w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -370 0 1 {name=l151 lab=sbh}
+C {lab_pin.sym} 2780 -400 0 0 {name=l152 lab=pref}
+C {lab_pin.sym} 2820 -430 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 2820 -400 0 1 {name=l154 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -290 0 0 {name=MPH w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -260 0 1 {name=l155 lab=outp}
+C {lab_pin.sym} 2780 -290 0 0 {name=l156 lab=halfb}
+C {lab_pin.sym} 2820 -320 0 1 {name=l157 lab=sbh}
+C {lab_pin.sym} 2820 -290 0 1 {name=l158 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -180 0 0 {name=MDH w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -150 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 2780 -180 0 0 {name=l160 lab=half}
+C {lab_pin.sym} 2820 -210 0 1 {name=l161 lab=sbh}
+C {lab_pin.sym} 2820 -180 0 1 {name=l162 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -70 0 0 {name=MIH w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -40 0 1 {name=l163 lab=halfb}
+C {lab_pin.sym} 2780 -70 0 0 {name=l164 lab=half}
+C {lab_pin.sym} 2820 -100 0 1 {name=l165 lab=vdd}
+C {lab_pin.sym} 2820 -70 0 1 {name=l166 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 40 0 0 {name=MJH w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 10 0 1 {name=l167 lab=halfb}
+C {lab_pin.sym} 2780 40 0 0 {name=l168 lab=half}
+C {lab_pin.sym} 2820 70 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 2820 40 0 1 {name=l170 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3200 -400 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 3200 -430 0 1 {name=l147 lab=outp}
+C {lab_pin.sym} 3200 -370 0 1 {name=l148 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3200 -290 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 3200 -320 0 1 {name=l149 lab=outn}
+C {lab_pin.sym} 3200 -260 0 1 {name=l150 lab=vss}

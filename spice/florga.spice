@@ -2,7 +2,7 @@
 
 .include core.spice
 
-.subckt florga in outp outn ibias clkin clk code5 code4 code3 code2 code1 code0 cmp vdd vss
+.subckt florga in outp outn ibias clkin clk code5 code4 code3 code2 code1 code0 half cmp vdd vss
 
 * BIAS AND CORE
 xbias ibias nbias pbias vdd vss bias
@@ -15,7 +15,7 @@ xpa2 pa1p pa1n pa2p pa2n nbias vdd vss postamp
 xbuf pa2p pa2n outp outn nbias vdd vss outbuf
 
 * OFFSET CALIBRATION
-xdac dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 s2dp s2dn pbias vdd vss caldac
+xdac dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dhalf s2dp s2dn pbias vdd vss caldac
 * inputs crossed, so that cmp is high for a positive output after the inverter
 xcomp outn outp clk cmpraw vdd vss comp
 xcmpinv cmp cmpraw vdd vss sg13g2_inv_1
@@ -28,6 +28,7 @@ xcode3 dcode3 code3 vdd vss sg13g2_buf_2
 xcode2 dcode2 code2 vdd vss sg13g2_buf_2
 xcode1 dcode1 code1 vdd vss sg13g2_buf_2
 xcode0 dcode0 code0 vdd vss sg13g2_buf_2
+xhalf dhalf half vdd vss sg13g2_buf_2
 
 * ESTIMATED WIRING
 xwdacp s2dp vss cparasitic c=15f
