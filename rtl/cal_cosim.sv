@@ -5,14 +5,15 @@
 
 module cal_cosim (
     input  logic [2:0] stimulus,  // clk, rst_n, cmp
-    output logic [7:0] response   // code[5:0], busy, done
+    output logic [8:0] response   // code[5:0], half, busy, done
 );
 
     cal_ctrl #(.SETTLE_CYCLES(`SETTLE_CYCLES)) controller (
         .clk  (stimulus[2]),
         .rst_n(stimulus[1]),
         .cmp  (stimulus[0]),
-        .code (response[7:2]),
+        .code (response[8:3]),
+        .half (response[2]),
         .busy (response[1]),
         .done (response[0])
     );

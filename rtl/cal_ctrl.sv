@@ -6,6 +6,7 @@ module cal_ctrl #(
     input  logic       rst_n,
     input  logic       cmp,    // high when the output is positive
     output logic [5:0] code,
+    output logic       half,   // one-unit step into the positive side
     output logic       busy,
     output logic       done
 );
@@ -31,6 +32,7 @@ module cal_ctrl #(
             settle_count <= '0;
             bit_index    <= 3'd5;
             code         <= '0;
+            half         <= 1'b0;
             busy         <= 1'b0;
             done         <= 1'b0;
         end else begin
@@ -58,8 +60,12 @@ module cal_ctrl #(
                     end
                 end
 
+                // The search leaves the output between -2u and 0, so one more
+                // unit centres the residual on zero. It stays off during the
+                // search, where it would only add to the offset.
                 FINISHED: begin
                     busy <= 1'b0;
+                    half <= 1'b1;
                     done <= 1'b1;
                 end
 
