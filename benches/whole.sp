@@ -22,31 +22,37 @@ Cdiode in 0 0.25p
 Cpad in 0 150f
 Cload outp outn 200f
 
-xdut in outp outn ibias clkin clk code5 code4 code3 code2 code1 code0 cmp vdd 0 florga
+xdut in outp outn ibias clkin clk code5 code4 code3 code2 code1 code0 half cmp vdd 0 florga
 
 * CONTROLLER
 abin [clk rst cmp] [dclk drst dcmp] bridge_in
 .model bridge_in adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=20p fall_delay=20p
-acal [dclk drst dcmp] [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dbusy ddone] null controller
+acal [dclk drst dcmp] [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dhalf dbusy ddone] null controller
 .model controller d_cosim simulation="$ROOT/build/cosim/cal_settle50.so" delay=50p
-about [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dbusy ddone] [code5 code4 code3 code2 code1 code0 busy done] bridge_out
+about [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dhalf dbusy ddone] [code5 code4 code3 code2 code1 code0 half busy done] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p input_load=1f
 
 
 .control
+save outp outn vdd vsup vsup#branch busy done xdut.vref
 tran 10p 2.02u
 let last = length(time) - 1
-let half = v(vdd)[last]/2
-meas tran tbusy when v(busy)=$&half rise=1
-meas tran tdone when v(done)=$&half rise=1
+let vmid = v(vdd)[last]/2
+meas tran tbusy when v(busy)=$&vmid rise=1
+meas tran tdone when v(done)=$&vmid rise=1
 let cal_cycles = (tdone - tbusy)/20e-9
 print cal_cycles
 
-* mean supply power over the whole run, and the offset left after calibration in the dark
+* Power is averaged from done to the end of the run, so the supply ramp and
+* the charging of the filters are left out.
 let supply_power = -v(vsup)*i(vsup)
-meas tran power_avg avg supply_power from=0 to=2.02e-6
+meas tran power_avg avg supply_power from=$&tdone to=2.02e-6
+let power_from_ns = tdone*1e9
+print power_from_ns
 let power_mw = power_avg*1e3
 print power_mw
+
+* offset left after calibration in the dark
 let eye = v(outp)-v(outn)
 meas tran residual find eye at=1.49e-6
 let residual_mv = residual*1e3
