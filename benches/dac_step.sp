@@ -1,4 +1,4 @@
-* caldac step, range, mid codes and common mode
+* caldac step, range, mid codes, half step and common mode
 .param vdd=1.2
 
 * SUPPLY AND BIAS
@@ -10,14 +10,18 @@ Rib ibsrc ibias 1meg
 Cib ibsrc 0 0.5p
 xbias ibias nbias pbias vdd 0 bias
 
-* CODE AND HALF THROUGH THE KIT BUFFERS
-Vsel5 sel5 0 0
-Vsel4 sel4 0 0
-Vsel3 sel3 0 0
-Vsel2 sel2 0 0
-Vsel1 sel1 0 0
-Vsel0 sel0 0 0
-Vselh selh 0 0
+* CODE COUNTER AND HALF THROUGH THE KIT BUFFERS
+* The codes are stepped in one transient, one code every 20 ns, and half rises
+* after the first count. A fresh operating point for each code needs gmin
+* stepping at slow_hot once the buffers are in, and some end far from any
+* physical state.
+Vsel0 sel0 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
+Vsel1 sel1 0 pulse(0 {vdd} 40n 100p 100p 39.9n 80n)
+Vsel2 sel2 0 pulse(0 {vdd} 80n 100p 100p 79.9n 160n)
+Vsel3 sel3 0 pulse(0 {vdd} 160n 100p 100p 159.9n 320n)
+Vsel4 sel4 0 pulse(0 {vdd} 320n 100p 100p 319.9n 640n)
+Vsel5 sel5 0 pulse(0 {vdd} 640n 100p 100p 639.9n 1280n)
+Vselh selh 0 pulse(0 {vdd} 1280n 100p 100p 2560n 5120n)
 xbuf5 code5 sel5 vdd 0 sg13g2_buf_2
 xbuf4 code4 sel4 vdd 0 sg13g2_buf_2
 xbuf3 code3 sel3 vdd 0 sg13g2_buf_2
@@ -38,71 +42,42 @@ xdut code5 code4 code3 code2 code1 code0 half outp outn pbias vdddac 0 caldac
 
 .control
 set num_threads=1
-save all
+save outp outn vidac#branch
+tran 0.1n 2.56u
+let vd_t = v(outp) - v(outn)
+let vc_t = (v(outp) + v(outn)) / 2
+let id_t = i(vidac)
+linearize vd_t vc_t id_t
 
-* LOGIC HIGH
-op
-let vhigh = v(vdd)
-set vhigh = "$&vhigh"
-destroy all
-
-* CODE SWEEP, HALF LOW
-let codes = vector(64)
+* READ EACH CODE
+* Each code is read 2 ns before the next edge, on the 0.1 ns grid of the
+* linearized plot. Codes 0 to 63 come with half low and again with half high.
 let vdiff = vector(64)
+let vhalf = vector(64)
 let vcm = vector(64)
 let idac = vector(64)
-let vhalf = vector(2)
 let k = 0
-while k < 64
-  let c = k
-  let b = 5
-  while b >= 0
-    let weight = 2 ^ b
-    if c >= weight
-      alter vsel$&b dc = $vhigh
-      let c = c - weight
-    else
-      alter vsel$&b dc = 0
-    end
-    let b = b - 1
+while k < 128
+  let index = (k + 1) * 200 - 20
+  if k < 64
+    let vdiff[k] = vd_t[index]
+    let vcm[k] = vc_t[index]
+    let idac[k] = id_t[index]
+  else
+    let vhalf[k - 64] = vd_t[index]
   end
-  op
-  let vdiff[k] = v(outp) - v(outn)
-  let vcm[k] = (v(outp) + v(outn)) / 2
-  let idac[k] = i(vidac)
-  destroy all
   let k = k + 1
 end
-
-* HALF STEP AT CODES 31 AND 32
-alter vsel5 dc = 0
-alter vsel4 dc = $vhigh
-alter vsel3 dc = $vhigh
-alter vsel2 dc = $vhigh
-alter vsel1 dc = $vhigh
-alter vsel0 dc = $vhigh
-alter vselh dc = $vhigh
-op
-let vhalf[0] = v(outp) - v(outn)
-destroy all
-alter vsel5 dc = $vhigh
-alter vsel4 dc = 0
-alter vsel3 dc = 0
-alter vsel2 dc = 0
-alter vsel1 dc = 0
-alter vsel0 dc = 0
-op
-let vhalf[1] = v(outp) - v(outn)
-destroy all
 
 * FIGURES
 let step_mv = 1000 * (vdiff[63] - vdiff[0]) / 63
 let range_mv = 1000 * (vdiff[63] - vdiff[0]) / 2
 let vdiff_31_mv = 1000 * vdiff[31]
 let vdiff_32_mv = 1000 * vdiff[32]
-let vdiff_31_half_mv = 1000 * vhalf[0]
-let half_step_mv = 1000 * (vhalf[1] - vdiff[32])
+let vdiff_31_half_mv = 1000 * vhalf[31]
+let half_step_mv = 1000 * (vhalf[32] - vdiff[32])
 let half_step_lsb = half_step_mv / step_mv
+let half_spread_lsb = (vecmax(vhalf - vdiff) - vecmin(vhalf - vdiff)) / (step_mv / 1000)
 let cm_shift_mv = 1000 * (vecmax(vcm) - vecmin(vcm))
 let dsteps = vector(63)
 let k = 0
@@ -113,6 +88,6 @@ end
 let dnl_worst_lsb = vecmax(abs(dsteps / (step_mv / 1000) - 1))
 let i_dac_ua = 1e6 * mean(idac)
 let vout_cm_v = vcm[32]
-print step_mv range_mv vdiff_31_mv vdiff_32_mv vdiff_31_half_mv half_step_mv half_step_lsb cm_shift_mv dnl_worst_lsb i_dac_ua vout_cm_v
+print step_mv range_mv vdiff_31_mv vdiff_32_mv vdiff_31_half_mv half_step_mv half_step_lsb half_spread_lsb cm_shift_mv dnl_worst_lsb i_dac_ua vout_cm_v
 .endc
 .end
