@@ -15,7 +15,7 @@ xdut ibias nbias pbias vdd 0 gbreak bias_break
 * the input stage and the DAC at mid code, as in the front end
 xrgc in vrgc nbias pbias vdd 0 rgc
 Cpd in 0 0.4p
-xdac vdd 0 0 0 0 0 dacp dacn pbias vdd 0 caldac
+xdac vdd 0 0 0 0 0 0 dacp dacn pbias vdd 0 caldac
 Rdacp vdd dacp 700
 Rdacn vdd dacn 700
 

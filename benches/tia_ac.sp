@@ -22,7 +22,7 @@ Cdiode in 0 0.25p
 Cpad in 0 150f
 Cload outp outn 200f
 
-* DAC at mid code, so that its sources load both sides alike
+* DAC at mid code with the half step off, one unit from balance
 xdut in outp outn ibias clkin clk vdd 0 0 0 0 0 0 cmp vdd 0 florga
 
 .control
