@@ -55,8 +55,25 @@ $(BUILD)/netlist/rgc_break.spice: $(BUILD)/netlist/rgc.spice
 	     toupper($$1) == "XMB1" { $$3 = "gbreak" } { print }' $< > $@
 	grep -q '^XMB1 [^ ]* gbreak ' $@
 
+# THRESHOLD REPLICAS OF RGC
+# rgc_dc reads each device's threshold from a copy with its drain on its source,
+# so no current flows and the copy sits at the device's own gate and body bias.
+# The copies take their sizes from the rgc netlist and their nodes from the
+# xdut line of rgc_dc, so they follow the schematic.
+$(BUILD)/netlist/rgc_replicas.spice: $(BUILD)/netlist/rgc.spice benches/rgc_dc.sp
+	awk 'FNR == NR { if ($$1 == "xdut" && $$NF == "rgc") for (i = 2; i < NF; i++) bench[i - 1] = $$i; next } \
+	     $$1 == ".subckt" { for (i = 3; i <= NF; i++) port[$$i] = bench[i - 2]; next } \
+	     function node(name) { return (name in port) ? port[name] : "xdut." name } \
+	     $$6 ~ /^sg13_lv_[np]mos$$/ { line = "xrep_" tolower(substr($$1, 2)) " " node($$4) " " node($$3) " " node($$4) " " node($$5) " " $$6; \
+	         for (i = 7; i <= NF; i++) if ($$i !~ /^m=/) line = line " " $$i; print line } \
+	     toupper($$1) == "XRD" { line = "xrep_rd rrep 0 0 " $$5; \
+	         for (i = 6; i <= NF; i++) if ($$i ~ /^[wl]=/) line = line " " $$i; print line }' \
+	    benches/rgc_dc.sp $< > $@
+	grep -q '^xrep_m1 ' $@
+	grep -q '^xrep_rd ' $@
+
 ifneq ($(wildcard cells/rgc.sch),)
-netlist: $(BUILD)/netlist/rgc_break.spice
+netlist: $(BUILD)/netlist/rgc_break.spice $(BUILD)/netlist/rgc_replicas.spice
 endif
 
 # CONTROLLER FOR D_COSIM
