@@ -48,12 +48,15 @@ test: all
 
 # LOOP-BREAK COPY OF RGC
 # The stability bench needs the booster gate in series with its probe, so this
-# copy takes the gate of MB1 out to an extra port. It is made from the rgc netlist
-# and used by rgc_loop alone.
+# copy takes the gate of MB1 out to an extra port. It also reads M1's drain
+# current through a zero-volt source for the input pole pair. It is made from
+# the rgc netlist and used by rgc_loop alone.
 $(BUILD)/netlist/rgc_break.spice: $(BUILD)/netlist/rgc.spice
 	awk '/^\.subckt rgc /{ $$2 = "rgc_break"; $$0 = $$0 " gbreak" } \
-	     toupper($$1) == "XMB1" { $$3 = "gbreak" } { print }' $< > $@
+	     toupper($$1) == "XMB1" { $$3 = "gbreak" } \
+	     toupper($$1) == "XM1" { print "Vm1drain " $$2 " m1drain 0"; $$2 = "m1drain" } { print }' $< > $@
 	grep -q '^XMB1 [^ ]* gbreak ' $@
+	grep -q '^XM1 m1drain ' $@
 
 # THRESHOLD REPLICAS OF RGC
 # rgc_dc reads each device's threshold from a copy with its drain on its source,

@@ -22,6 +22,9 @@ xs2d vrgc vref s2dp s2dn nbias vdd 0 s2d
 Vinj xdut.gb1 gbreak dc 0 ac 1
 Iinj 0 gbreak dc 0 ac 0
 
+* PHOTOCURRENT FOR THE INPUT POLE PAIR
+Iph 0 in dc 0 ac 0
+
 .control
 ac dec 40 1e6 1e11
 let tv = -v(xdut.gb1)/v(gbreak)
@@ -42,6 +45,29 @@ if ugf > 0
   let pm_deg = 180 + phu
   let t0_db = tmag[0]
   print pm_deg ugf_mhz t0_db
+end
+
+* INPUT POLE PAIR
+* M1's drain current over the photocurrent leaves out the vrgc pole and acts as
+* a second-order low-pass. Its phase lag reaches 90 degrees at the pair's
+* natural frequency, where the gain over its 100 MHz value equals Q. Other
+* poles add lag, so the frequency read is a little low and Q a little high.
+alter Iinj ac = 0
+alter Iph ac = 1
+ac dec 100 1e7 3e10
+let hm1 = -i(v.xdut.vm1drain)
+let hm1_mag = mag(hm1)
+let hm1_ph = 180/pi*cph(hm1)
+meas ac h_mid find hm1_mag at=100e6
+meas ac f_pair when hm1_ph=-90
+if f_pair > 0
+  meas ac h_pair find hm1_mag at=f_pair
+  let pole_pair_ghz = f_pair/1e9
+  let pole_pair_q = h_pair/h_mid
+  let m1_share_pct = 100*h_mid
+  print pole_pair_ghz pole_pair_q m1_share_pct
+else
+  echo rgc_loop: input pole pair not found
 end
 .endc
 .end
