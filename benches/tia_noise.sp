@@ -34,7 +34,7 @@ let zt_mid = mag(v(outp) - v(outn))
 * OUTPUT NOISE TO 800 MHZ
 * The comparator is idle in reset here; ngspice has no periodic noise
 * analysis, so its sampling noise is not part of this figure.
-noise v(outp, outn) iin dec 40 1e6 800e6 0
+noise v(outp, outn) iin dec 40 1e6 800e6 1000
 setplot noise2
 let vn_out = onoise_total
 if ac1.zt_mid > 0 and vn_out > 0
@@ -44,5 +44,13 @@ if ac1.zt_mid > 0 and vn_out > 0
 else
   echo tia_noise: noise or transimpedance measurement failed
 end
+
+* LARGEST CONTRIBUTORS
+* The summary holds one integrated vector per device and per noise part, too
+* many to rank here, so scripts/noise_share.tcl ranks them from a raw file.
+* ngspice substitutes the backquoted path before the shell runs.
+set filetype=ascii
+write tia_noise_parts.raw
+shell tclsh `git rev-parse --show-toplevel`/scripts/noise_share.tcl tia_noise_parts.raw 3
 .endc
 .end

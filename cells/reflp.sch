@@ -6,7 +6,7 @@ S {}
 E {}
 T {LOW PASS} -40 -300 0 0 0.3 0.3 {}
 T {20 kohm, no DC current} 40 -220 0 0 0.15 0.15 {}
-T {3.25 pF, tau 65 ns, 80 ns at slow_hot} 40 -80 0 0 0.15 0.15 {}
+T {3.25 pF, tau about 65 ns} 40 -80 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=out}
 C {iopin.sym} -400 -220 0 0 {name=p3 lab=vss}

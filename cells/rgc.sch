@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {COMMON GATE AND LOAD} -40 -380 0 0 0.3 0.3 {}
-T {RD about 1 kohm, 0.33 V drop} 40 -300 0 0 0.15 0.15 {}
+T {RD about 950 ohm, 0.32 V drop} 40 -300 0 0 0.15 0.15 {}
 T {least gate area for the drop} 40 -160 0 0 0.15 0.15 {}
-T {about 0.33 mA, low gate for ML1} 40 -140 0 0 0.15 0.15 {}
-T {sink, about 700 ohm} 40 0 0 0 0.15 0.15 {}
+T {about 0.34 mA, low gate for ML1} 40 -140 0 0 0.15 0.15 {}
+T {sink, about 650 ohm} 40 0 0 0 0.15 0.15 {}
 T {FIRST BOOSTER} 360 -380 0 0 0.3 0.3 {}
-T {150 uA, Vov near 0.14 V} 440 -300 0 0 0.15 0.15 {}
+T {225 uA, Vov near 0.14 V} 440 -300 0 0 0.15 0.15 {}
 T {short channel, higher threshold} 440 -160 0 0 0.15 0.15 {}
 T {gm raised with ML1} 440 -140 0 0 0.15 0.15 {}
 T {LEVEL SHIFT} 760 -380 0 0 0.3 0.3 {}
@@ -24,7 +24,7 @@ T {small, keeps its share low} 1240 0 0 0 0.15 0.15 {}
 T {PBIAS LOW PASS} -40 220 0 0 0.3 0.3 {}
 T {about 5 MHz, keeps bias noise out of band} 40 300 0 0 0.15 0.15 {}
 T {ML1 BIAS} 560 220 0 0 0.3 0.3 {}
-T {nbias copy, 50 uA} 640 440 0 0 0.15 0.15 {}
+T {nbias copy, 75 uA} 640 440 0 0 0.15 0.15 {}
 T {1:3 to ML1, same density} 640 300 0 0 0.15 0.15 {}
 T {about 5 MHz like pbias} 840 300 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=in}

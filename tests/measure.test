@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts eye_count.tcl]
 source [file join $root scripts settle_count.tcl]
+source [file join $root scripts noise_share.tcl]
 
 # SYNTHETIC TRACES
 # A trace of the burst as it leaves the chain: each bit held for one period,
@@ -153,5 +154,79 @@ test settle-command {the command exits non-zero on a missing file} -body {
 test settle-command-number {the command exits non-zero on a garbled number} -body {
     exec tclsh [file join $root scripts settle_count.tcl] /nonexistent 0.25x 20e-9 200e-9
 } -returnCodes error -match glob -result {*not a positive number*}
+
+# NOISE SUMMARY
+# An ascii raw file of the integrated noise plot, one point, named vectors
+# with their values in the given order.
+proc noise_rounded {ranked} {
+    lmap entry $ranked {list [lindex $entry 0] [format %.1f [lindex $entry 1]]}
+}
+
+proc noise_raw {path entries} {
+    set stream [open $path w]
+    puts $stream "Title: test\nPlotname: Integrated Noise\nFlags: real"
+    puts $stream "No. Variables: [expr {[llength $entries] / 2}]\nNo. Points: 1\nVariables:"
+    set index 0
+    foreach {name value} $entries {
+        puts $stream "\t$index\t$name\tvoltage"
+        incr index
+    }
+    puts $stream "Values:"
+    set first 1
+    foreach {name value} $entries {
+        puts $stream [expr {$first ? " 0\t$value" : "\t$value"}]
+        set first 0
+    }
+    close $stream
+    return $path
+}
+
+set noise_parts {
+    v(onoise_total) 1.0
+    v(onoise_total_n.xdut.xm1.nsg13_lv_nmos) 0.6
+    v(onoise_total_n.xdut.xm1.nsg13_lv_nmos_flicker) 0.5
+    {v(onoise_total_n.xdut.xrd.nr1_body thermal noise)} 0.7
+    v(onoise_total_n.xdut.xrd.nr1) 0.8
+}
+
+test noise-shares {device shares are power ratios, parts left out} -body {
+    set raw [noise_raw [makeFile {} noise_a.raw] $noise_parts]
+    lassign [noise::read $raw] names values
+    noise_rounded [noise::shares $names $values]
+} -result {{xdut.xrd 64.0} {xdut.xm1 36.0}}
+
+test noise-order {the ranking does not follow the file order} -body {
+    set swapped [concat [lrange $noise_parts 0 1] [lrange $noise_parts 6 9] [lrange $noise_parts 2 5]]
+    set swapped [string map {0.6 0.8 0.8 0.6} $swapped]
+    set raw [noise_raw [makeFile {} noise_b.raw] $swapped]
+    lassign [noise::read $raw] names values
+    noise_rounded [noise::shares $names $values]
+} -result {{xdut.xm1 64.0} {xdut.xrd 36.0}}
+
+test noise-no-total {a summary without the total fails} -body {
+    set raw [noise_raw [makeFile {} noise_c.raw] [lrange $noise_parts 2 end]]
+    lassign [noise::read $raw] names values
+    noise::shares $names $values
+} -returnCodes error -match glob -result {*no positive onoise_total*}
+
+test noise-garbled {a raw file with a garbled value fails} -body {
+    set raw [noise_raw [makeFile {} noise_d.raw] [lreplace $noise_parts 3 3 0.6x]]
+    noise::read $raw
+} -returnCodes error -match glob -result {*garbled value*}
+
+test noise-short {a raw file cut short fails} -body {
+    set raw [noise_raw [makeFile {} noise_e.raw] $noise_parts]
+    set stream [open $raw r]
+    set text [read $stream]
+    close $stream
+    set stream [open $raw w]
+    puts -nonewline $stream [string range $text 0 end-10]
+    close $stream
+    noise::read $raw
+} -returnCodes error -match glob -result {*no complete noise summary*}
+
+test noise-command {the command exits non-zero on a missing file} -body {
+    exec tclsh [file join $root scripts noise_share.tcl] /nonexistent 3
+} -returnCodes error -match glob -result {*no raw file*}
 
 cleanupTests
