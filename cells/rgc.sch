@@ -10,7 +10,7 @@ T {least gate area for the drop} 40 -160 0 0 0.15 0.15 {}
 T {about 0.34 mA, low gate for ML1} 40 -140 0 0 0.15 0.15 {}
 T {sink, about 650 ohm} 40 0 0 0 0.15 0.15 {}
 T {FIRST BOOSTER} 360 -380 0 0 0.3 0.3 {}
-T {225 uA, Vov near 0.14 V} 440 -300 0 0 0.15 0.15 {}
+T {300 uA, Vov near 0.14 V} 440 -300 0 0 0.15 0.15 {}
 T {short channel, higher threshold} 440 -160 0 0 0.15 0.15 {}
 T {gm raised with ML1} 440 -140 0 0 0.15 0.15 {}
 T {LEVEL SHIFT} 760 -380 0 0 0.3 0.3 {}
@@ -24,7 +24,7 @@ T {small, keeps its share low} 1240 0 0 0 0.15 0.15 {}
 T {PBIAS LOW PASS} -40 220 0 0 0.3 0.3 {}
 T {about 5 MHz, keeps bias noise out of band} 40 300 0 0 0.15 0.15 {}
 T {ML1 BIAS} 560 220 0 0 0.3 0.3 {}
-T {nbias copy, 75 uA} 640 440 0 0 0.15 0.15 {}
+T {nbias copy, 100 uA} 640 440 0 0 0.15 0.15 {}
 T {1:3 to ML1, same density} 640 300 0 0 0.15 0.15 {}
 T {about 5 MHz like pbias} 840 300 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=in}
@@ -50,12 +50,12 @@ C {lab_pin.sym} -150 70 0 1 {name=l10 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -150 -260 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} -150 -290 0 1 {name=l11 lab=vrgc}
 C {lab_pin.sym} -150 -230 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -260 0 0 {name=ML1 l=0.3u w=81u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -260 0 0 {name=ML1 l=0.3u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -290 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 380 -260 0 0 {name=l14 lab=pl1}
 C {lab_pin.sym} 420 -230 0 1 {name=l15 lab=g1}
 C {lab_pin.sym} 420 -260 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -120 0 0 {name=MB1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -120 0 0 {name=MB1 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -150 0 1 {name=l17 lab=g1}
 C {lab_pin.sym} 380 -120 0 0 {name=l18 lab=gb1}
 C {lab_pin.sym} 420 -90 0 1 {name=l19 lab=vss}
@@ -96,12 +96,12 @@ C {lab_pin.sym} 0 350 0 1 {name=l48 lab=pbf}
 C {sg13g2_pr/cap_cmim.sym} 200 320 0 0 {name=CPB model=cap_cmim w=32.5e-6 l=32.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 290 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 200 350 0 1 {name=l50 lab=pbf}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 320 0 0 {name=MDL l=0.3u w=27u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 320 0 0 {name=MDL l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 290 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 580 320 0 0 {name=l52 lab=pdl}
 C {lab_pin.sym} 620 350 0 1 {name=l53 lab=pdl}
 C {lab_pin.sym} 620 320 0 1 {name=l54 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 460 0 0 {name=MNL l=0.5u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 460 0 0 {name=MNL l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 430 0 1 {name=l55 lab=pdl}
 C {lab_pin.sym} 580 460 0 0 {name=l56 lab=nbias}
 C {lab_pin.sym} 620 490 0 1 {name=l57 lab=vss}
