@@ -33,7 +33,8 @@ let zt_mid = mag(v(outp) - v(outn))
 
 * OUTPUT NOISE TO 800 MHZ
 * The comparator is idle in reset here; ngspice has no periodic noise
-* analysis, so its sampling noise is not part of this figure.
+* analysis, so its sampling noise is not part of this figure. The last
+* argument, above the point count, adds each device's integrated noise.
 noise v(outp, outn) iin dec 40 1e6 800e6 1000
 setplot noise2
 let vn_out = onoise_total
@@ -51,6 +52,6 @@ end
 * ngspice substitutes the backquoted path before the shell runs.
 set filetype=ascii
 write tia_noise_parts.raw
-shell tclsh `git rev-parse --show-toplevel`/scripts/noise_share.tcl tia_noise_parts.raw 3
+shell tclsh `git rev-parse --show-toplevel`/scripts/noise_share.tcl tia_noise_parts.raw 3 bias=xdut.xbias.
 .endc
 .end

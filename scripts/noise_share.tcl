@@ -1,9 +1,10 @@
 #!/usr/bin/env tclsh
 # Ranks the devices of an ngspice .noise summary by their share of the output noise power.
-#   tclsh noise_share.tcl RAW_FILE COUNT
+#   tclsh noise_share.tcl RAW_FILE COUNT [GROUP=PREFIX ...]
 # RAW_FILE is the noise2 plot written by 'write' with filetype=ascii. Each
 # device's integrated noise is a vector v(onoise_total_<device>), and its parts
 # (flicker, body, ...) are vectors with a further '_<part>' on that name.
+# Each GROUP prints the summed share of the devices under an instance prefix.
 
 namespace eval noise {}
 
@@ -92,6 +93,17 @@ proc noise::shares {names values} {
     return [lsort -real -decreasing -index 1 $ranked]
 }
 
+# Summed percent of the ranked devices whose path starts with prefix
+proc noise::group {ranked prefix} {
+    set sum 0.0
+    foreach entry $ranked {
+        if {[string match ${prefix}* [lindex $entry 0]]} {
+            set sum [expr {$sum + [lindex $entry 1]}]
+        }
+    }
+    return $sum
+}
+
 # Instance path of an ngspice device name (n.xdut.xm1.nsg13_lv_nmos to xdut.xm1)
 proc noise::instance {device} {
     if {[regexp {^[a-z]\.(.+)\.[^.]+$} $device -> path]} {
@@ -101,8 +113,10 @@ proc noise::instance {device} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "noise_share.tcl"} {
-    if {[llength $argv] != 2 || ![string is integer -strict [lindex $argv 1]] || [lindex $argv 1] < 1} {
-        puts stderr "usage: noise_share.tcl RAW_FILE COUNT"
+    set groups [lrange $argv 2 end]
+    if {[llength $argv] < 2 || ![string is integer -strict [lindex $argv 1]] || [lindex $argv 1] < 1
+            || [lsearch -not -regexp $groups {^\w+=\S+$}] >= 0} {
+        puts stderr {usage: noise_share.tcl RAW_FILE COUNT [GROUP=PREFIX ...]}
         exit 2
     }
     lassign $argv path count
@@ -125,4 +139,8 @@ if {[info exists argv0] && [file tail $argv0] eq "noise_share.tcl"} {
         puts [format "noise_share%d_pct = %.2f" $index $percent]
     }
     puts [format "noise_sum_pct = %.2f" $sum]
+    foreach group $groups {
+        lassign [split $group =] name prefix
+        puts [format "noise_%s_pct = %.2f" $name [noise::group $ranked $prefix]]
+    }
 }

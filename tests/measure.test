@@ -203,6 +203,11 @@ test noise-order {the ranking does not follow the file order} -body {
     noise_rounded [noise::shares $names $values]
 } -result {{xdut.xm1 64.0} {xdut.xrd 36.0}}
 
+test noise-group {a group sums the shares under its prefix only} -body {
+    set ranked {{xdut.xbias.xm9 12.5} {xdut.xcore.xm1 50.0} {xdut.xbias.xm8 7.5}}
+    list [noise::group $ranked xdut.xbias.] [noise::group $ranked xdut.xcomp.]
+} -result {20.0 0.0}
+
 test noise-no-total {a summary without the total fails} -body {
     set raw [noise_raw [makeFile {} noise_c.raw] [lrange $noise_parts 2 end]]
     lassign [noise::read $raw] names values
