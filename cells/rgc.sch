@@ -14,8 +14,8 @@ T {300 uA, Vov near 0.14 V} 440 -300 0 0 0.15 0.15 {}
 T {short channel, higher threshold} 440 -160 0 0 0.15 0.15 {}
 T {gm raised with ML1} 440 -140 0 0 0.15 0.15 {}
 T {LEVEL SHIFT} 760 -380 0 0 0.3 0.3 {}
-T {pbias copy, 25 uA} 840 -300 0 0 0.15 0.15 {}
-T {0.25 V, same rppd as the bias replica} 840 -160 0 0 0.15 0.15 {}
+T {pbias copy, 28 uA} 840 -300 0 0 0.15 0.15 {}
+T {0.28 V, same rppd as the bias replica} 840 -160 0 0 0.15 0.15 {}
 T {corner near 5 MHz with RLS} 990 -160 0 0 0.15 0.15 {}
 T {SECOND BOOSTER AND RETURN} 1160 -380 0 0 0.3 0.3 {}
 T {sole load, sets gp and A2} 1440 -300 0 0 0.15 0.15 {}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 420 -120 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 550 -120 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 550 -150 0 1 {name=l21 lab=g1}
 C {lab_pin.sym} 550 -90 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -260 0 0 {name=MLS l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -260 0 0 {name=MLS l=0.5u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -290 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 780 -260 0 0 {name=l24 lab=pbf}
 C {lab_pin.sym} 820 -230 0 1 {name=l25 lab=gb1}
