@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {COMMON GATE AND LOAD} -40 -380 0 0 0.3 0.3 {}
-T {RD about 950 ohm, 0.32 V drop} 40 -300 0 0 0.15 0.15 {}
+T {RD about 950 ohm, 0.29 V drop} 40 -300 0 0 0.15 0.15 {}
 T {least gate area for the drop} 40 -160 0 0 0.15 0.15 {}
-T {about 0.34 mA, low gate for ML1} 40 -140 0 0 0.15 0.15 {}
+T {about 0.3 mA, low gate for ML1} 40 -140 0 0 0.15 0.15 {}
 T {sink, about 650 ohm} 40 0 0 0 0.15 0.15 {}
 T {FIRST BOOSTER} 360 -380 0 0 0.3 0.3 {}
 T {300 uA, Vov near 0.14 V} 440 -300 0 0 0.15 0.15 {}
