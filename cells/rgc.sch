@@ -22,11 +22,11 @@ T {sole load, sets gp and A2} 1440 -300 0 0 0.15 0.15 {}
 T {source at in, same density as M1} 1240 -160 0 0 0.15 0.15 {}
 T {small, keeps its share low} 1240 0 0 0 0.15 0.15 {}
 T {PBIAS LOW PASS} -40 220 0 0 0.3 0.3 {}
-T {about 5 MHz, keeps bias noise out of band} 40 300 0 0 0.15 0.15 {}
+T {about 6.5 MHz, keeps bias noise out of band} 40 300 0 0 0.15 0.15 {}
 T {ML1 BIAS} 560 220 0 0 0.3 0.3 {}
 T {nbias copy, 100 uA} 640 440 0 0 0.15 0.15 {}
 T {1:3 to ML1, same density} 640 300 0 0 0.15 0.15 {}
-T {about 5 MHz like pbias} 840 300 0 0 0.15 0.15 {}
+T {about 6.5 MHz like pbias} 840 300 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=vrgc}
 C {iopin.sym} -400 -220 0 0 {name=p3 lab=nbias}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 1400 -90 0 1 {name=l46 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 320 0 0 {name=RPB w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 290 0 1 {name=l47 lab=pbias}
 C {lab_pin.sym} 0 350 0 1 {name=l48 lab=pbf}
-C {sg13g2_pr/cap_cmim.sym} 200 320 0 0 {name=CPB model=cap_cmim w=32.5e-6 l=32.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 320 0 0 {name=CPB model=cap_cmim w=28.5e-6 l=28.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 290 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 200 350 0 1 {name=l50 lab=pbf}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 320 0 0 {name=MDL l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -109,6 +109,6 @@ C {lab_pin.sym} 620 460 0 1 {name=l58 lab=vss}
 C {sg13g2_pr/rppd.sym} 800 320 0 0 {name=RML w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 290 0 1 {name=l59 lab=pdl}
 C {lab_pin.sym} 800 350 0 1 {name=l60 lab=pl1}
-C {sg13g2_pr/cap_cmim.sym} 1000 320 0 0 {name=CML model=cap_cmim w=32.5e-6 l=32.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 320 0 0 {name=CML model=cap_cmim w=28.5e-6 l=28.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 290 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1000 350 0 1 {name=l62 lab=pl1}
