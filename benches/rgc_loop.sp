@@ -60,12 +60,20 @@ let hm1_mag = mag(hm1)
 let hm1_ph = 180/pi*cph(hm1)
 meas ac h_mid find hm1_mag at=100e6
 meas ac f_pair when hm1_ph=-90
-if f_pair > 0
+
+* A pair split into two real poles reads a higher frequency and a lower Q
+* while the stage gets slower, so its -3 dB bandwidth is printed beside them.
+let hm1_db = db(hm1_mag)
+meas ac h_mid_db find hm1_db at=100e6
+let h_3db = h_mid_db - 3
+meas ac f_3db when hm1_db=h_3db fall=last
+if f_pair > 0 and f_3db > 0
   meas ac h_pair find hm1_mag at=f_pair
   let pole_pair_ghz = f_pair/1e9
   let pole_pair_q = h_pair/h_mid
+  let m1_bw_ghz = f_3db/1e9
   let m1_share_pct = 100*h_mid
-  print pole_pair_ghz pole_pair_q m1_share_pct
+  print pole_pair_ghz pole_pair_q m1_bw_ghz m1_share_pct
 else
   echo rgc_loop: input pole pair not found
 end
