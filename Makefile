@@ -48,12 +48,32 @@ test: all
 
 # LOOP-BREAK COPY OF RGC
 # The stability bench needs the booster gate in series with its probe, so this
-# copy takes the gate of MB1 out to an extra port. It is made from the rgc netlist
-# and used by rgc_loop alone.
+# copy takes the gate of MB1 out to an extra port. It also reads M1's drain
+# current through a zero-volt source for the input pole pair. It is made from
+# the rgc netlist and used by rgc_loop alone.
 $(BUILD)/netlist/rgc_break.spice: $(BUILD)/netlist/rgc.spice
 	awk '/^\.subckt rgc /{ $$2 = "rgc_break"; $$0 = $$0 " gbreak" } \
-	     toupper($$1) == "XMB1" { $$3 = "gbreak" } { print }' $< > $@
+	     toupper($$1) == "XMB1" { $$3 = "gbreak" } \
+	     toupper($$1) == "XM1" { print "Vm1drain " $$2 " m1drain 0"; $$2 = "m1drain" } { print }' $< > $@
 	grep -q '^XMB1 [^ ]* gbreak ' $@
+	grep -q '^XM1 m1drain ' $@
+
+# THRESHOLD REPLICAS OF RGC
+# rgc_dc reads each device's threshold from a copy with its drain on its source,
+# so no current flows and the copy sits at the device's own gate and body bias.
+# The copies take their sizes from the rgc netlist and their nodes from the
+# xdut line of rgc_dc, so they follow the schematic.
+$(BUILD)/netlist/rgc_replicas.spice: $(BUILD)/netlist/rgc.spice benches/rgc_dc.sp
+	awk 'FNR == NR { if ($$1 == "xdut" && $$NF == "rgc") for (i = 2; i < NF; i++) bench[i - 1] = $$i; next } \
+	     $$1 == ".subckt" { for (i = 3; i <= NF; i++) port[$$i] = bench[i - 2]; next } \
+	     function node(name) { return (name in port) ? port[name] : "xdut." name } \
+	     $$6 ~ /^sg13_lv_[np]mos$$/ { line = "xrep_" tolower(substr($$1, 2)) " " node($$4) " " node($$3) " " node($$4) " " node($$5) " " $$6; \
+	         for (i = 7; i <= NF; i++) if ($$i !~ /^m=/) line = line " " $$i; print line } \
+	     toupper($$1) == "XRD" { line = "xrep_rd rrep 0 0 " $$5; \
+	         for (i = 6; i <= NF; i++) if ($$i ~ /^[wl]=/) line = line " " $$i; print line }' \
+	    benches/rgc_dc.sp $< > $@
+	grep -q '^xrep_m1 ' $@
+	grep -q '^xrep_rd ' $@
 
 # The bias cell's replica loop is broken the same way, at the gate of M8.
 $(BUILD)/netlist/bias_break.spice: $(BUILD)/netlist/bias.spice
@@ -61,7 +81,7 @@ $(BUILD)/netlist/bias_break.spice: $(BUILD)/netlist/bias.spice
 	     toupper($$1) == "XM8" { $$3 = "gbreak" } { print }' $< > $@
 	grep -q '^XM8 [^ ]* gbreak ' $@
 
-netlist: $(BUILD)/netlist/rgc_break.spice $(BUILD)/netlist/bias_break.spice
+netlist: $(BUILD)/netlist/rgc_break.spice $(BUILD)/netlist/rgc_replicas.spice $(BUILD)/netlist/bias_break.spice
 
 # CONTROLLER FOR D_COSIM
 # vlnggen names its library after the first .v file, and there is none here, so
