@@ -63,17 +63,20 @@ $(BUILD)/netlist/rgc_break.spice: $(BUILD)/netlist/rgc.spice
 # so no current flows and the copy sits at the device's own gate and body bias.
 # The copies take their sizes from the rgc netlist and their nodes from the
 # xdut line of rgc_dc, so they follow the schematic.
-$(BUILD)/netlist/rgc_replicas.spice: $(BUILD)/netlist/rgc.spice benches/rgc_dc.sp
-	awk 'FNR == NR { if ($$1 == "xdut" && $$NF == "rgc") for (i = 2; i < NF; i++) bench[i - 1] = $$i; next } \
-	     $$1 == ".subckt" { for (i = 3; i <= NF; i++) port[$$i] = bench[i - 2]; next } \
-	     function node(name) { return (name in port) ? port[name] : "xdut." name } \
+$(BUILD)/netlist/rgc_replicas.spice: $(BUILD)/netlist/rgc.spice benches/rgc_dc.sp spice/core.spice
+	awk 'FILENAME == ARGV[1] { if ($$1 == "xdut" && $$NF == "core") for (i = 2; i < NF; i++) bench[i - 1] = $$i; next } \
+	     FILENAME == ARGV[2] { if ($$1 == ".subckt" && $$2 == "core") for (i = 3; i <= NF; i++) net[$$i] = bench[i - 2]; \
+	                           if ($$1 == "xrgc") for (i = 2; i < NF; i++) arg[i - 1] = $$i; next } \
+	     $$1 == ".subckt" { for (i = 3; i <= NF; i++) port[$$i] = net[arg[i - 2]]; next } \
+	     function node(name) { return (name in port) ? port[name] : "xdut.xrgc." name } \
 	     $$6 ~ /^sg13_lv_[np]mos$$/ { line = "xrep_" tolower(substr($$1, 2)) " " node($$4) " " node($$3) " " node($$4) " " node($$5) " " $$6; \
 	         for (i = 7; i <= NF; i++) if ($$i !~ /^m=/) line = line " " $$i; print line } \
 	     toupper($$1) == "XRD" { line = "xrep_rd rrep 0 0 " $$5; \
 	         for (i = 6; i <= NF; i++) if ($$i ~ /^[wl]=/) line = line " " $$i; print line }' \
-	    benches/rgc_dc.sp $< > $@
+	    benches/rgc_dc.sp spice/core.spice $< > $@
 	grep -q '^xrep_m1 ' $@
 	grep -q '^xrep_rd ' $@
+	! grep -q '  ' $@
 
 # The bias cell's replica loop is broken the same way, at the gate of M8.
 $(BUILD)/netlist/bias_break.spice: $(BUILD)/netlist/bias.spice
@@ -81,7 +84,15 @@ $(BUILD)/netlist/bias_break.spice: $(BUILD)/netlist/bias.spice
 	     toupper($$1) == "XM8" { $$3 = "gbreak" } { print }' $< > $@
 	grep -q '^XM8 [^ ]* gbreak ' $@
 
+# tia_ac turns vrgc into RD's share of the input current with a copy of RD,
+# since an extracted core renames RD itself.
+$(BUILD)/netlist/rd_replica.spice: $(BUILD)/netlist/rgc.spice
+	awk 'toupper($$1) == "XRD" { line = "xrep_rd rdrep 0 0 " $$5; \
+	     for (i = 6; i <= NF; i++) if ($$i ~ /^[wl]=/) line = line " " $$i; print line }' $< > $@
+	grep -q '^xrep_rd rdrep 0 0 rppd w=[^ ]* l=' $@
+
 netlist: $(BUILD)/netlist/rgc_break.spice $(BUILD)/netlist/rgc_replicas.spice $(BUILD)/netlist/bias_break.spice
+netlist: $(BUILD)/netlist/rd_replica.spice
 
 # CONTROLLER FOR D_COSIM
 # vlnggen names its library after the first .v file, and there is none here, so

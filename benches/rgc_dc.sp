@@ -1,4 +1,5 @@
-* rgc operating point and saturation margins
+* rgc operating point and saturation margins, inside the core
+.include ../spice/core.spice
 .param vdd=1.2
 
 Vsup vsup 0 {vdd}
@@ -8,14 +9,11 @@ Rib ibsrc ibias 1meg
 Cib ibsrc 0 0.5p
 xbias ibias nbias pbias vdd 0 bias
 
-* DUT
+* CORE AND THE REFERENCE LOW-PASS
 Vmeas vdd vddr 0
-xdut in vrgc nbias pbias vddr 0 rgc
+xdut in vrgc vref s2dp s2dn nbias pbias vddr 0 core
 Cpd in 0 0.4p
-
-* NEXT STAGE
 xlp vrgc vref 0 reflp
-xs2d vrgc vref s2dp s2dn nbias vdd 0 s2d
 
 * THRESHOLD REPLICAS
 * Written from the rgc netlist by make, with the RD copy that turns its drop
@@ -28,13 +26,13 @@ op
 
 let vd = v(vddr)
 let vin = v(in)
-let vg1 = v(xdut.g1)
-let vgb1 = v(xdut.gb1)
-let vgp = v(xdut.gp)
+let vg1 = v(xdut.xrgc.g1)
+let vgb1 = v(xdut.xrgc.gb1)
+let vgp = v(xdut.xrgc.gp)
 let vout = v(vrgc)
-let vpbf = v(xdut.pbf)
-let vpl1 = v(xdut.pl1)
-let vpdl = v(xdut.pdl)
+let vpbf = v(xdut.xrgc.pbf)
+let vpl1 = v(xdut.xrgc.pl1)
+let vpdl = v(xdut.xrgc.pdl)
 let vnb = v(nbias)
 let rd = v(rrep)/1m
 
@@ -68,9 +66,9 @@ let vgb1_v = vgb1
 let vgp_v = vgp
 let vrgc_v = vout
 let i_m1_ua = 1e6*(vd - vout)/rd
-let i_rgc_ma = 1000*i(Vmeas)
+let i_core_ma = 1000*i(Vmeas)
 
-print booster_margin_mv vin_v i_m1_ua vg1_v vrgc_v i_rgc_ma
+print booster_margin_mv vin_v i_m1_ua vg1_v vrgc_v i_core_ma
 print vgb1_v vgp_v
 print margin_m1_mv margin_mb1_mv margin_mb2_mv margin_mnl_mv margin_ml1_mv margin_mls_mv margin_mp1_mv vov_ml1_mv
 .endc

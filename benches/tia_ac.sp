@@ -1,6 +1,7 @@
 * tia_ac: transimpedance, bandwidth, peaking and input resistance, photodiode to loaded output
 
 .include ../spice/florga.spice
+.include ../build/netlist/rd_replica.spice
 
 .param vdd=1.2
 
@@ -16,6 +17,9 @@ Cibias ibias 0 0.5p
 Vclk clksrc 0 dc {clock*vdd}
 Rclk clksrc clkin 50
 
+* RD COPY
+Irep 0 rdrep dc 1m ac 1
+
 * PHOTODIODE AND LOAD
 Iin 0 in dc 0 ac 1
 Cdiode in 0 0.25p
@@ -26,7 +30,7 @@ Cload outp outn 200f
 xdut in outp outn ibias clkin clk vdd 0 0 0 0 0 0 cmp vdd 0 florga
 
 .control
-save in outp outn xdut.vrgc
+save in outp outn xdut.vrgc rdrep
 let zt_worst = 1e9
 let bw_worst = 1e20
 let peak_worst = -1e9
@@ -46,7 +50,6 @@ while state < 2
   end
   op
   ac dec 100 1e6 2e10
-  let rd = @n.xdut.xcore.xrgc.xrd.nr1[r_ac]
   let zt = db(v(outp) - v(outn))
   meas ac zt_100m find zt at=100e6
   meas ac zt_max max zt
@@ -58,7 +61,9 @@ while state < 2
   meas ac vin_re find in_re at=100e6
   meas ac vin_im find in_im at=100e6
   meas ac vrgc_mag find vrgc_abs at=100e6
-  if zt_100m > 0 and bw_hz > 100e6 and vrgc_mag > 0
+  let rd_abs = mag(v(rdrep))
+  meas ac rd find rd_abs at=100e6
+  if zt_100m > 0 and bw_hz > 100e6 and vrgc_mag > 0 and rd > 0
     * input impedance of the stage alone: the photodiode's admittance is taken out
     let wc = 2*pi*100e6*0.4e-12
     let den_re = 1 + wc*vin_im

@@ -48,10 +48,9 @@ end
 
 * LARGEST CONTRIBUTORS
 * The summary holds one integrated vector per device and per noise part, too
-* many to rank here, so scripts/noise_share.tcl ranks them from a raw file.
-* ngspice substitutes the backquoted path before the shell runs.
+* many to rank here, so scripts/noise_share.tcl ranks them from this raw file
+* after the run.
 set filetype=ascii
 write tia_noise_parts.raw
-shell tclsh `git rev-parse --show-toplevel`/scripts/noise_share.tcl tia_noise_parts.raw 3 bias=xdut.xbias.
 .endc
 .end

@@ -16,7 +16,8 @@ T {gm raised with ML1} 440 -140 0 0 0.15 0.15 {}
 T {LEVEL SHIFT} 760 -380 0 0 0.3 0.3 {}
 T {pbias copy, 28 uA} 840 -300 0 0 0.15 0.15 {}
 T {0.28 V, same rppd as the bias replica} 840 -160 0 0 0.15 0.15 {}
-T {corner near 5 MHz with RLS} 990 -160 0 0 0.15 0.15 {}
+T {3.2 pF in three units, 5 MHz with RLS} 990 -160 0 0 0.15 0.15 {}
+T {bottom plates on gb1, off the input} 990 -130 0 0 0.15 0.15 {}
 T {SECOND BOOSTER AND RETURN} 1160 -380 0 0 0.3 0.3 {}
 T {sole load, sets gp and A2} 1440 -300 0 0 0.15 0.15 {}
 T {source at in, same density as M1} 1240 -160 0 0 0.15 0.15 {}
@@ -71,9 +72,15 @@ C {lab_pin.sym} 820 -260 0 1 {name=l26 lab=vdd}
 C {sg13g2_pr/rppd.sym} 800 -120 0 0 {name=RLS w=0.5e-6 l=19.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -150 0 1 {name=l27 lab=gb1}
 C {lab_pin.sym} 800 -90 0 1 {name=l28 lab=in}
-C {sg13g2_pr/cap_cmim.sym} 950 -120 0 0 {name=CLS model=cap_cmim w=46e-6 l=46e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 950 -150 0 1 {name=l29 lab=gb1}
-C {lab_pin.sym} 950 -90 0 1 {name=l30 lab=in}
+C {sg13g2_pr/cap_cmim.sym} 950 -120 0 0 {name=CLS1 model=cap_cmim w=26.5e-6 l=26.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 950 -150 0 1 {name=l29a lab=in}
+C {lab_pin.sym} 950 -90 0 1 {name=l30a lab=gb1}
+C {sg13g2_pr/cap_cmim.sym} 1010 -120 0 0 {name=CLS2 model=cap_cmim w=26.5e-6 l=26.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1010 -150 0 1 {name=l29b lab=in}
+C {lab_pin.sym} 1010 -90 0 1 {name=l30b lab=gb1}
+C {sg13g2_pr/cap_cmim.sym} 1070 -120 0 0 {name=CLS3 model=cap_cmim w=26.5e-6 l=26.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1070 -150 0 1 {name=l29c lab=in}
+C {lab_pin.sym} 1070 -90 0 1 {name=l30c lab=gb1}
 C {sg13g2_pr/rppd.sym} 1400 -260 0 0 {name=R2 w=0.5e-6 l=16.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -290 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 1400 -230 0 1 {name=l36 lab=gp}

@@ -151,36 +151,55 @@ proc rppd {name x y w l} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# cap_cmim of w by l, lower left at (x, y). The bottom plate (Metal5) and the
-# top plate (TopMetal1) are both brought down to Metal4 beside the cap.
-proc cmim {name x y w l} {
+# cap_cmim of w by l, lower left at (x, y). The top plate (TopMetal1) and the
+# bottom plate (Metal5) are both brought down to Metal4 beside the cap, on the
+# side that faces the channel.
+proc cmim {name x y w l side} {
     global pickup
     box values ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::cap_cmim $name w $w l $l
     lassign [bbox $name] x1 y1 x2 y2
     lassign [where $name/C1] cx cy
-    set ytop [expr {$y2 + 2.0}]
-    rect metal6 [expr {$cx - 1.0}] $cy [expr {$cx + 1.0}] [expr {$ytop + 1.0}]
-    rect metal6 [expr {$cx - 1.0}] [expr {$ytop - 1.0}] [expr {$x2 + 3.0}] [expr {$ytop + 1.0}]
-    rect via5 [expr {$x2 + 1.5}] [expr {$ytop - 0.5}] [expr {$x2 + 2.5}] [expr {$ytop + 0.5}]
-    rect metal5 [expr {$x2 + 1.0}] [expr {$ytop - 1.0}] [expr {$x2 + 3.0}] [expr {$ytop + 1.0}]
-    stack [expr {$x2 + 2.0}] $ytop metal4 metal5
-    set pickup($name.top) [list [expr {$x2 + 2.0}] $ytop]
-    rect metal5 [expr {$x1 + 1.0}] [expr {$y2 - 1.0}] [expr {$x1 + 2.0}] [expr {$y2 + 2.0}]
-    stack [expr {$x1 + 1.5}] [expr {$y2 + 1.5}] metal4 metal5
-    set pickup($name.bot) [list [expr {$x1 + 1.5}] [expr {$y2 + 1.5}]]
+    if {$side eq "above"} {
+        set yp [expr {$y2 + 2.0}]
+        set tab [list [expr {$y2 - 1.0}] [expr {$y2 + 2.5}]]
+    } else {
+        set yp [expr {$y1 - 2.0}]
+        set tab [list [expr {$y1 - 2.5}] [expr {$y1 + 1.0}]]
+    }
+    rect metal6 [expr {$cx - 1.0}] [expr {min($cy, $yp - 1.0)}] [expr {$cx + 1.0}] [expr {max($cy, $yp + 1.0)}]
+    rect metal6 [expr {$cx - 1.0}] [expr {$yp - 1.0}] [expr {$x2 + 3.0}] [expr {$yp + 1.0}]
+    rect via5 [expr {$x2 + 1.5}] [expr {$yp - 0.5}] [expr {$x2 + 2.5}] [expr {$yp + 0.5}]
+    rect metal5 [expr {$x2 + 1.0}] [expr {$yp - 1.0}] [expr {$x2 + 3.0}] [expr {$yp + 1.0}]
+    stack [expr {$x2 + 2.0}] $yp metal4 metal5
+    set pickup($name.top) [list [expr {$x2 + 2.0}] $yp]
+    rect metal5 [expr {$x1 + 1.0}] [lindex $tab 0] [expr {$x1 + 2.0}] [lindex $tab 1]
+    set yb [expr {$side eq "above" ? $y2 + 2.0 : $y1 - 2.0}]
+    stack [expr {$x1 + 1.5}] $yb metal4 metal5
+    set pickup($name.bot) [list [expr {$x1 + 1.5}] $yb]
     return [list $x1 $y1 $x2 $y2]
 }
 
 # ROUTING
 # A net is one Metal3 track at height y, joined by a Metal4 vertical from each
 # of its pickups.
+set verticals {}
+set clashes {}
+
 proc net {name y width pins {port 0}} {
-    global pickup
+    global pickup verticals clashes
     set xs {}
     foreach pin $pins {
         lassign $pickup($pin) px py
         lappend xs $px
+        set low [expr {min($py, $y) - 0.5}]
+        set high [expr {max($py, $y) + 0.5}]
+        foreach {other ox olow ohigh} $verticals {
+            if {$other ne $name && abs($ox - $px) < 0.85 && $low < $ohigh && $olow < $high} {
+                lappend clashes "$pin of $name at x $px against $other at x $ox"
+            }
+        }
+        lappend verticals $name $px $low $high
         if {$py > $y} {
             rect metal4 [expr {$px - 0.2}] $y [expr {$px + 0.2}] $py
         } else {
@@ -201,59 +220,141 @@ load core -silent
 box values 0 0 0 0
 set gap 3.0
 
-# SINGLE-TO-DIFFERENTIAL PAIR
-# ABBA units with a shorted dummy at each end
-set x 0
-foreach {name fingers} {pair_dl 2 pair_a1 10 pair_b1 10 pair_b2 10 pair_a2 10 pair_dr 2} {
-    set x [expr {[lindex [mos $name nmos $x 0 2.0 0.18 $fingers] 2] + $gap}]
+proc next {bbox} {
+    global gap
+    return [expr {[lindex $bbox 2] + $gap}]
 }
-set x [expr {[lindex [mos tail nmos $x 0 2.0 0.5 32] 2] + $gap}]
+
+proc top_of {bbox} {
+    global row_top
+    set row_top [expr {max($row_top, [lindex $bbox 3])}]
+}
+
+# LOWER ROW
+# bypass caps of the two bias filters, the pair with its tail and loads, and
+# the common-gate device and second booster next to the input-node devices above
+set row_top 0
+set x 0
+top_of [set bb [cmim cpb $x 0 28.5 28.5 above]]
+set x [expr {[lindex $bb 2] + 6.0}]
+top_of [set bb [cmim cml $x 0 28.5 28.5 above]]
+set x [expr {[lindex $bb 2] + 6.0}]
+set low 24.0
+
+top_of [set bb [mos tail nmos $x $low 2.0 0.5 32]]
+set x [next $bb]
 
 # loads side by side between dummies
 foreach name {load_dl load_n load_p load_dr} {
-    set x [expr {[lindex [rppd $name $x 0 2 4.83] 2] + $gap}]
+    top_of [set bb [rppd $name $x $low 2 4.83]]
+    set x [next $bb]
 }
 
-# INPUT STAGE
-set x [expr {[lindex [rppd rd $x 0 5 10] 2] + $gap}]
-set x [expr {[lindex [mos m1 nmos $x 0 2.0 0.25 12] 2] + $gap}]
-set x [expr {[lindex [rppd rs $x 0 6 9] 2] + $gap}]
-set x [expr {[lindex [mos mb1 nmos $x 0 2.0 0.13 4] 2] + $gap}]
-set x [expr {[lindex [mos ml1 pmos $x 0 4.0 0.5 4] 2] + $gap}]
-set x [expr {[lindex [mos mls pmos $x 0 2.0 0.5 2] 2] + $gap}]
-set x [expr {[lindex [rppd rls $x 0 0.5 19.4] 2] + $gap}]
-set x [expr {[lindex [mos ml2 pmos $x 0 2.0 0.5 2] 2] + $gap}]
-set x [expr {[lindex [rppd rgp $x 0 0.5 40] 2] + $gap}]
-set x [expr {[lindex [mos mb2 nmos $x 0 2.0 0.25 1] 2] + $gap}]
-set x [expr {[lindex [mos mp1 pmos $x 0 1.0 0.5 1] 2] + $gap}]
-set width $x
+# ABBA units with a shorted dummy at each end
+foreach {name fingers} {pair_dl 2 pair_a1 10 pair_b1 10 pair_b2 10 pair_a2 10 pair_dr 2} {
+    top_of [set bb [mos $name nmos $x $low 2.0 0.18 $fingers]]
+    set x [next $bb]
+}
 
-# LEVEL-SHIFT CAPACITOR
-cmim cls 60 -50 20 20
+top_of [set bb [mos m1 nmos $x $low 2.0 0.25 24]]
+set x [next $bb]
+top_of [set bb [mos mb2 nmos $x $low 2.0 0.25 4]]
 
 # CHANNEL
-set y -4.0
-set pitch 1.6
+set track [expr {$row_top + 2.5}]
+set pitch 1.3
+# The pair's own nets lie nearest the lower row and the bias filters' nearest
+# the upper row, so that verticals from the two rows meet only on shared nets.
 set nets {
-    vss    1.0 1 {pair_dl.d pair_dl.s pair_dl.g pair_dl.b pair_a1.b pair_b1.b pair_b2.b pair_a2.b
-                  pair_dr.d pair_dr.s pair_dr.g pair_dr.b tail.s tail.b
-                  load_dl.p load_dl.n load_dr.p load_dr.n rs.n m1.b mb1.s mb1.b mb2.b}
-    vdd    1.0 1 {load_n.p load_p.p rd.p ml1.s ml1.b mls.s mls.b ml2.s ml2.b rgp.p mp1.s mp1.b}
     tail   0.5 0 {pair_a1.s pair_b1.s pair_b2.s pair_a2.s tail.d}
     outn   0.5 1 {pair_a1.d pair_a2.d load_n.n}
     outp   0.5 1 {pair_b1.d pair_b2.d load_p.n}
-    vrgc   0.5 1 {pair_a1.g pair_a2.g rd.n m1.d}
     vref   0.5 1 {pair_b1.g pair_b2.g}
-    nbias  0.5 1 {tail.g}
-    in     1.0 1 {m1.s rs.p rls.n cls.bot mb2.s mp1.d}
+    vss    0.8 1 {pair_dl.d pair_dl.s pair_dl.g pair_dl.b pair_a1.b pair_b1.b pair_b2.b pair_a2.b
+                  pair_dr.d pair_dr.s pair_dr.g pair_dr.b tail.s tail.b load_dl.p load_dl.n
+                  load_dr.p load_dr.n rs.n m1.b mb1.s mb1.b mb2.b mnl.s mnl.b}
+    vdd    0.8 1 {load_n.p load_p.p rd.p ml1.s ml1.b mls.s mls.b rgp.p mp1.s mp1.b
+                  mdl.s mdl.b cpb.top cml.top}
+    vrgc   0.5 1 {pair_a1.g pair_a2.g rd.n m1.d}
+    nbias  0.5 1 {tail.g mnl.g}
+    in     0.8 1 {m1.s rs.p rls.n cls1.top cls2.top cls3.top mb2.s mp1.d}
     g1     0.5 0 {m1.g ml1.d mb1.d mb2.g}
-    gb1    0.5 0 {mb1.g mls.d rls.p cls.top}
-    gp     0.5 0 {ml2.d rgp.n mb2.d mp1.g}
-    pbias  0.5 1 {ml1.g mls.g ml2.g}
+    gp     0.5 0 {rgp.n mb2.d mp1.g}
+    gb1    0.5 0 {mb1.g mls.d rls.p cls1.bot cls2.bot cls3.bot}
+    pbias  0.5 1 {rpb.p}
+    pbf    0.5 0 {rpb.n mls.g cpb.bot}
+    pdl    0.5 0 {mdl.d mdl.g mnl.d rml.p}
+    pl1    0.5 0 {rml.n ml1.g cml.bot}
 }
+set upper [expr {$track + [llength $nets] / 4 * $pitch + 2.5}]
+
+# UPPER ROW
+# bias filters and the first booster, then the input-node devices over the
+# common-gate device, and the level-shift caps at the end
+proc upper_row {x} {
+    global upper
+    set x [next [mos mnl nmos $x $upper 2.0 0.5 4]]
+    set x [next [mos mdl pmos $x $upper 5.0 0.3 8]]
+    foreach {name length} {rml 40 rpb 40} {
+        set x [next [rppd $name $x $upper 0.5 $length]]
+    }
+    set x [next [mos ml1 pmos $x $upper 5.0 0.3 24]]
+    set x [next [mos mb1 nmos $x $upper 2.0 0.13 16]]
+    set x [next [mos mls pmos $x $upper 2.25 0.5 2]]
+    set x [next [rppd rgp $x $upper 0.5 16.5]]
+    set x [next [rppd rd $x $upper 5 18]]
+    set x [next [rppd rs $x $upper 4 10]]
+    set x [next [rppd rls $x $upper 0.5 19.4]]
+    set x [next [mos mp1 pmos $x $upper 1.0 0.5 1]]
+    foreach name {cls1 cls2 cls3} {
+        set x [expr {[lindex [cmim $name $x [expr {$upper + 3.0}] 26.5 26.5 below] 2] + 6.0}]
+    }
+}
+
+# The upper row is first drawn in a scratch cell to learn its pickups, and then
+# placed at the first offset where none of its verticals meets one of the
+# lower row's on another net.
+set y $track
 foreach {name wire port pins} $nets {
-    net $name $y $wire $pins $port
-    set y [expr {$y - $pitch}]
+    foreach pin $pins { set net_of($pin) $name }
+    set track_of($name) $y
+    set y [expr {$y + $pitch}]
+}
+set lower_pins [array names pickup]
+set places $markers(places)
+load trial -silent
+upper_row 0
+set markers(places) $places
+load core
+
+set offset 60.0
+while {1} {
+    set free 1
+    foreach pin [array names pickup] {
+        if {$pin in $lower_pins} continue
+        lassign $pickup($pin) ux uy
+        set ux [expr {$ux + $offset}]
+        set ulow [expr {$track_of($net_of($pin)) - 0.5}]
+        foreach other $lower_pins {
+            if {$net_of($other) eq $net_of($pin)} continue
+            lassign $pickup($other) lx ly
+            set lhigh [expr {$track_of($net_of($other)) + 0.5}]
+            if {abs($ux - $lx) < 0.85 && $ulow < $lhigh} {
+                set free 0
+                break
+            }
+        }
+        if {!$free} break
+    }
+    if {$free} break
+    set offset [expr {$offset + 0.1}]
+    if {$offset > 100} { puts stderr "no free offset for the upper row"; quit -noprompt }
+}
+upper_row $offset
+
+foreach {name wire port pins} $nets {
+    net $name $track $wire $pins $port
+    set track [expr {$track + $pitch}]
 }
 
 # RESISTOR MARKERS
@@ -271,6 +372,12 @@ foreach {marker mx my} $markers(places) {
 }
 
 # OUTPUT
+# Two Metal4 verticals of different nets that come too close would short or
+# break the spacing rule, so the layout is not written at all.
+if {[llength $clashes]} {
+    foreach clash $clashes { puts stderr "clash: $clash" }
+    quit -noprompt
+}
 select top cell
 writeall force
 gds write core.gds
