@@ -11,9 +11,10 @@ Cib ibsrc 0 0.5p
 xbias ibias nbias pbias vdd 0 bias
 
 * SOURCE AT THE RGC OUTPUT
-* 500 ohm is about the output resistance of the input stage.
-Vsrc src 0 dc 0.84 ac 1
-Rsrc src vrgc 500
+* 950 ohm is about RD, the output resistance of the input stage, and 0.91 V its
+* output level at tt.
+Vsrc src 0 dc 0.91 ac 1
+Rsrc src vrgc 950
 
 * CHAIN
 xlp vrgc vref 0 reflp
