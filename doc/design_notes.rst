@@ -25,6 +25,44 @@ Input stage
 - The booster load keeps 63 mV of margin at tt against 100 mV (``signoff sim signoff/florga.toml rgc_dc --corner tt``), because the gate of M1 sits at 0.87 V. In CI it keeps -117 mV at slow_cold and -62 mV at slow_hot. A wider M1 lowered it by 60 mV but cut the stage bandwidth to 1.66 GHz. This is open.
 - With current-source loads on both boosters the operating point was overdetermined, and MP1 turned off. A 20 kohm rppd from vdd to the MB2 drain now sets that node, and MB2's source is tied to the input node.
 
+The second input stage was sized against the noise and headroom budgets. Its figures below come from ``signoff sim signoff/florga.toml BENCH --corner CORNER --schematic`` at the corner named, on the netlists of commit 6948f24.
+
+- M1's length was taken from a sweep of threshold against length (ss, 0 C, source at 0.33 V, 345 uA). The threshold falls from 0.541 V at 0.13 um to 0.450 V at 0.25 um and 0.389 V at 0.5 um, but the width needed for a gate at 0.875 V grows faster beyond 0.25 um, so the gate area is least there (41 um by 0.25 um, 10.3 um2, against 16.9 um2 at 0.5 um). M1 stays at 0.25 um and was widened to 48 um for ML1's headroom.
+- Once M1's gate fell, ML2 lost saturation (-143 mV at tt), because MB2 was still sized for M1's old current density and pushed gp to 1.08 V. MB2 went from 2 to 8 um.
+- gp then moved from 0.63 V to 1.03 V over the corners, because it was set by the small difference between MB2's current and a pbias copy (ML2). ML2 was removed, and a shorter R2 (about 8.7 kohm) is now gp's only load.
+- With RD near 1.15 kohm the bandwidth was 725 to 743 MHz at slow_hot. The vrgc pole and s2d, loaded by pa1's 40 um pair, were the cause, and lowering the post-amplifier loads alone did nothing because their poles were already at 4 to 7 GHz. RD of about 950 ohm, a 20 um post-amplifier pair and a 40 um degeneration cap with its zero near 0.7 GHz gave 1026 MHz at slow_hot (tia_ac, comparator clock high).
+- The booster load kept only 34 to 60 mV at slow_cold in the early trials, with the input node at 0.37 V. A lower ML1 overdrive, wider MB1 and M1 took it to 107 mV, and a 0.28 V level shift (MLS widened to 4.5 um) to 144 mV. The same shift fixed the crossing of slow devices with bcs passives, which gave 93 mV before it.
+- With both bias filters at 5 MHz the reference settled in 44.2 cycles at slow_hot, under 2% inside the 45-cycle budget. The pbias and ML1-bias filters moved to about 6.5 MHz, which gave 43.0 cycles at a cost of 0.2 pA/rtHz. The level-shift filter stays at 5 MHz.
+- The input pole pair is 2.52 GHz with Q 0.56 at slow_hot (rgc_loop), short of the 3 GHz in the plan. MB1 and ML1 at 300 uA gave 2.63 GHz, a 40 um M1 gave 2.64 GHz but 96 mV of booster margin at slow_cold, and a 16 or 12 um MB1 gave 2.89 or 3.29 GHz with Q down to 0.43 or 0.35 and the stage's own bandwidth down from 2.06 to 1.88 or 1.75 GHz. Halving the photodiode capacitance in a trial gave 4.1 GHz, so the fixed 0.4 pF is the main limit. We kept the 2.52 GHz pair, because the bandwidth row holds with margin on the extracted core.
+
+Input noise before and after, tia_noise (.noise from 1 MHz to 800 MHz, shares of the output noise power):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Corner
+     - Input noise (pA/rtHz)
+     - Largest shares
+   * - First cut
+     - tt
+     - 26.8
+     - MLS 20.0%, MB1 10.9%, bias M9 10.8%, ML1 9.8%, bias M8 7.8%, RLS 5.8%
+   * - First cut
+     - fast_cold
+     - 29.2
+     - MLS 22.0%, bias M9 11.2%, MB1 8.7%
+   * - Second cut
+     - tt
+     - 12.4
+     - RS 15.5%, RD 14.3%, MLS 10.0%, ML1 9.7%, MB1 6.9%, RPB 4.8%
+   * - Second cut
+     - fast_cold
+     - 12.9
+     - RS 14.5%, RD 13.7%, MLS 11.2%, ML1 8.6%, RPB 6.2%, MB1 5.8%
+
+The bias cell's share fell from about 35% to 7 to 11%. The sink and RD now lead, as the budget expected once the booster-gate terms were filtered.
+
 Transimpedance chain
 --------------------
 
@@ -37,3 +75,5 @@ Calibration
 
 - The first calib_mm and whole decks read their .meas results from the control section, where they do not exist yet, so every run failed (first run of ``bash .ci/run``). The busy and done times are now measured in the control section after the transient.
 - Two of 24 mismatch samples leave more than 10 mV after calibration (11.3 mV at tt, sample 6, in ``bash .ci/run`` on a clean clone). The comparator offset of 3.24 mV sigma adds directly to the half-step residual, so the comparator must be fixed first.
+- With the kit buffers on the code inputs, a fresh operating point for each code in dac_step needed gmin stepping in 55 of 67 runs at slow_hot and landed on points with nbias at 7e14 V. The same deck with B-sources on the codes needed none. We did not find why. All 64 codes now step through one transient from a single operating point, first with half low and then high.
+- The half-step unit now steers into outp after the last decision and is dumped to vss before it. In dac_step at commit b8ad81d, before the second input stage, it moves the output by 0.50 LSB at every corner (0.597 mV against a 1.184 mV step at tt), and the source stays saturated while dumped (drain at 0.49 V at tt).
