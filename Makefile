@@ -147,3 +147,10 @@ crossings: all
 	signoff sim crossings/florga_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	    --samples 5 --out $(BUILD)/crossings -j 8 | tee $(BUILD)/crossings.log
 	cat $(BUILD)/crossings/spec/table.md
+
+# LAYOUT PICTURE
+# doc/core_layout.png is committed and written only by this target.
+.PHONY: layout_png
+layout_png: $(BUILD)/layout/core.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/core_layout.png \
+	    $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
