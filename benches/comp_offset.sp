@@ -13,11 +13,12 @@ Rclk clksrc clkin 50
 xclk clk clkin vdd 0 sg13g2_buf_4
 
 * INPUTS
-* The first decision of every run is taken at vpre alone and sets the SR latch
-* to a known state. The input then moves to the value under test at 8 ns, so it
-* has settled long before the second decision, which is the one that is read.
+* The first decision of every run is taken with vpre added and sets the SR latch
+* to a known state. vpre is large enough that this holds for every trial of the
+* search. The input then moves to the value under test at 8 ns and has settled
+* long before the second decision, which is the one that is read.
 Vdiff vd vpre 0
-Vpre vpre 0 pulse(-0.02 0 8n 100p 100p 1u 2u)
+Vpre vpre 0 pulse(-0.1 0 8n 100p 100p 1u 2u)
 Bsrcp srcp 0 v = v(cm) + 0.5 * v(vd)
 Bsrcn srcn 0 v = v(cm) - 0.5 * v(vd)
 Vcm cm 0 {vcm}

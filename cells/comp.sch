@@ -17,9 +17,9 @@ T {matched to C5} 60 30 0 0 0.15 0.15 {}
 T {wiring} 60 140 0 0 0.15 0.15 {}
 T {wiring} 60 250 0 0 0.15 0.15 {}
 T {LATCH} 360 -480 0 0 0.3 0.3 {}
-T {8 um2, referred through a gain near 4} 460 -410 0 0 0.15 0.15 {}
+T {8 um2, divided by a gain of 3 to 4} 460 -410 0 0 0.15 0.15 {}
 T {matched to M3} 460 -300 0 0 0.15 0.15 {}
-T {referred through a gain above 50} 460 -190 0 0 0.15 0.15 {}
+T {4 um2, divided by a gain above 100} 460 -190 0 0 0.15 0.15 {}
 T {matched to M5} 460 -80 0 0 0.15 0.15 {}
 T {wiring} 460 30 0 0 0.15 0.15 {}
 T {wiring} 460 140 0 0 0.15 0.15 {}
