@@ -140,7 +140,7 @@ $(BUILD)/netlist/core.spice: spice/core.spice $(BUILD)/netlist/rgc.spice $(BUILD
 # ranges allow beyond the sign-off four, beside slow_cold. Not run by CI; the
 # results are recorded in doc/crossings.rst.
 CROSSING_BENCHES := rgc_dc rgc_loop bias_loop chain_ac dac_step comp_offset tia_ac tia_noise startup
-CROSSING_CORNERS := slow_cold,fast_hot_low,slow_bcs,fast_wcs
+CROSSING_CORNERS := slow_cold,fast_hot_low,slow_bcs,slow_bcs_hot,fast_wcs
 
 .PHONY: crossings
 crossings: all

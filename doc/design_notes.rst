@@ -66,6 +66,9 @@ The bias cell's share fell from about 35% to 7 to 11%. The sink and RD now lead,
 Transimpedance chain
 --------------------
 
+- At the crossing of ff devices and bcs passives with 1.14 V and 85 C the transimpedance fell to 63.7 dBohm against 66, and to 66.25 dBohm with ss devices and bcs passives (``make crossings`` at commit e921456, extracted core). The second cut had taken the post-amplifiers down to about +0.5 dB each, which left no room for low resistors and slow hot devices together. Their loads went from 2.5 to 3.1 um (24% more). The crossing then gave 66.8 dBohm, and the bandwidth at slow_hot fell from 938 to 900 MHz on the extracted core (``signoff sim crossings/florga_crossings.toml tia_ac`` at those corners). The crossing's transimpedance is now a row of the configuration (fast_cold at 1.14 V and 85 C).
+- The same run, with that row's 1.14 V and 85 C applied to every crossing, gave 65.8 dBohm with ss devices and bcs passives at 85 C. The loads went on to 3.3 um, 32% above the second cut's, which gave 66.7 dBohm there and 67.7 dBohm at the fast, hot, low-supply crossing, with 886 MHz at slow_hot and slow_cold on the extracted core (``signoff sim crossings/florga_crossings.toml tia_ac`` at those corners).
+
 - With the comparator clock held high the bandwidth falls from 1005 to 928 MHz at tt and from 829 to 774 MHz at slow_cold, against 800 MHz (``signoff sim signoff/florga.toml tia_ac`` at each corner). The comparator's input pair conducts in evaluation and its gate capacitance loads the buffer directly. This is open. The plan puts a series rppd between the buffer and the comparator.
 - A .nodeset on the latch nodes did not hold the clock-high operating point in a decided state, because ngspice drops it during gmin stepping, so the latch is balanced in that analysis. Its input pair conducts either way, which is what loads the buffer.
 - The input noise is 26.8 pA/rtHz at tt against 20 (``signoff sim signoff/florga.toml tia_noise --corner tt``). Noise between MB1's gate and the input node reaches the input through the sink, and pbias carries the bias cell's noise into the band. This is open.
