@@ -9,7 +9,7 @@ T {PAIR} -40 -290 0 0 0.3 0.3 {}
 T {DEGENERATION} 360 -290 0 0 0.3 0.3 {}
 T {SPLIT TAILS} -40 -80 0 0 0.3 0.3 {}
 T {WIRING} 660 -500 0 0 0.3 0.3 {}
-T {RL for about +2.7 dB, held at the crossings} 60 -420 0 0 0.15 0.15 {}
+T {RL for about +3 dB, held at the crossings} 60 -420 0 0 0.15 0.15 {}
 T {l=0.15u, Vgs low enough for the tail} 60 -230 0 0 0.15 0.15 {}
 T {narrow, light load on the stage before} 60 -210 0 0 0.15 0.15 {}
 T {Rs 100 ohm sets the low-frequency gain} 440 -160 0 0 0.15 0.15 {}

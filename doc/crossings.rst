@@ -1,0 +1,180 @@
+Crossings
+=========
+
+Beyond the four sign-off corners, the specification's ranges allow fast devices at the low supply and the hot end, and passives that move against the devices. We ran each block's shortest bench once at those crossings with ``make crossings``, beside slow_cold. CI does not run them. The corners are defined in crossings/florga_crossings.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - Passives
+     - Supply
+     - Temperature
+   * - slow_cold (reference)
+     - ss
+     - wcs
+     - 1.14 V
+     - 0 C
+   * - fast_hot_low
+     - ff
+     - bcs
+     - 1.14 V
+     - 85 C
+   * - slow_bcs
+     - ss
+     - bcs
+     - 1.14 V
+     - 0 C
+   * - slow_bcs_hot
+     - ss
+     - bcs
+     - 1.14 V
+     - 85 C
+   * - fast_wcs
+     - ff
+     - wcs
+     - 1.26 V
+     - 0 C
+
+Results
+-------
+
+Every figure below comes from ``make crossings`` at commit 2dd11a8 (extracted core, every other block on its schematic). The nominal run is given for the row benches. chain_ac, dac_step and comp_offset carry no row at these corners and ran as five mismatch samples each, so their ranges over the samples are given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - slow_bcs
+     - slow_bcs_hot
+     - fast_wcs
+     - Limit
+   * - Transimpedance at 100 MHz (dBohm)
+     - 77.26
+     - 67.69
+     - 70.24
+     - 66.71
+     - 78.79
+     - at least 66
+   * - Bandwidth, worse clock level (MHz)
+     - 886.4
+     - 1027.5
+     - 1008.7
+     - 990.9
+     - 936.0
+     - at least 800
+   * - Peaking (dB)
+     - 0.083
+     - 0.066
+     - 0.065
+     - 0.063
+     - 0.087
+     - at most 1.5
+   * - Input noise (pA/rtHz)
+     - 10.56
+     - 14.33
+     - 12.66
+     - 14.57
+     - 10.51
+     - at most 20
+   * - Input resistance at 100 MHz (ohm)
+     - 24.5
+     - 34.4
+     - 22.1
+     - 27.7
+     - 26.9
+     - at most 50 (stretch)
+   * - Booster-loop phase margin (deg)
+     - 78.1
+     - 81.0
+     - 79.9
+     - 79.4
+     - 75.9
+     - at least 45
+   * - Input pole pair (GHz, Q)
+     - 3.12, 0.50
+     - 2.37, 0.63
+     - 3.40, 0.47
+     - 2.71, 0.54
+     - 2.67, 0.65
+     -
+   * - Booster load margin (mV)
+     - 143.7
+     - 397.9
+     - 129.8
+     - 224.1
+     - 513.7
+     - at least 100
+   * - Start-up to 0.25 mV (cycles)
+     - 42.6
+     - 29.9
+     - 30.1
+     - 30.5
+     - 42.5
+     - at most 50
+   * - Bias-loop phase margin (deg)
+     - 84.2
+     - 83.9
+     - 83.7
+     - 83.8
+     - 83.4
+     - at least 45
+   * - Comparator offset, sigma of 5 samples (mV)
+     - 0.75
+     - 1.28
+     - 0.79
+     - 0.98
+     - 0.87
+     - at most 2 (20 samples in CI)
+   * - Comparator decision at 1 mV (ns)
+     - 4.23 to 4.34
+     - 3.46 to 3.55
+     - 3.91 to 4.00
+     - 4.70 to 4.82
+     - 2.54 to 2.60
+     -
+   * - chain_ac gain, s2d to output (dB)
+     - 18.3 to 19.8
+     - 10.4 to 11.7
+     - 12.9 to 14.5
+     - 9.5 to 10.7
+     - 19.6 to 21.2
+     -
+   * - chain_ac bandwidth (MHz)
+     - 1124 to 1133
+     - 1265 to 1275
+     - 1259 to 1270
+     - 1259 to 1275
+     - 1117 to 1129
+     -
+   * - dac_step LSB at the pair's outputs (mV)
+     - 1.04 to 1.17
+     - 1.12 to 1.21
+     - 1.05 to 1.16
+     - 1.06 to 1.14
+     - 1.26 to 1.40
+     -
+   * - dac_step half step (LSB)
+     - 0.489 to 0.512
+     - 0.492 to 0.514
+     - 0.492 to 0.514
+     - 0.496 to 0.515
+     - 0.490 to 0.510
+     -
+   * - dac_step worst DNL (LSB)
+     - 0.11 to 0.33
+     - 0.10 to 0.29
+     - 0.10 to 0.38
+     - 0.07 to 0.37
+     - 0.09 to 0.28
+     -
+
+Failures and fixes
+------------------
+
+- The first run of the crossings (at commit e921456) gave 63.7 dBohm at fast_hot_low and, with 1.14 V and 85 C applied to ss devices and bcs passives, 65.8 dBohm, both against 66. The post-amplifiers had been taken down to about +0.5 dB each, which left no room for low resistors and weak hot devices together. Their loads were raised from 2.5 to 3.3 um, and the run above is the one after that change. The design notes give the steps.
+- fast_hot_low is kept as a row of signoff/florga.toml (transimpedance_fast_hot_low, the fast_cold devices and passives at 1.14 V and 85 C). slow_bcs_hot cannot be held the same way, because a row can change the supply and temperature of a corner but not its passives, so it is listed in signoff/pending with its figure.
+- The slowest comparator decision, 4.8 ns at slow_bcs_hot, is inside the 8 ns at which the offset bench reads it. The 5 ns target of the plan applies at slow_cold, where it is 4.3 ns.
