@@ -1,12 +1,12 @@
 Figures at the corners
 ======================
 
-Every figure below is from the schematic, with every block on transistors. The row benches were run by ``bash .ci/run`` on a clean clone of commit 9cb5cf0 on 2026-12-22, which ended SIGNOFF OPEN. An earlier run on a clean clone of b579f3c gave the same figures except for rgc_loop and rgc_dc, whose benches took the real next stage in place of a capacitor between the two runs. The block benches chain_ac and dac_step carry no row, so CI does not run them, and their figures come from ``signoff sim signoff/florga.toml BENCH --corner CORNER`` at b579f3c, whose chain_ac and dac_step decks are unchanged since.
+The core (input stage and pair) is simulated as its extracted layout, and every other block as its schematic. The row figures below come from ``bash .ci/run`` on a clean clone of commit 43a64dd on 2026-12-22, which ended SIGNOFF PASS for the core and SIGNOFF OPEN for the front end. Each run's cells.spice in that CI run holds the core as extracted by Magic. The sign-off's own table words every florga row as "met on the schematic", because the other blocks are schematics. The schematic figures beside them come from ``signoff sim signoff/florga.toml tia_ac tia_noise rgc_dc startup calib_mm whole --schematic`` at the same commit.
 
-The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives), slow_hot (ss, 1.14 V, 85 C, wcs passives) and fast_cold (ff, 1.26 V, 0 C, bcs passives).
+The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives), slow_hot (ss, 1.14 V, 85 C, wcs passives) and fast_cold (ff, 1.26 V, 0 C, bcs passives). The crossings beyond them are in doc/crossings.rst.
 
-Rows
-----
+Rows on the extracted core
+--------------------------
 
 .. list-table::
    :header-rows: 1
@@ -18,101 +18,216 @@ Rows
      - fast_cold
      - Limit
    * - Transimpedance at 100 MHz (dBohm)
-     - 72.97
-     - 76.60
-     - 73.24
-     - 71.68
+     - 73.35
+     - 77.26
+     - 73.75
+     - 71.95
      - at least 66
    * - Bandwidth, worse clock level (MHz)
-     - 927.8
-     - 774.0
-     - 814.4
-     - 1001.5
+     - 980.8
+     - 886.4
+     - 886.7
+     - 1074.3
      - at least 800
    * - Peaking (dB)
-     - 0.023
-     - 0.056
-     - 0.056
-     - 0.037
+     - 0.077
+     - 0.083
+     - 0.082
+     - 0.067
      - at most 1.5
    * - Input noise (pA/rtHz)
-     - 26.8
-     - 19.8
-     - 24.1
-     - 29.2
+     - 12.04
+     - 10.56
+     - 12.04
+     - 12.58
      - at most 20
-   * - Input resistance at 100 MHz (ohm, stretch)
-     - 18.4
-     - 47.6
-     - 37.1
-     - 14.8
-     - at most 50
-   * - Booster-loop phase margin (deg)
-     - 74.0
-     - 116.8
-     - 90.2
-     - 70.8
-     - at least 45
-   * - Booster load saturation margin (mV)
-     - 63
-     - -117
-     - -62
-     - 106
+   * - Input resistance at 100 MHz (ohm)
+     - 26.1
+     - 24.5
+     - 31.1
+     - 24.2
+     - at most 50 (stretch)
+   * - Booster load margin (mV)
+     - 371.4
+     - 143.7
+     - 240.7
+     - 487.5
      - at least 100
    * - Start-up to 0.25 mV (cycles)
-     - 33.6
-     - 36.0
-     - 39.4
-     - 28.6
+     - 36.1
+     - 42.6
+     - 43.2
+     - 29.9
      - at most 50
-   * - Comparator offset, 20 samples (mV sigma)
-     - 3.24
-     - not measured
-     - not measured
-     - 2.69
-     - at most 2
-   * - Trimmed offset, worst of 6 samples (mV)
-     - 11.35
-     - 10.01
-     - 7.64
-     - 9.95
-     - at most 10
-   * - DAC margin, least of 6 samples (mV)
-     - 89.8
-     - 90.2
-     - 84.9
-     - 93.9
-     - at least 0
    * - Calibration, busy to done (cycles)
      - 13
      - 13
      - 13
      - 13
      - at most 40
-   * - Bit errors of the 127 counted bits
+   * - Bit errors, 127-bit PRBS7
      - 0
      - 0
      - 0
      - 0
      - 0
-   * - Smallest zero and one margins (mV)
-     - 41.2, 40.3
-     - 61.8, 61.8
-     - 42.7, 42.6
-     - 35.1, 34.1
+
+The same rows on the schematic
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - Limit
+   * - Transimpedance at 100 MHz (dBohm)
+     - 73.37
+     - 77.29
+     - 73.78
+     - 71.96
+     - at least 66
+   * - Bandwidth, worse clock level (MHz)
+     - 1178.2
+     - 1061.7
+     - 1075.2
+     - 1280.8
+     - at least 800
+   * - Peaking (dB)
+     - 0.065
+     - 0.066
+     - 0.067
+     - 0.060
+     - at most 1.5
+   * - Input noise (pA/rtHz)
+     - 12.14
+     - 10.71
+     - 12.18
+     - 12.65
+     - at most 20
+   * - Input resistance at 100 MHz (ohm)
+     - 24.7
+     - 23.0
+     - 28.9
+     - 23.3
+     - at most 50 (stretch)
+   * - Booster load margin (mV)
+     - 371.4
+     - 143.7
+     - 240.7
+     - 487.5
+     - at least 100
+   * - Start-up to 0.25 mV (cycles)
+     - 35.9
+     - 42.4
+     - 42.9
+     - 29.7
+     - at most 50
+   * - Calibration, busy to done (cycles)
+     - 13
+     - 13
+     - 13
+     - 13
+     - at most 40
+   * - Bit errors, 127-bit PRBS7
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The bandwidth is the worse of two AC runs, with the comparator clock held low and held high. Extraction costs about 17% of it, mostly from the wiring on vrgc, the input node and the booster output g1 (the extracted core holds 469 fF of wiring capacitance in all). The booster margin is the same in both, because rgc_dc reads an operating point.
+
+Rows on blocks that are not drawn
+---------------------------------
+
+These benches hold no core, or hold rgc alone, so their figures are from schematics in the CI run of 43a64dd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - Limit
+   * - Booster-loop phase margin (deg)
+     - 77.5
+     - 78.1
+     - 77.9
+     - 77.6
+     - at least 45
+   * - Input pole pair, frequency (GHz) and Q
+     - 2.77, 0.58
+     - 3.12, 0.50
+     - 2.52, 0.56
+     - 2.85, 0.63
      -
-   * - Mean supply power over the whole run (mW)
-     - 6.57
-     - 5.78
-     - 5.87
-     - 7.32
-     - at most 10 at tt
+   * - Bias replica-loop phase margin (deg)
+     - 83.9
+     - 84.2
+     - 84.6
+     - 83.1
+     - at least 45
+   * - Comparator offset, sigma of 20 samples (mV)
+     - 1.152
+     - 1.092
+     - 1.189
+     - 1.181
+     - at most 2
+   * - Comparator decision at 1 mV, slowest sample (ns)
+     - 3.32
+     - 4.36
+     - 5.24
+     - 2.38
+     -
+   * - Comparator mean current (uA)
+     - 79.1
+     - 76.0
+     - 72.5
+     - 82.0
+     -
 
-The bandwidth is the worse of two AC runs, one with the comparator clock held low and one held high. Held low it is 1005 MHz at tt and 829 MHz at slow_cold.
+rgc_loop breaks the booster loop inside a copy of the rgc schematic, so it can't run on the extracted core. The nested loops of the drawn core are judged instead by the peaking rows, tia_ac on the whole front end and core_ac on the core alone. core_ac gave 0.006, 0.014, 0.010 and 0.003 dB of peaking at tt, slow_cold, slow_hot and fast_cold on the extracted core in the same CI run, against 1.5 dB.
 
-The comparator's offset bench gave no decision time at 1 mV in 6 samples at tt, 8 at slow_cold, 19 at slow_hot and none at fast_cold, so the sign-off gives no comparator figure (the same in both runs). Its trip search reads a decision that comes after the 8.5 ns sampling instant as a low output. At slow_cold and slow_hot the spread of its results (8.2 and 28.4 mV) therefore measures slow decisions, not offset, and is not given here. The tt and fast_cold sigmas were computed from the offset_mv lines of the CI run's logs, as the sample standard deviation of the 20 results. At tt, the samples without a decision time make that figure uncertain too.
+Every one of the 80 comparator samples gave a value.
 
-Block benches
+Mismatch rows
+-------------
+
+calib_mm runs each corner with six fixed-seed samples of the whole front end, from a settled operating point, with the controller built for a settle count of 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Untrimmed offset (mV)
+     - Signed residual after calibration (mV)
+     - Least DAC margin (mV)
+   * - tt
+     - 7.24, -17.42, 17.00, 22.60, 2.84, 10.95
+     - 1.79, 1.59, -1.23, -1.82, 0.16, -0.05
+     - 62.9
+   * - slow_cold
+     - 10.06, -22.93, 24.06, 33.26, 2.71, 16.17
+     - 0.27, 3.14, -1.82, -0.28, -0.62, -0.78
+     - 72.6
+   * - slow_hot
+     - 6.87, -17.04, 15.83, 20.91, 3.25, 10.46
+     - 1.87, 0.65, -0.53, -0.93, -1.80, 0.42
+     - 58.5
+   * - fast_cold
+     - 6.87, -16.60, 16.10, 21.59, 2.77, 10.10
+     - 1.29, 0.05, 0.18, -0.16, 0.01, -1.23
+     - 65.0
+
+The residual straddles zero at every corner, and its largest magnitude is 3.14 mV (slow_cold, sample 2) against 10 mV. The schematic run gave at most 2.35 mV. The whole-circuit bench read the reference 0.067 to 0.107 mV from its final value at the MSB decision, and 0.15 mV of residual at tt.
+
+Whole circuit
 -------------
 
 .. list-table::
@@ -123,91 +238,44 @@ Block benches
      - slow_cold
      - slow_hot
      - fast_cold
-   * - chain_ac: gain from the rgc output level (dB)
-     - 19.64
-     - 23.13
-     - 19.38
-     - 19.11
-   * - chain_ac: bandwidth (MHz)
-     - 962
-     - 901
-     - 924
-     - 1001
-   * - chain_ac: s2d pole (MHz)
-     - 1357
-     - 1224
-     - 1253
-     - 1478
-   * - chain_ac: reference low-pass time constant (ns)
-     - 75.1
-     - 90.4
-     - 91.8
-     - 60.7
-   * - chain_ac: chain current (mA)
-     - 4.84
-     - 4.48
-     - 4.62
-     - 5.11
-   * - dac_step: step on the pair outputs (mV)
-     - 1.18
-     - 1.08
-     - 1.08
-     - 1.30
-   * - dac_step: code 32 (mV)
-     - -0.043
-     - -0.043
-     - -0.040
-     - -0.047
+   * - Smallest zero and one margins at the bit centres (mV)
+     - 43.6, 42.4
+     - 67.9, 67.2
+     - 45.6, 45.2
+     - 36.6, 35.3
+   * - Mean power from done to the end of the run (mW)
+     - 6.99
+     - not a row
+     - not a row
+     - not a row
+
+The power row is held at tt only. The schematic run gave 6.18, 6.30 and 7.76 mW at slow_cold, slow_hot and fast_cold.
 
 Run time
 --------
 
-Each ngspice run is single-threaded. The times below, from the b579f3c run, are the wall time of each run, from the file times of its deck and its log, with up to eight runs sharing the eight cores of the CI machine. That CI run took 11 min 42 s, of which the sign-off's spec check took 683 s. The 9cb5cf0 run took 10 min 9 s (spec check 590 s), with each whole-circuit corner near 290 s.
+Each ngspice run is single-threaded, and up to eight runs share the eight cores. The times below are the wall time of each run in the CI run of 43a64dd, from the file times of its deck and its log.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs a corner
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_cold
+     - Runs
+     - Wall time of one run
    * - whole
-     - 1
-     - 331 s
-     - 336 s
-     - 341 s
-     - 346 s
+     - 4
+     - 701 to 717 s
    * - calib_mm
-     - 6
-     - 456 s (78 s at most)
-     - 468 s (84 s)
-     - 498 s (93 s)
-     - 581 s (104 s)
+     - 24
+     - 205 to 271 s
    * - comp_offset
-     - 20
-     - 172 s (11 s at most)
-     - 170 s (9 s)
-     - 169 s (11 s)
-     - 154 s (10 s)
+     - 80
+     - 14 to 18 s
    * - startup
-     - 1
-     - 4 s
-     - 5 s
-     - 4 s
-     - 5 s
-   * - tia_ac, tia_noise, rgc_loop, rgc_dc
-     - 1 each
-     - 2 s or less each
-     - 2 s or less each
-     - 2 s or less each
-     - 2 s or less each
-   * - chain_ac, dac_step (outside CI)
-     - 1 each
-     - 2 s, 5 s
-     - 2 s, 4 s
-     - 2 s, 2 s
-     - 2 s, 3 s
+     - 4
+     - 8 to 9 s
+   * - tia_ac, tia_noise, rgc_dc, rgc_loop, bias_loop
+     - 21
+     - 4 s or less
 
-The whole-circuit run sets the length of CI, because its four corners run side by side and each takes between five and six minutes. The mismatch runs of calib_mm add about 2000 s of CPU time, spread over the other cores.
+CI took 26 min 38 s, of which the spec check of the front end took 1571 s. The whole-circuit corners set its length, and each now takes about 12 minutes against about 5 in the first cut, because the extracted core and the larger comparator lengthen every time step.

@@ -6,7 +6,8 @@ Each entry is a design failure met while sizing a block, with its cause and fix.
 Single-to-differential pair
 ---------------------------
 
-- The s2d tail lost saturation at slow_cold with a 0.13 um pair. A 0.18 um pair has a lower threshold and lifted the tail node by about 35 mV. The tail still keeps only 69 mV at slow_hot and 79 mV at slow_cold (hand runs of benches/chain_ac.sp at those corners), because vrgc sits at 0.84 V. This is open.
+- The s2d tail lost saturation at slow_cold with a 0.13 um pair. A 0.18 um pair has a lower threshold and lifted the tail node by about 35 mV. The tail still kept only 69 mV at slow_hot and 79 mV at slow_cold in the first cut (hand runs of benches/chain_ac.sp at those corners), because vrgc sat at 0.84 V.
+- With the second input stage vrgc sits at 0.76 V at slow_cold, and the tail's Vds there is 0.199 V against a Vgs - Vth of 0.183 V, so it keeps 16 mV (an operating point of the schematic core at 43a64dd, read from the tail device). The rows hold there, since slow_cold has the highest gain, but the plan's 100 mV is missed. This is open, and listed in signoff/pending. Its tail current is set by nbias, so a wider tail alone would only raise the current.
 - With light degeneration the chain fell to 1.0 to 1.07 GHz. Stronger degeneration, with its zero near 1.3 GHz, gave 1228 MHz with no peaking at tt (``signoff sim signoff/florga.toml chain_ac --corner tt``).
 - The outbuf tail was starved at the slow corners at 3 mA, so the current was cut to 2.6 mA with a 113 ohm load.
 
@@ -15,14 +16,24 @@ Single-to-differential pair
 Comparator
 ----------
 
-- The offset sigma was 6.2 mV with a small latch pair, then 3.24 mV over 20 samples after the tail was weakened and the latch pair enlarged (``signoff sim signoff/florga.toml comp_offset --corner tt``, 20 mismatch samples). The latch pair still refers to the input at about 1:1. This is open, and the weak tail makes a 1 mV decision take about 6 ns.
+- The offset sigma was 6.2 mV with a small latch pair, then 3.24 mV over 20 samples after the tail was weakened and the latch pair enlarged (``signoff sim signoff/florga.toml comp_offset --corner tt``, 20 mismatch samples). The latch pair still referred to the input at about 1:1, and the weak tail made a 1 mV decision take about 6 ns. The second comparator below replaced it.
 
-- At slow_hot a 1 mV decision outlasted the window in 19 of 20 samples, and the trip search gave a spread of 28.4 mV (``bash .ci/run`` on a clean clone of b579f3c). The search reads the output at 8.5 ns and takes a decision that has not arrived as a low output, so a slow comparator biases the trip point instead of failing. This is open. The comparator must decide faster, and the bench must tell a missing decision from a low one.
+- At slow_hot a 1 mV decision outlasted the window in 19 of 20 samples, and the trip search gave a spread of 28.4 mV (``bash .ci/run`` on a clean clone of b579f3c). The search read the output at 8.5 ns and took a decision that had not arrived as a low output, so a slow comparator biased the trip point instead of failing. The bench now counts a trial only when both latch sides and both outputs sit at opposite rails, and the second comparator decides in time.
+
+The second comparator was sized for about 1 mV of pair sigma behind 2 kohm of rppd per side. Its figures come from ``signoff sim signoff/florga.toml comp_offset --corner CORNER`` with 20 samples, and its latch gains from nominal runs in which one latch gate was moved by 10 mV.
+
+- The first cut took about 6 ns to decide at 5 mV at tt once the bench read only decisions that were made. The 0.5 um tail and the 2 um latch were the cause, and the resize fixed it.
+- A run without mismatch never decided on its first trial, which sat exactly at zero. The search range is now 64.1 mV wide and slightly asymmetric.
+- The latch gain stayed at 1.2 to 1.9 at tt for every pair, latch and tail size tried. At a 1.0 V input common mode and 1.14 V the pair reaches triode before the PMOS latch turns on, and the NMOS latch, with a long-channel threshold of 0.15 to 0.2 V, turns on early. A strong tail kicked the gates down by 0.4 V, and a weak one left a slow phase in which the latch's own offset acted. 300 fF of cap_cmim on each pair drain keeps the pair integrating in saturation, which took the gain to 3.2 to 3.9.
+- The series resistors cost gain, because the gate difference fell to about 0.55 of the input when the pair turned on, and the drain kick during regeneration reinforced the latch. 2 kohm in place of 4 kohm and cross-coupled caps of about 40 fF from each gate to the opposite drain took the referred gain to 4.4 to 5.9.
+- A 1.2 um tail with 360 fF caps never decided at slow_hot, because p stays high and the NMOS latch barely turns on. The tail is 1.5 um with 300 fF caps. A 1 mV decision then takes 4.36 ns at slow_cold and 5.24 ns at slow_hot, inside the 8 ns read point.
+- A first decision of -20 mV before each trial could set the SR latch the wrong way for a trip point below -4 mV. It is now -100 mV.
+- The mean current is 72 to 82 uA, about 36 uA of it charging the 300 fF caps each cycle. Smaller caps would lower it but also the latch gain (3.6 with 250 fF), so they stay.
 
 Input stage
 -----------
 
-- The booster load keeps 63 mV of margin at tt against 100 mV (``signoff sim signoff/florga.toml rgc_dc --corner tt``), because the gate of M1 sits at 0.87 V. In CI it keeps -117 mV at slow_cold and -62 mV at slow_hot. A wider M1 lowered it by 60 mV but cut the stage bandwidth to 1.66 GHz. This is open.
+- The booster load keeps 63 mV of margin at tt against 100 mV (``signoff sim signoff/florga.toml rgc_dc --corner tt``), because the gate of M1 sits at 0.87 V. In CI it kept -117 mV at slow_cold and -62 mV at slow_hot. A wider M1 lowered it by 60 mV but cut the stage bandwidth to 1.66 GHz. The second input stage below fixed it.
 - With current-source loads on both boosters the operating point was overdetermined, and MP1 turned off. A 20 kohm rppd from vdd to the MB2 drain now sets that node, and MB2's source is tied to the input node.
 
 The second input stage was sized against the noise and headroom budgets. Its figures below come from ``signoff sim signoff/florga.toml BENCH --corner CORNER --schematic`` at the corner named, on the netlists of commit 6948f24.
@@ -69,14 +80,14 @@ Transimpedance chain
 - At the crossing of ff devices and bcs passives with 1.14 V and 85 C the transimpedance fell to 63.7 dBohm against 66, and to 66.25 dBohm with ss devices and bcs passives (``make crossings`` at commit e921456, extracted core). The second cut had taken the post-amplifiers down to about +0.5 dB each, which left no room for low resistors and slow hot devices together. Their loads went from 2.5 to 3.1 um (24% more). The crossing then gave 66.8 dBohm, and the bandwidth at slow_hot fell from 938 to 900 MHz on the extracted core (``signoff sim crossings/florga_crossings.toml tia_ac`` at those corners). The crossing's transimpedance is now a row of the configuration (fast_cold at 1.14 V and 85 C).
 - The same run, with that row's 1.14 V and 85 C applied to every crossing, gave 65.8 dBohm with ss devices and bcs passives at 85 C. The loads went on to 3.3 um, 32% above the second cut's, which gave 66.7 dBohm there and 67.7 dBohm at the fast, hot, low-supply crossing, with 886 MHz at slow_hot and slow_cold on the extracted core (``signoff sim crossings/florga_crossings.toml tia_ac`` at those corners).
 
-- With the comparator clock held high the bandwidth falls from 1005 to 928 MHz at tt and from 829 to 774 MHz at slow_cold, against 800 MHz (``signoff sim signoff/florga.toml tia_ac`` at each corner). The comparator's input pair conducts in evaluation and its gate capacitance loads the buffer directly. This is open. The plan puts a series rppd between the buffer and the comparator.
+- With the comparator clock held high the bandwidth falls from 1005 to 928 MHz at tt and from 829 to 774 MHz at slow_cold, against 800 MHz (``signoff sim signoff/florga.toml tia_ac`` at each corner). The comparator's input pair conducted in evaluation and its gate capacitance loaded the buffer directly. The second comparator sits behind 2 kohm of rppd per side.
 - A .nodeset on the latch nodes did not hold the clock-high operating point in a decided state, because ngspice drops it during gmin stepping, so the latch is balanced in that analysis. Its input pair conducts either way, which is what loads the buffer.
-- The input noise is 26.8 pA/rtHz at tt against 20 (``signoff sim signoff/florga.toml tia_noise --corner tt``). Noise between MB1's gate and the input node reaches the input through the sink, and pbias carries the bias cell's noise into the band. This is open.
+- The input noise is 26.8 pA/rtHz at tt against 20 (``signoff sim signoff/florga.toml tia_noise --corner tt``). Noise between MB1's gate and the input node reached the input through the sink, and pbias carried the bias cell's noise into the band. The second input stage below fixed it.
 
 Calibration
 -----------
 
 - The first calib_mm and whole decks read their .meas results from the control section, where they do not exist yet, so every run failed (first run of ``bash .ci/run``). The busy and done times are now measured in the control section after the transient.
-- Two of 24 mismatch samples leave more than 10 mV after calibration (11.3 mV at tt, sample 6, in ``bash .ci/run`` on a clean clone). The comparator offset of 3.24 mV sigma adds directly to the half-step residual, so the comparator must be fixed first.
+- Two of 24 mismatch samples leave more than 10 mV after calibration (11.3 mV at tt, sample 6, in ``bash .ci/run`` on a clean clone). The comparator offset of 3.24 mV sigma added directly to a residual that the fixed half-step unit left between -2u and 0. Both were replaced.
 - With the kit buffers on the code inputs, a fresh operating point for each code in dac_step needed gmin stepping in 55 of 67 runs at slow_hot and landed on points with nbias at 7e14 V. The same deck with B-sources on the codes needed none. We did not find why. All 64 codes now step through one transient from a single operating point, first with half low and then high.
 - The half-step unit now steers into outp after the last decision and is dumped to vss before it. In dac_step at commit b8ad81d, before the second input stage, it moves the output by 0.50 LSB at every corner (0.597 mV against a 1.184 mV step at tt), and the source stays saturated while dumped (drain at 0.49 V at tt).

@@ -10,26 +10,33 @@ Florga is the optical receiver front end of a 1.25 Gb/s fibre-link transceiver o
 
 ## Results
 
-Schematic figures, every block on transistors, from `bash .ci/run` on a clean clone of commit 9cb5cf0 (2026-12-22) unless the row names another run. doc/corners.rst gives every row at every corner, and the run time of each bench. Everything not met yet is listed in signoff/pending.
+Unless a row says otherwise, the figures come from `bash .ci/run` on a clean clone of commit 43a64dd (2026-12-22), with the core (input stage and pair) simulated as its extracted layout and every other block as its schematic. The schematic column comes from `signoff sim signoff/florga.toml tia_ac tia_noise rgc_dc startup calib_mm whole --schematic` at the same commit. doc/corners.rst gives every row at every corner and the run time of each bench, and doc/crossings.rst the crossings beyond the four corners. Everything not met or not built yet is listed in signoff/pending.
 
-| Figure | Worst corner | Value | Limit |
-|---|---|---|---|
-| Transimpedance at 100 MHz | fast_cold | 71.7 dBohm | at least 66 dBohm |
-| Bandwidth, comparator clock held high | slow_cold | 774 MHz (open) | at least 800 MHz |
-| Peaking | slow_hot | 0.06 dB | at most 1.5 dB |
-| Input noise | fast_cold | 29.2 pA/rtHz (open) | at most 20 pA/rtHz |
-| Input resistance at 100 MHz (stretch) | slow_cold | 47.6 ohm | at most 50 ohm |
-| Booster-loop phase margin | fast_cold | 70.8 deg | at least 45 deg |
-| Booster load saturation margin | slow_cold | -117 mV (open) | at least 100 mV |
-| Start-up to 0.25 mV | slow_hot | 39.4 cycles | at most 50 |
-| Comparator offset sigma, 20 samples | tt | 3.24 mV (open) | at most 2 mV |
-| Trimmed offset, 6 samples a corner | tt | 11.3 mV, 2 of 24 over (open) | at most 10 mV |
-| DAC margin, same samples | slow_hot | 84.9 mV | at least 0 |
-| Calibration, busy to done | every corner | 13 cycles | at most 40 |
-| Bit errors of a 127-bit PRBS7 burst | every corner | 0 | 0 |
-| Mean supply power | tt | 6.57 mW | at most 10 mW |
+| Figure | Worst corner | Extracted core | Schematic | Limit |
+|---|---|---|---|---|
+| Transimpedance at 100 MHz | fast_cold | 71.9 dBohm | 72.0 dBohm | at least 66 dBohm |
+| Transimpedance, ff and bcs at 1.14 V and 85 C | that crossing | 67.7 dBohm | 67.7 dBohm | at least 66 dBohm |
+| Bandwidth, worse clock level | slow_cold | 886 MHz | 1062 MHz | at least 800 MHz |
+| Peaking | slow_cold | 0.08 dB | 0.07 dB (slow_hot) | at most 1.5 dB |
+| Peaking of the core alone (core_ac) | slow_cold | 0.014 dB | | at most 1.5 dB |
+| Input noise (.noise estimate) | fast_cold | 12.6 pA/rtHz | 12.7 pA/rtHz | at most 20 pA/rtHz |
+| Input resistance at 100 MHz (stretch) | slow_hot | 31.1 ohm | 28.9 ohm | at most 50 ohm |
+| Booster load saturation margin | slow_cold | 143.7 mV | 143.7 mV | at least 100 mV |
+| Start-up to 0.25 mV | slow_hot | 43.2 cycles | 42.9 cycles | at most 50 |
+| Trimmed offset, 6 samples a corner | slow_cold | 3.14 mV | 2.35 mV (fast_cold) | at most 10 mV |
+| DAC margin, same samples | slow_hot | 58.5 mV | 46.7 mV | at least 0 |
+| Calibration, busy to done | every corner | 13 cycles | 13 cycles | at most 40 |
+| Bit errors of a 127-bit PRBS7 burst | every corner | 0 | 0 | 0 |
+| Mean supply power from done | tt | 6.99 mW | 6.99 mW | at most 10 mW |
+| Booster-loop phase margin | tt | | 77.5 deg | at least 45 deg |
+| Bias replica-loop phase margin | fast_cold | | 83.1 deg | at least 45 deg |
+| Comparator offset sigma, 20 samples | slow_hot | | 1.19 mV | at most 2 mV |
 
-The Verilog-A model, the logic bench, the controller's flow and the drawn core are not built yet. The comparator's offset bench gives no sign-off figure at any corner, because some samples give no decision time (see doc/corners.rst).
+The booster loop is broken inside a copy of the rgc schematic and the comparator is not drawn, so those rows have schematic figures only. The Verilog-A model, the logic bench and reset test, and the controller's flow are not built yet.
+
+The core is drawn by layout/core.tcl and measures 24,488 um2 (its bounding box, from the sign-off of 43a64dd). It is clean in the kit's DRC and matches its schematic in LVS. doc/core_layout.png shows it, and is written by `make layout_png` (layout/plot.py).
+
+![core layout](doc/core_layout.png)
 
 ## Use
 
@@ -38,6 +45,8 @@ The project needs the `signoff` command, which is installed on the design machin
 - Main job, the whole-circuit bench at typical: `make all && signoff sim signoff/florga.toml whole --corner tt`
 - Tests, as .ci/run calls them: `make test`
 
-On a machine with 8 cores CI took 10 min 9 s (the run of 9cb5cf0 above), most of it the four whole-circuit corners running side by side.
+On a machine with 8 cores CI took 26 min 38 s (the run of 43a64dd above), most of it the four whole-circuit corners running side by side, each about 12 minutes on the extracted core.
 
-.ci/run installs the Debian packages that the build needs (make, tcl and g++), and rsync for the lock copy, and then calls `make test`. xschem, ngspice, Verilator, `signoff` and the IHP SG13G2 PDK come with the design machine's image and are not installed by it.
+`make crossings` runs each block's shortest bench at the crossings, outside CI, and `make layout` draws the core.
+
+.ci/run installs the Debian packages that the build needs (make, tcl and g++), and rsync for the lock copy, and then calls `make test`. xschem, ngspice, Verilator, Magic, KLayout, `signoff` and the IHP SG13G2 PDK come with the design machine's image and are not installed by it.
