@@ -1,8 +1,9 @@
-* core_ac: transimpedance of the core, photodiode model to the pair outputs loaded by reflp and pa1
+* core_ac: transimpedance of the core, photodiode model to the pair outputs loaded by reflp, pa1 and the DAC
 
 .include ../build/netlist/bias.spice
 .include ../build/netlist/reflp.spice
 .include ../build/netlist/postamp.spice
+.include ../build/netlist/caldac.spice
 .include ../spice/core.spice
 
 .param vdd=1.2
@@ -25,6 +26,9 @@ xdut in vrgc vref s2dp s2dn nbias pbias vdd 0 core
 xlp vrgc vref 0 reflp
 xpa1 s2dp s2dn pa1p pa1n nbias vdd 0 postamp
 xpa2 pa1p pa1n pa2p pa2n nbias vdd 0 postamp
+
+* DAC at mid code with the half step off, its steering drains on the pair's loads
+xdac vdd 0 0 0 0 0 0 s2dp s2dn pbias vdd 0 caldac
 
 .control
 set num_threads=1

@@ -1,10 +1,4 @@
 #!/usr/bin/env tclsh
-# Ranks the devices of an ngspice .noise summary by their share of the output noise power.
-#   tclsh noise_share.tcl RAW_FILE COUNT [GROUP=PREFIX ...]
-# RAW_FILE is the noise2 plot written by 'write' with filetype=ascii. Each
-# device's integrated noise is a vector v(onoise_total_<device>), and its parts
-# (flicker, body, ...) are vectors with a further '_<part>' on that name.
-# Each GROUP prints the summed share of the devices under an instance prefix.
 
 namespace eval noise {}
 
@@ -59,6 +53,9 @@ proc noise::read {path} {
 }
 
 # {name percent} pairs, largest first, for every device total
+# ngspice writes each device's integrated noise as onoise_total_<device> and its
+# parts (flicker, body, ...) with a further _<part> on that name, so a name whose
+# stem is another device's is a part and is skipped.
 proc noise::shares {names values} {
     set prefix onoise_total_
     set total ""
