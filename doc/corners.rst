@@ -192,7 +192,7 @@ These benches hold no core, or hold rgc alone, so their figures are from schemat
      - 82.0
      -
 
-rgc_loop breaks the booster loop inside a copy of the rgc schematic, so it can't run on the extracted core. The nested loops of the drawn core are judged instead by the peaking rows, tia_ac on the whole front end and core_ac on the core alone. core_ac gave 0.006, 0.014, 0.010 and 0.003 dB of peaking at tt, slow_cold, slow_hot and fast_cold on the extracted core in the same CI run, against 1.5 dB.
+rgc_loop breaks the booster loop inside a copy of the rgc schematic, so it can't run on the extracted core. The nested loops of the drawn core are judged instead by the peaking rows, tia_ac on the whole front end and core_ac on the core alone. core_ac, which loads the pair with reflp, pa1 and the DAC at mid code, gave 0.019, 0.033, 0.028 and 0.011 dB of peaking at tt, slow_cold, slow_hot and fast_cold on the extracted core, against 1.5 dB (``signoff run signoff/core.toml --only spec`` at commit cf041bf, after the DAC was added to that bench).
 
 Every one of the 80 comparator samples gave a value.
 

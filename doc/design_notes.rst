@@ -36,7 +36,7 @@ Input stage
 - The booster load keeps 63 mV of margin at tt against 100 mV (``signoff sim signoff/florga.toml rgc_dc --corner tt``), because the gate of M1 sits at 0.87 V. In CI it kept -117 mV at slow_cold and -62 mV at slow_hot. A wider M1 lowered it by 60 mV but cut the stage bandwidth to 1.66 GHz. The second input stage below fixed it.
 - With current-source loads on both boosters the operating point was overdetermined, and MP1 turned off. A 20 kohm rppd from vdd to the MB2 drain now sets that node, and MB2's source is tied to the input node.
 
-The second input stage was sized against the noise and headroom budgets. Its figures below come from ``signoff sim signoff/florga.toml BENCH --corner CORNER --schematic`` at the corner named, on the netlists of commit 6948f24.
+The second input stage was sized against the noise and headroom budgets. Its figures below come from ``signoff sim signoff/florga.toml BENCH --corner CORNER`` at the corner named, on the netlists of commit 6948f24, before the core was drawn, so on the schematic.
 
 - M1's length was taken from a sweep of threshold against length (ss, 0 C, source at 0.33 V, 345 uA). The threshold falls from 0.541 V at 0.13 um to 0.450 V at 0.25 um and 0.389 V at 0.5 um, but the width needed for a gate at 0.875 V grows faster beyond 0.25 um, so the gate area is least there (41 um by 0.25 um, 10.3 um2, against 16.9 um2 at 0.5 um). M1 stays at 0.25 um and was widened to 48 um for ML1's headroom.
 - Once M1's gate fell, ML2 lost saturation (-143 mV at tt), because MB2 was still sized for M1's old current density and pushed gp to 1.08 V. MB2 went from 2 to 8 um.

@@ -18,7 +18,7 @@ Unless a row says otherwise, the figures come from `bash .ci/run` on a clean clo
 | Transimpedance, ff and bcs at 1.14 V and 85 C | that crossing | 67.7 dBohm | 67.7 dBohm | at least 66 dBohm |
 | Bandwidth, worse clock level | slow_cold | 886 MHz | 1062 MHz | at least 800 MHz |
 | Peaking | slow_cold | 0.08 dB | 0.07 dB (slow_hot) | at most 1.5 dB |
-| Peaking of the core alone (core_ac) | slow_cold | 0.014 dB | | at most 1.5 dB |
+| Peaking of the core alone (core_ac, run of cf041bf) | slow_cold | 0.033 dB | | at most 1.5 dB |
 | Input noise (.noise estimate) | fast_cold | 12.6 pA/rtHz | 12.7 pA/rtHz | at most 20 pA/rtHz |
 | Input resistance at 100 MHz (stretch) | slow_hot | 31.1 ohm | 28.9 ohm | at most 50 ohm |
 | Booster load saturation margin | slow_cold | 143.7 mV | 143.7 mV | at least 100 mV |
