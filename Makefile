@@ -10,9 +10,9 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL      := rtl/cal_cosim.sv rtl/cal_ctrl.sv
 COSIM    := $(BUILD)/cosim/cal_settle50.so $(BUILD)/cosim/cal_settle2.so
 
-.PHONY: all netlist cosim stim clean test
+.PHONY: all netlist cosim stim clean test model
 
-all: netlist cosim stim layout
+all: netlist cosim stim layout model
 
 cosim: $(COSIM)
 
@@ -40,6 +40,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all
 	tclsh tests/measure.test | tee $(BUILD)/measure.log
 	grep -q "Failed	0" $(BUILD)/measure.log
+	tclsh tests/model.test | tee $(BUILD)/model.log
+	grep -q "Failed	0" $(BUILD)/model.log
 	@echo "signoff/pending:"; cat signoff/pending
 	set -o pipefail; for config in $(CONFIGS); do \
 	    signoff run $$config | tee $(BUILD)/signoff.$$(basename $$config .toml).log || exit 1; \
@@ -105,6 +107,13 @@ $(BUILD)/cosim/cal_settle%.so: $(RTL)
 	    $(addprefix $(abspath .)/,$(RTL)) > vlnggen.log 2>&1
 	test -f $(@D)/settle$*/.so
 	mv $(@D)/settle$*/.so $@
+
+# VERILOG-A MODEL
+model: $(BUILD)/model/florga.osdi
+
+$(BUILD)/model/florga.osdi: model/florga.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # STIMULUS
 # Light starts after calibration: four PRBS7 periods, then the 127 counted bits.

@@ -1,0 +1,105 @@
+// Small-signal model of the Florga receiver chain, photocurrent to differential output.
+`include "constants.vams"
+`include "disciplines.vams"
+
+module florga_model(in, outp, outn, code5, code4, code3, code2, code1, code0, half, vdd, vss);
+    inout in, outp, outn, code5, code4, code3, code2, code1, code0, half, vdd, vss;
+    electrical in, outp, outn, code5, code4, code3, code2, code1, code0, half, vdd, vss;
+    electrical rgc_pole, vrgc, rgc_rate, vref, s2d, pa1_zero, pa1, pa1_rate, pa2_zero, pa2, pa2_rate, outbuf;
+
+    // INPUT
+    parameter real rin = 1 from (0:inf);            // ohm, sets only how the input is read
+    parameter real in_noise = 10e-12 from [0:inf);  // A/rtHz, input-referred
+
+    // INPUT STAGE
+    parameter real zt_rgc = 750 from (0:inf);       // ohm
+    parameter real fz_rgc = 2e9 exclude 0;          // Hz, negative in the right half-plane
+    parameter real fp_rgc = 1.1e9 from (0:inf);     // vrgc pole
+    parameter real f0_in = 1.6e9 from (0:inf);      // input pole pair
+    parameter real q_in = 0.7 from (0:inf);
+
+    // REFERENCE LOW-PASS
+    parameter real fp_ref = 2e6 from (0:inf);
+    parameter real fz_ref = 2e8 exclude 0;          // feedthrough of the pair to vref
+
+    // PAIR AND DAC
+    parameter real gain_s2d = 2.6;
+    parameter real fp_s2d = 1.5e9 from (0:inf);
+    parameter real rload = 700 from (0:inf);        // ohm, differential load seen by the DAC
+    parameter real idac_unit = 1e-6 from (0:inf);   // A, one unit of the DAC
+    parameter real vsmooth = 0.02 from (0:inf);     // V, width of the code threshold
+
+    // POST-AMPLIFIERS
+    parameter real gain_pa1 = 1.3;
+    parameter real fz_pa1 = 6e8 exclude 0;
+    parameter real f0_pa1 = 2e9 from (0:inf);
+    parameter real q_pa1 = 0.4 from (0:inf);
+    parameter real gain_pa2 = 1.3;
+    parameter real fz_pa2 = 6e8 exclude 0;
+    parameter real f0_pa2 = 2e9 from (0:inf);
+    parameter real q_pa2 = 0.4 from (0:inf);
+
+    // BUFFER AND OUTPUT
+    parameter real gain_buf = 1.4;
+    parameter real fp_buf = 3e9 from (0:inf);
+    parameter real voffset = 0;                     // V, differential, with the DAC balanced
+    parameter real vcm = 1.05;                      // V
+
+    real iin, vmid, units_p, units_n, idac;
+
+    analog begin
+        // PHOTOCURRENT AND INPUT NOISE
+        iin = V(in, vss) / rin;
+        I(in, vss) <+ iin;
+        I(in, vss) <+ white_noise(in_noise * in_noise, "input");
+
+        // INPUT STAGE
+        I(rgc_pole) <+ V(rgc_pole) - zt_rgc * (iin + ddt(iin) / (`M_TWO_PI * fz_rgc));
+        I(rgc_pole) <+ ddt(V(rgc_pole)) / (`M_TWO_PI * fp_rgc);
+        I(rgc_rate) <+ V(rgc_rate) - ddt(V(vrgc)) / (`M_TWO_PI * f0_in);
+        I(vrgc) <+ V(vrgc) + V(rgc_rate) / q_in - V(rgc_pole);
+        I(vrgc) <+ ddt(V(rgc_rate)) / (`M_TWO_PI * f0_in);
+
+        // REFERENCE LOW-PASS
+        I(vref) <+ V(vref) - V(vrgc) - ddt(V(vrgc)) / (`M_TWO_PI * fz_ref);
+        I(vref) <+ ddt(V(vref)) / (`M_TWO_PI * fp_ref);
+
+        // DAC
+        // The bits are switched by tanh about half the supply, so the model
+        // stays continuous when a controller drives the code.
+        vmid = V(vdd, vss) / 2;
+        units_p = 32 * (1 + tanh((V(code5, vss) - vmid) / vsmooth)) / 2
+                + 16 * (1 + tanh((V(code4, vss) - vmid) / vsmooth)) / 2
+                + 8 * (1 + tanh((V(code3, vss) - vmid) / vsmooth)) / 2
+                + 4 * (1 + tanh((V(code2, vss) - vmid) / vsmooth)) / 2
+                + 2 * (1 + tanh((V(code1, vss) - vmid) / vsmooth)) / 2
+                + (1 + tanh((V(code0, vss) - vmid) / vsmooth)) / 2;
+        units_n = 63 - units_p;
+        units_p = units_p + (1 + tanh((V(half, vss) - vmid) / vsmooth)) / 2;
+        idac = idac_unit * (units_p - units_n);
+
+        // PAIR
+        I(s2d) <+ V(s2d) - gain_s2d * (V(vrgc) - V(vref)) - rload * idac;
+        I(s2d) <+ ddt(V(s2d)) / (`M_TWO_PI * fp_s2d);
+
+        // FIRST POST-AMPLIFIER
+        I(pa1_zero) <+ V(pa1_zero) - gain_pa1 * (V(s2d) + ddt(V(s2d)) / (`M_TWO_PI * fz_pa1));
+        I(pa1_rate) <+ V(pa1_rate) - ddt(V(pa1)) / (`M_TWO_PI * f0_pa1);
+        I(pa1) <+ V(pa1) + V(pa1_rate) / q_pa1 - V(pa1_zero);
+        I(pa1) <+ ddt(V(pa1_rate)) / (`M_TWO_PI * f0_pa1);
+
+        // SECOND POST-AMPLIFIER
+        I(pa2_zero) <+ V(pa2_zero) - gain_pa2 * (V(pa1) + ddt(V(pa1)) / (`M_TWO_PI * fz_pa2));
+        I(pa2_rate) <+ V(pa2_rate) - ddt(V(pa2)) / (`M_TWO_PI * f0_pa2);
+        I(pa2) <+ V(pa2) + V(pa2_rate) / q_pa2 - V(pa2_zero);
+        I(pa2) <+ ddt(V(pa2_rate)) / (`M_TWO_PI * f0_pa2);
+
+        // BUFFER
+        I(outbuf) <+ V(outbuf) - gain_buf * V(pa2);
+        I(outbuf) <+ ddt(V(outbuf)) / (`M_TWO_PI * fp_buf);
+
+        // OUTPUTS
+        V(outp, vss) <+ vcm + (V(outbuf) + voffset) / 2;
+        V(outn, vss) <+ vcm - (V(outbuf) + voffset) / 2;
+    end
+endmodule
