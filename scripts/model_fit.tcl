@@ -233,8 +233,7 @@ proc fit::factors {roots} {
             lappend pairs [list pair $f0 [expr {-$size / (2 * $re)}]]
         }
     }
-    set all [concat $real $pairs]
-    return [lsort -real -index 1 [lmap factor $all {set factor}]]
+    lsort -real -index 1 [concat $real $pairs]
 }
 
 # Polynomial with the given roots, scaled to 1 at s = 0
