@@ -40,6 +40,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all
 	tclsh tests/measure.test | tee $(BUILD)/measure.log
 	grep -q "Failed	0" $(BUILD)/measure.log
+	tclsh tests/plots.test | tee $(BUILD)/plots.log
+	grep -q "Failed	0" $(BUILD)/plots.log
 	@echo "signoff/pending:"; cat signoff/pending
 	set -o pipefail; for config in $(CONFIGS); do \
 	    signoff run $$config | tee $(BUILD)/signoff.$$(basename $$config .toml).log || exit 1; \
@@ -154,3 +156,16 @@ crossings: all
 layout_png: $(BUILD)/layout/core.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/core_layout.png \
 	    $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+# DATASHEET PLOTS
+# The generators read what the benches wrote in a run folder (the one that
+# holds spec/) and stop on any missing corner, sample or file. They need
+# gnuplot (Debian gnuplot-nox), which the design machine's image lacks.
+RUN ?= build/signoff/florga
+
+.PHONY: plots
+plots:
+	tclsh scripts/plot_zt.tcl $(RUN) doc/transimpedance.png
+	tclsh scripts/plot_noise.tcl $(RUN) doc/input_noise.png
+	tclsh scripts/plot_calib.tcl $(RUN) doc/calibration_residual.png
+	tclsh scripts/plot_eye.tcl $(RUN) doc/model_eye.png

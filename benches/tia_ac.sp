@@ -90,6 +90,9 @@ while state < 2
   else
     echo tia_ac: ac measurement failed with the clock at level $&state
   end
+  if state = 0
+    wrdata tia_ac_zt.txt zt
+  end
   destroy all
   let state = state + 1
 end

@@ -52,5 +52,13 @@ end
 * after the run.
 set filetype=ascii
 write tia_noise_parts.raw
+
+* DENSITY FOR THE DATASHEET
+* The summary argument above leaves one row in the spectrum plot, so the
+* density is taken from a second run without it.
+noise v(outp, outn) iin dec 40 1e6 800e6
+setplot noise3
+let in_density = onoise_spectrum/ac1.zt_mid
+wrdata tia_noise_density.txt in_density
 .endc
 .end
