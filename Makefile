@@ -164,15 +164,25 @@ layout_png: $(BUILD)/layout/core.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/core_layout.png \
 	    $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-# DATASHEET PLOTS
-# The generators read what the benches wrote in a run folder (the one that
-# holds spec/) and stop on any missing corner, sample or file. They need
-# gnuplot (Debian gnuplot-nox), which the design machine's image lacks.
-RUN ?= build/signoff/florga
+# DATASHEET
+# The plots and results tables of doc/datasheet.rst come from one sign-off run.
+# RUN is the folder that holds its florga and core results, and RUN_ID names
+# that run in the tables. The plot generators stop on any missing corner,
+# sample or file, and need gnuplot (Debian gnuplot-nox).
+RUN ?= $(BUILD)/signoff
 
-.PHONY: plots
+.PHONY: plots datasheet_tables
 plots:
-	tclsh scripts/plot_zt.tcl $(RUN) doc/transimpedance.png
-	tclsh scripts/plot_noise.tcl $(RUN) doc/input_noise.png
-	tclsh scripts/plot_calib.tcl $(RUN) doc/calibration_residual.png
-	tclsh scripts/plot_eye.tcl $(RUN) doc/model_eye.png
+	tclsh scripts/plot_zt.tcl $(RUN)/florga doc/transimpedance.png
+	tclsh scripts/plot_noise.tcl $(RUN)/florga doc/input_noise.png
+	tclsh scripts/plot_calib.tcl $(RUN)/florga doc/calibration_residual.png
+	tclsh scripts/plot_eye.tcl $(RUN)/florga doc/model_eye.png
+
+datasheet_tables:
+	test -n "$(RUN_ID)" || { echo "set RUN_ID to the run that made $(RUN)"; exit 1; }
+	tclsh scripts/results_table.tcl "$(RUN_ID)" $(RUN)/florga/spec/values.csv \
+	    signoff/florga.limits.toml signoff/florga.toml > $(BUILD)/results_florga.rst
+	tclsh scripts/results_table.tcl "$(RUN_ID)" $(RUN)/core/spec/values.csv \
+	    signoff/core.limits.toml > $(BUILD)/results_core.rst
+	mv $(BUILD)/results_florga.rst doc/results_florga.rst
+	mv $(BUILD)/results_core.rst doc/results_core.rst

@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts eye_count.tcl]
 source [file join $root scripts settle_count.tcl]
 source [file join $root scripts noise_share.tcl]
+source [file join $root scripts results_table.tcl]
 
 # SYNTHETIC TRACES
 # A trace of the burst as it leaves the chain: each bit held for one period,
@@ -233,5 +234,60 @@ test noise-short {a raw file cut short fails} -body {
 test noise-command {the command exits non-zero on a missing file} -body {
     exec tclsh [file join $root scripts noise_share.tcl] /nonexistent 3
 } -returnCodes error -match glob -result {*no raw file*}
+
+# RESULTS TABLE
+set limits [makeFile {
+[[spec]]
+name = "gain"
+figure = "tia_ac.gain_db"
+min = 60
+unit = "dB"
+
+[[spec]]
+name = "offset"
+figure = "calib_mm.offset_mv"
+max = 10
+stretch = true
+} limits.toml]
+
+proc values_file {name lines} {
+    makeFile [join [linsert $lines 0 row,where,value,unit,netlist] \n] $name
+}
+
+proc cells_of {table label} {
+    set lines [split $table \n]
+    set at [lsearch -exact $lines "   * - $label"]
+    lmap line [lrange $lines [expr {$at + 1}] [expr {$at + 7}]] {string range $line 7 end}
+}
+
+test results-worst-max {the largest sample of a max row, in either order} -body {
+    set rows [results::read_rows [list $limits]]
+    set first [values_file values_a.csv {gain,tt,61,dB,schematic {offset,tt sample 1,1.5,mV,schematic} {offset,tt sample 2,4.0,mV,schematic}}]
+    set second [values_file values_b.csv {gain,tt,61,dB,schematic {offset,tt sample 1,4.0,mV,schematic} {offset,tt sample 2,1.5,mV,schematic}}]
+    list [cells_of [results::table r $rows [results::read_values [list $first]]] "offset, worst of 2"] \
+         [cells_of [results::table r $rows [results::read_values [list $second]]] "offset, worst of 2"]
+} -result {{4.00 {not held} {not held} {not held} {at most 10 (stretch)} mV {extracted core}} {4.00 {not held} {not held} {not held} {at most 10 (stretch)} mV {extracted core}}}
+
+test results-worst-min {the smallest value of a min row, in either order} -body {
+    set rows [results::read_rows [list $limits]]
+    set first [values_file values_c.csv {gain,slow_hot,72,dB,schematic {gain,"slow_hot, vdd=1.14",64,dB,schematic} {offset,tt,1,mV,schematic}}]
+    set second [values_file values_d.csv {{gain,"slow_hot, vdd=1.14",64,dB,schematic} gain,slow_hot,72,dB,schematic {offset,tt,1,mV,schematic}}]
+    list [lindex [cells_of [results::table r $rows [results::read_values [list $first]]] "gain, worst of 2"] 2] \
+         [lindex [cells_of [results::table r $rows [results::read_values [list $second]]] "gain, worst of 2"] 2] \
+         [lindex [cells_of [results::table r $rows [results::read_values [list $first]]] "gain, worst of 2"] 6]
+} -result {64.0 64.0 {extracted core}}
+
+test results-missing-row {a row without a figure in the run fails} -body {
+    set rows [results::read_rows [list $limits]]
+    results::table r $rows [results::read_values [list [values_file values_e.csv {gain,tt,61,dB,schematic}]]]
+} -returnCodes error -match glob -result {*no figure for the row offset*}
+
+test results-garbled {a value that is not a number fails} -body {
+    results::read_values [list [values_file values_f.csv {gain,tt,6l,dB,schematic}]]
+} -returnCodes error -match glob -result {*no number for gain*}
+
+test results-command {the command exits non-zero on a missing file} -body {
+    exec tclsh [file join $root scripts results_table.tcl] r /nonexistent.csv $limits
+} -returnCodes error -match glob -result {*nonexistent*}
 
 cleanupTests

@@ -9,8 +9,6 @@ source [file join $root scripts plot_noise.tcl]
 source [file join $root scripts plot_calib.tcl]
 source [file join $root scripts plot_eye.tcl]
 
-testConstraint gnuplot [expr {[auto_execok gnuplot] ne ""}]
-
 # FAKE RUN FOLDERS
 proc write_file {path text} {
     file mkdir [file dirname $path]
@@ -304,14 +302,14 @@ test eye-command {the command exits non-zero on a missing run} -body {
 } -returnCodes error -match glob -result {*no run of model at tt*}
 
 # RENDERING
-test render-png {a plot is written as a small PNG} -constraints gnuplot -body {
+test render-png {a plot is written as a small PNG} -body {
     set png [file join [temporaryDirectory] plain.png]
     file delete -force $png
     set size [plot::render "plot x" $png test]
     list [expr {$size > 1000 && $size < 100000}] [file exists $png.part]
 } -result {1 0}
 
-test render-error {a gnuplot error fails and leaves no PNG} -constraints gnuplot -body {
+test render-error {a gnuplot error fails and leaves no PNG} -body {
     set png [file join [temporaryDirectory] broken.png]
     file delete -force $png
     catch {plot::render "plot \$missing using 1:2" $png test} message

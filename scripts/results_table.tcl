@@ -1,0 +1,188 @@
+#!/usr/bin/env tclsh
+
+namespace eval results {
+    variable corners {tt slow_cold slow_hot fast_cold}
+
+    # Benches that simulate the drawn core in place of its schematic
+    variable extracted {tia_ac tia_noise rgc_dc startup calib_mm whole core_ac}
+    variable sources {
+        model    {Verilog-A model}
+        sar_tb   {RTL (Icarus)}
+        sar_flow {routed controller}
+    }
+
+    variable labels {
+        transimpedance              {Transimpedance at 100 MHz}
+        transimpedance_fast_hot_low {Transimpedance, ff and bcs at 1.14 V and 85 C}
+        bandwidth                   {Bandwidth}
+        peaking                     {Peaking}
+        core_peaking                {Peaking of the core alone}
+        input_noise                 {Input noise (.noise estimate)}
+        input_resistance            {Input resistance at 100 MHz}
+        loop_stability              {Booster-loop phase margin}
+        bias_loop_stability         {Bias replica-loop phase margin}
+        booster_headroom            {Booster load saturation margin}
+        startup                     {Start-up to 0.25 mV}
+        comparator_offset           {Comparator offset sigma}
+        trimmed_offset              {Trimmed output offset}
+        dac_range                   {DAC margin over the untrimmed offset}
+        calibration                 {Calibration, busy to done}
+        calibration_tt              {Calibration at typical}
+        function                    {Bit errors, 127-bit PRBS7}
+        function_tt                 {Bit errors at typical}
+        power                       {Mean supply power from done}
+        model_bandwidth             {Model bandwidth error}
+        eye                         {Model eye opening}
+        logic_bench                 {Controller testbench failures}
+        logic_reset                 {Unknown outputs after reset}
+        flow_violations             {Routed controller violations}
+        slack_slow                  {Controller slack, slow corner}
+        slack_fast                  {Controller slack, fast corner}
+    }
+}
+
+# ROWS OF THE LIMITS FILES
+# Each [[spec]] gives its name, figure, bound and stretch flag, in file order.
+proc results::read_rows {paths} {
+    set rows {}
+    foreach path $paths {
+        set channel [open $path]
+        set row {}
+        foreach line [split [read $channel] \n] {
+            set line [string trim $line]
+            if {$line eq {[[spec]]}} {
+                if {[dict size $row]} {lappend rows $row}
+                set row {stretch 0}
+            } elseif {[string match {\[*} $line]} {
+                if {[dict size $row]} {lappend rows $row}
+                set row {}
+            } elseif {[dict size $row] && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+                set value [string trim $value \"]
+                switch -- $key {
+                    name - figure - min - max {dict set row $key $value}
+                    stretch {dict set row stretch [expr {$value eq "true"}]}
+                }
+            }
+        }
+        if {[dict size $row]} {lappend rows $row}
+        close $channel
+    }
+    foreach row $rows {
+        if {![dict exists $row name] || ![dict exists $row figure]} {
+            error "results_table: a \[\[spec\]\] without a name or figure in $paths"
+        }
+    }
+    return $rows
+}
+
+# FIGURES OF THE RUNS
+# values.csv holds row,where,value,unit,netlist. A sample or an extra
+# condition follows the corner's name in where, and may be quoted.
+proc results::read_values {paths} {
+    set values {}
+    foreach path $paths {
+        set channel [open $path]
+        set lines [split [string trim [read $channel]] \n]
+        close $channel
+        if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+            error "results_table: $path does not start with the values header"
+        }
+        foreach line [lrange $lines 1 end] {
+            if {![regexp {^([^,]+),("[^"]*"|[^,]*),([^,]*),([^,]*),([^,]*)$} $line -> row where value unit]} {
+                error "results_table: unreadable line in $path: $line"
+            }
+            if {![string is double -strict $value]} {
+                error "results_table: no number for $row at $where in $path"
+            }
+            dict lappend values $row [list [string trim $where \"] $value $unit]
+        }
+    }
+    return $values
+}
+
+# WORST OF A CORNER
+# Samples and conditions of one corner are reduced to the value nearest the
+# bound: the largest for a max row, the smallest for a min row.
+proc results::worst {entries corner bound} {
+    set found {}
+    set count 0
+    foreach entry $entries {
+        lassign $entry where value
+        if {[lindex [split $where " ,"] 0] ne $corner} continue
+        incr count
+        if {$found eq "" || ($bound eq "max" ? $value > $found : $value < $found)} {
+            set found $value
+        }
+    }
+    return [list $found $count]
+}
+
+proc results::number {value} {
+    if {$value eq ""} {return "not held"}
+    set magnitude [expr {abs($value)}]
+    if {$magnitude >= 100 || $magnitude == 0} {return [format %.0f $value]}
+    if {$magnitude >= 10} {return [format %.1f $value]}
+    if {$magnitude >= 1} {return [format %.2f $value]}
+    return [format %.3f $value]
+}
+
+proc results::source {figure} {
+    variable extracted
+    variable sources
+    set bench [lindex [split $figure .] 0]
+    if {$bench in $extracted} {return "extracted core"}
+    if {[dict exists $sources $bench]} {return [dict get $sources $bench]}
+    return schematic
+}
+
+proc results::table {run rows values} {
+    variable corners
+    variable labels
+    set out {}
+    lappend out ".. list-table::" "   :header-rows: 1" ""
+    lappend out "   * - Figure"
+    foreach corner $corners {lappend out "     - $corner"}
+    lappend out "     - Limit" "     - Unit" "     - Source"
+
+    foreach row $rows {
+        set name [dict get $row name]
+        if {![dict exists $values $name]} {
+            error "results_table: run $run has no figure for the row $name"
+        }
+        set entries [dict get $values $name]
+        set bound [expr {[dict exists $row max] ? "max" : "min"}]
+        set limit [expr {$bound eq "max" ? "at most [dict get $row max]" : "at least [dict get $row min]"}]
+        if {[dict get $row stretch]} {append limit " (stretch)"}
+        set label [expr {[dict exists $labels $name] ? [dict get $labels $name] : $name}]
+        set samples 0
+        set cells {}
+        foreach corner $corners {
+            lassign [worst $entries $corner $bound] value count
+            lappend cells [number $value]
+            set samples [expr {max($samples, $count)}]
+        }
+        if {$samples > 1} {append label ", worst of $samples"}
+        lappend out "   * - $label"
+        foreach cell $cells {lappend out "     - $cell"}
+        lappend out "     - $limit" "     - [lindex $entries 0 2]" "     - [source [dict get $row figure]]"
+    }
+    return [join $out \n]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[llength $argv] < 3} {
+        puts stderr "usage: tclsh results_table.tcl RUN_ID VALUES_CSV LIMITS_TOML..."
+        exit 2
+    }
+    lassign $argv run csv
+    if {[catch {
+        set rows [results::read_rows [lrange $argv 2 end]]
+        set values [results::read_values [list $csv]]
+        set table [results::table $run $rows $values]
+        puts ".. Generated by scripts/results_table.tcl from the sign-off run of $run. Do not edit.\n"
+        puts $table
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+}
