@@ -186,3 +186,35 @@ datasheet_tables:
 	    signoff/core.limits.toml > $(BUILD)/results_core.rst
 	mv $(BUILD)/results_florga.rst doc/results_florga.rst
 	mv $(BUILD)/results_core.rst doc/results_core.rst
+
+# RECORDS
+# Runs too long for CI, through the Verilog-A model, recorded in doc/records.rst.
+# The fault record runs the model bench on a copy of the committed tree with
+# the post-amplifier's degeneration capacitor left out, beside the clean tree.
+RECORD_CORNERS := tt,slow_cold,slow_hot,fast_cold
+RECORDS := $(BUILD)/records
+
+.PHONY: records record_eye record_calibration record_fault
+records: record_eye record_calibration record_fault
+
+record_eye: all
+	@mkdir -p $(RECORDS)
+	signoff sim records/florga_records.toml eye_record eye_record_limit --corner $(RECORD_CORNERS) \
+	    --out $(RECORDS)/eye -j 8 | tee $(RECORDS)/eye.log
+
+# Each corner runs its 520 calibrations eight at a time.
+record_calibration: all
+	@mkdir -p $(RECORDS)
+	signoff sim records/florga_records.toml calibration_record --corner $(RECORD_CORNERS) \
+	    --out $(RECORDS)/calibration -j 1 | tee $(RECORDS)/calibration.log
+
+record_fault: all
+	rm -rf $(RECORDS)/fault
+	mkdir -p $(RECORDS)/fault
+	git archive HEAD | tar -x -C $(RECORDS)/fault
+	cd $(RECORDS)/fault && patch -p1 < $(abspath tests/faults/degeneration_cap_left_out.patch)
+	$(MAKE) -C $(RECORDS)/fault netlist layout model
+	signoff sim signoff/florga.toml model --corner $(RECORD_CORNERS) --out $(RECORDS)/clean -j 4 \
+	    | tee $(RECORDS)/clean.log
+	cd $(RECORDS)/fault && signoff sim signoff/florga.toml model --corner $(RECORD_CORNERS) \
+	    --out build/model -j 4 | tee $(abspath $(RECORDS))/fault.log

@@ -1,6 +1,7 @@
 set root [pwd]
 source [file join $root scripts model_fit.tcl]
 source [file join $root scripts eye_open.tcl]
+source [file join $root scripts bathtub.tcl]
 source [file join $root scripts prbs7.tcl]
 
 proc setting {name} {
@@ -261,7 +262,7 @@ proc fit_blocks {} {
 # MODEL DECK
 # The photodiode and its pad are inside the fitted input poles, so the model
 # is driven by the photocurrent alone.
-proc model_deck {parameters code stop} {
+proc model_deck {parameters code stop bathtub} {
     set text {* model: Verilog-A chain at the corner
 OSDI
 .model chain florga_model PARAMETERS
@@ -282,7 +283,7 @@ ac dec 40 1e3 2e10
 let chain = v(outp) - v(outn)
 
 FIGURES
-
+BATHTUB
 * PRBS7
 tran 10p STOP 0 10p
 let eye = v(outp) - v(outn)
@@ -298,7 +299,16 @@ wrdata model_tran.txt eye
     dict for {name value} $parameters {
         lappend values [format "%s=%.8g" $name $value]
     }
-    string map [list FIGURES $::chain_figures OSDI [osdi_lines [list $::osdi]] PARAMETERS "\n+ [join $values "\n+ "]" \
+    set noise {}
+    if {$bathtub} {
+        set noise {
+* OUTPUT NOISE, WHOLE BAND
+noise v(outp, outn) iin dec 40 1e6 2e10
+setplot noise4
+echo vn_out = $&onoise_total
+}
+    }
+    string map [list BATHTUB $noise FIGURES $::chain_figures OSDI [osdi_lines [list $::osdi]] PARAMETERS "\n+ [join $values "\n+ "]" \
         STIMULUS [file join $::dir model_prbs7.spice] VDD $::vdd CODES [join $codes \n] STOP $stop] $text
 }
 
@@ -310,8 +320,10 @@ set counted 127
 set fit_errors {}
 set pair_load 700.0  ;# ohm, RL of the pair; only its product with idac_unit is fitted
 
-proc main {} {
-    global dir header netlist vdd psp osdi period light settle counted root pair_load
+# The chain's transistors at the corner, fitted block by block: the model's
+# parameters without its offset, and the figures that set it.
+proc characterise {} {
+    global dir header netlist vdd psp osdi root pair_load
     set dir [setting SIGNOFF_DIR]
     set header [setting SIGNOFF_HEADER]
     set netlist [setting SIGNOFF_NETLIST]
@@ -324,24 +336,53 @@ proc main {} {
     # TRANSISTORS
     set output [run_deck transistor [transistor_deck]]
     set measured [figures $output {vcm_out_v zt_100m_dbohm bw_hz in_rthz vd_code0 vd_code63 code vd_trim}]
-    dict with measured {}
     set parameters [fit_blocks]
 
-    # OFFSET AND DAC
-    # The trimmed offset of the nominal chain, without the comparator's own
-    # offset and without mismatch. The model's offset is the output with the
-    # DAC balanced, so that the model gives the same residual at the final code.
-    set unit [expr {($vd_code63 - $vd_code0) / 126}]
+    # DAC
+    set unit [expr {([dict get $measured vd_code63] - [dict get $measured vd_code0]) / 126}]
     if {$unit <= 0} {
         error "model: the DAC does not raise the output with the code"
     }
-    set code [expr {int(round($code))}]
     set gain_after [expr {[dict get $parameters gain_pa1] * [dict get $parameters gain_pa2] * [dict get $parameters gain_buf]}]
     dict set parameters rload $pair_load
     dict set parameters idac_unit [expr {$unit / ($pair_load * $gain_after)}]
-    dict set parameters voffset [expr {$vd_trim - $unit * (2 * $code - 63 + 1)}]
-    dict set parameters vcm $vcm_out_v
-    dict set parameters in_noise $in_rthz
+    dict set parameters vcm [dict get $measured vcm_out_v]
+    dict set parameters in_noise [dict get $measured in_rthz]
+    dict set measured unit $unit
+    dict set measured code [expr {int(round([dict get $measured code]))}]
+    list $parameters $measured
+}
+
+# Options for the records: --counted N bits, --offset_mv X in place of the
+# trimmed offset, --bathtub for the bit error ratio against the sampling phase.
+proc main {arguments} {
+    global period light settle counted
+    set offset_mv {}
+    set bathtub 0
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        switch -- $option {
+            --counted {set arguments [lassign $arguments counted]}
+            --offset_mv {set arguments [lassign $arguments offset_mv]}
+            --bathtub {set bathtub 1}
+            default {error "model: unknown option '$option'"}
+        }
+    }
+    if {!([string is integer -strict $counted] && $counted >= 127)} {
+        error "model: --counted needs 127 bits or more, not '$counted'"
+    }
+    if {$offset_mv ne "" && ![string is double -strict $offset_mv]} {
+        error "model: --offset_mv needs a number, not '$offset_mv'"
+    }
+    lassign [characterise] parameters measured
+    dict with measured {}
+
+    # OFFSET
+    # The trimmed offset of the nominal chain, without the comparator's own
+    # offset and without mismatch. The model's offset is the output with the
+    # DAC balanced, so that the model gives the same residual at the final code.
+    set residual [expr {$offset_mv eq "" ? $vd_trim : $offset_mv * 1e-3}]
+    dict set parameters voffset [expr {$residual - $unit * (2 * $code - 63 + 1)}]
 
     # MODEL
     set handle [open model_prbs7.spice w]
@@ -349,7 +390,15 @@ proc main {} {
     close $handle
     set first [expr {$light + $settle * $period}]
     set stop [expr {$first + ($counted + 3) * $period}]
-    set model [figures [run_deck model [model_deck $parameters $code $stop]] {zt_100m_dbohm bw_hz in_rthz}]
+    set names {zt_100m_dbohm bw_hz in_rthz}
+    if {$bathtub} {lappend names vn_out}
+    set model [figures [run_deck model [model_deck $parameters $code $stop $bathtub]] $names]
+    set handle [open model_parameters.txt w]
+    dict for {name value} $parameters {
+        puts $handle [format "%s %.8g" $name $value]
+    }
+    puts $handle "code $code"
+    close $handle
 
     # EYE
     lassign [trace::read model_tran.txt model] times values
@@ -361,6 +410,18 @@ proc main {} {
         }
     }
     close $handle
+
+    # BATHTUB
+    if {$bathtub} {
+        set sigma [dict get $model vn_out]
+        set curve [bathtub::curve $times $values $first $period $counted $settle $phase $sigma]
+        set handle [open model_bathtub.txt w]
+        foreach point $curve {
+            puts $handle [format "%.4e %.4e" {*}$point]
+        }
+        close $handle
+        set width_ui [expr {[bathtub::width $curve 1e-12] / $period}]
+    }
 
     # FIGURES
     # Printed only once every run has passed.
@@ -379,6 +440,11 @@ proc main {} {
     puts [format "dac_unit_mv = %.4f" [expr {$unit * 1e3}]]
     puts "code_final = $code"
     puts [format "offset_mv = %.4f" [expr {$vd_trim * 1e3}]]
+    puts [format "model_offset_mv = %.4f" [expr {$residual * 1e3}]]
+    if {$bathtub} {
+        puts [format "noise_out_mv_rms = %.4f" [expr {$sigma * 1e3}]]
+        puts [format "bathtub_width_ui = %.3f" $width_ui]
+    }
     puts [format "eye_open_pct = %.2f" $eye]
     puts [format "eye_swing_mv = %.3f" [expr {$swing * 1e3}]]
     dict for {name value} $parameters {
@@ -389,7 +455,9 @@ proc main {} {
     }
 }
 
-if {[catch main message]} {
-    puts stderr $message
-    exit 1
+if {[info exists argv0] && [file tail $argv0] eq "model.tcl"} {
+    if {[catch {main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
 }

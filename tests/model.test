@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts model_fit.tcl]
 source [file join $root scripts eye_open.tcl]
+source [file join $root scripts bathtub.tcl]
 
 # SYNTHETIC RESPONSES
 # gain * (1 + j f/zero) / product of (1 + j f/pole), written out here rather
@@ -149,5 +150,39 @@ test eye-missing {a missing trace fails} -body {
 test eye-garbled {a garbled trace fails} -body {
     exec tclsh [file join $root scripts eye_open.tcl] [file join $root tests cases garbled_trace.txt] 0 $period 127 0
 } -returnCodes error -match glob -result {*is not 'time value'*}
+
+# BATHTUB
+test bathtub-erfc {erfc at known points} -body {
+    lmap x {0 1 -1 3} {format %.6f [bathtub::erfc $x]}
+} -result {1.000000 0.157299 1.842701 0.000022}
+
+test bathtub-tail {a margin of 7.03 sigma gives about 1e-12} -body {
+    set p [bathtub::error_probability 7.034 1.0]
+    expr {$p > 0.9e-12 && $p < 1.1e-12}
+} -result 1
+
+test bathtub-ber-orders {one and three sigma average alike in both orders} -body {
+    list [format %.5f [bathtub::ber {0.001 -0.003} {1 0} 0.001]] \
+         [format %.5f [bathtub::ber {-0.003 0.001} {0 1} 0.001]]
+} -result {0.08000 0.08000}
+
+test bathtub-wrong-side {a sample on the wrong side counts as likely wrong} -body {
+    format %.4f [bathtub::ber {-0.001} {1} 0.001]
+} -result 0.8413
+
+test bathtub-no-sigma {a missing noise figure fails} -body {
+    bathtub::ber {0.001} {1} {}
+} -returnCodes error -match glob -result {*sigma must be a positive number*}
+
+test bathtub-width {width of the phases at or below the target, around the centre} -body {
+    set curve {{-2 1e-3} {-1 1e-13} {0 1e-15} {1 1e-14} {2 1e-11} {3 1e-13}}
+    list [bathtub::width $curve 1e-12] [bathtub::width {{-1 1e-13} {0 1e-9} {1 1e-13}} 1e-12]
+} -result {2 0.0}
+
+test bathtub-curve {a clean burst opens across most of the bit} -body {
+    lassign [burst_of $bits $period 300e-12 0.030 -0.030] times values
+    set curve [bathtub::curve $times $values 0.0 $period 127 0 700e-12 0.002]
+    list [llength $curve] [expr {[bathtub::width $curve 1e-12] > 0.5 * $period}]
+} -result {49 1}
 
 cleanupTests
