@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Counts wrong signs of the differential output at the bit centres of a PRBS7 burst.
-#   tclsh eye_count.tcl WRDATA_FILE FIRST_BIT_S BIT_S BITS SEQUENCE_OFFSET
 # The file holds two columns, time and outp - outn, as ngspice's wrdata writes them.
 
 source [file join [file dirname [info script]] prbs7.tcl]

@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Vertical eye opening of a PRBS7 burst, in percent of the swing.
-#   tclsh eye_open.tcl WRDATA_FILE FIRST_BIT_S BIT_S BITS SEQUENCE_OFFSET
 
 source [file join [file dirname [info script]] eye_count.tcl]
 

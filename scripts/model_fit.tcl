@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Fits a block's complex frequency response with a rational function of set orders.
-#   tclsh model_fit.tcl FILE FMIN FMAX ZEROS POLES
 # FILE holds frequency, real and imaginary part, as ngspice's wrdata writes them.
 
 namespace eval fit {

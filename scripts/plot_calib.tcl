@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Writes the calibration residual plot (PNG) from offset_untrim_mv and offset_trim_mv in the run log of every calib_mm sample.
-#   tclsh plot_calib.tcl RUN_DIR PNG [CORNER,...]
 # The untrimmed offset is printed with its sign and the trimmed one as a
 # magnitude, so both are drawn as magnitudes.
 

@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Writes the model eye plot (PNG) from model_eye.txt of one corner's model run (tt unless named).
-#   tclsh plot_eye.tcl RUN_DIR PNG [CORNER]
 # model_eye.txt holds the time from the start of the first counted bit in
 # seconds and the model's differential output in volts.
 

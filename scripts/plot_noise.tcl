@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Writes the input noise plot (PNG) from tia_noise_density.txt and the printed in_pa_rthz of each corner's tia_noise run.
-#   tclsh plot_noise.tcl RUN_DIR PNG [CORNER,...]
 # tia_noise writes the output noise density over the mid-band transimpedance,
 # frequency in Hz and A/rtHz.
 

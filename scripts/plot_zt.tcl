@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Writes the transimpedance plot (PNG) from tia_ac_zt.txt of each corner's tia_ac run.
-#   tclsh plot_zt.tcl RUN_DIR PNG [CORNER,...]
 # tia_ac writes its clock-low sweep as frequency in Hz and the differential
 # transimpedance in dBohm.
 

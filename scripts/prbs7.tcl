@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Writes the photodiode current of a PRBS7 burst as a SPICE current source.
-#   tclsh prbs7.tcl NAME NODE_FROM NODE_TO START_S BIT_S BITS LOW_A HIGH_A EDGE_S
 
 namespace eval prbs7 {}
 

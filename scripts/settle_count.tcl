@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Counts clock cycles from the start of a trace until it stays within a tolerance of its final value.
-#   tclsh settle_count.tcl WRDATA_FILE TOLERANCE_V PERIOD_S WINDOW_S
 # The final value is the mean over the last window. The trace must also hold
 # that value to a fifth of the tolerance over the window before, or the run
 # was too short to tell where it settles.

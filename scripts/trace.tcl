@@ -1,5 +1,3 @@
-# Reads a two-column trace (time, value) as ngspice's wrdata writes it.
-
 namespace eval trace {}
 
 proc trace::read {path who} {
