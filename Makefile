@@ -199,14 +199,14 @@ records: record_eye record_calibration record_fault
 
 record_eye: all
 	@mkdir -p $(RECORDS)
-	signoff sim records/florga_records.toml eye_record eye_record_limit --corner $(RECORD_CORNERS) \
-	    --out $(RECORDS)/eye -j 8 | tee $(RECORDS)/eye.log
+	set -o pipefail; signoff sim records/florga_records.toml eye_record eye_record_limit \
+	    --corner $(RECORD_CORNERS) --out $(RECORDS)/eye -j 8 | tee $(RECORDS)/eye.log
 
 # Each corner runs its 520 calibrations eight at a time.
 record_calibration: all
 	@mkdir -p $(RECORDS)
-	signoff sim records/florga_records.toml calibration_record --corner $(RECORD_CORNERS) \
-	    --out $(RECORDS)/calibration -j 1 | tee $(RECORDS)/calibration.log
+	set -o pipefail; signoff sim records/florga_records.toml calibration_record \
+	    --corner $(RECORD_CORNERS) --out $(RECORDS)/calibration -j 1 | tee $(RECORDS)/calibration.log
 
 record_fault: all
 	rm -rf $(RECORDS)/fault
@@ -214,7 +214,7 @@ record_fault: all
 	git archive HEAD | tar -x -C $(RECORDS)/fault
 	cd $(RECORDS)/fault && patch -p1 < $(abspath tests/faults/degeneration_cap_left_out.patch)
 	$(MAKE) -C $(RECORDS)/fault netlist layout model
-	signoff sim signoff/florga.toml model --corner $(RECORD_CORNERS) --out $(RECORDS)/clean -j 4 \
-	    | tee $(RECORDS)/clean.log
-	cd $(RECORDS)/fault && signoff sim signoff/florga.toml model --corner $(RECORD_CORNERS) \
-	    --out build/model -j 4 | tee $(abspath $(RECORDS))/fault.log
+	set -o pipefail; signoff sim signoff/florga.toml model --corner $(RECORD_CORNERS) \
+	    --out $(RECORDS)/clean -j 4 | tee $(RECORDS)/clean.log
+	set -o pipefail; cd $(RECORDS)/fault && signoff sim signoff/florga.toml model \
+	    --corner $(RECORD_CORNERS) --out build/record -j 4 | tee $(abspath $(RECORDS))/fault.log
