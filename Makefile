@@ -33,13 +33,15 @@ clean:
 	rm -rf $(BUILD)
 
 # TESTS
-# The measurement scripts' own tests, then the sign-off of every configuration.
+# The measurement and logic scripts' own tests, then the sign-off of every configuration.
 # SIGNOFF OPEN passes while rows stand in signoff/pending.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: all
 	tclsh tests/measure.test | tee $(BUILD)/measure.log
 	grep -q "Failed	0" $(BUILD)/measure.log
+	tclsh tests/logic.test | tee $(BUILD)/logic.log
+	grep -q "Failed	0" $(BUILD)/logic.log
 	@echo "signoff/pending:"; cat signoff/pending
 	set -o pipefail; for config in $(CONFIGS); do \
 	    signoff run $$config | tee $(BUILD)/signoff.$$(basename $$config .toml).log || exit 1; \

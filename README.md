@@ -32,7 +32,7 @@ Unless a row says otherwise, the figures come from `bash .ci/run` on a clean clo
 | Bias replica-loop phase margin | fast_cold | | 83.1 deg | at least 45 deg |
 | Comparator offset sigma, 20 samples | slow_hot | | 1.19 mV | at most 2 mV |
 
-The booster loop is broken inside a copy of the rgc schematic and the comparator is not drawn, so those rows have schematic figures only. The Verilog-A model, the logic bench and reset test, and the controller's flow are not built yet.
+The booster loop is broken inside a copy of the rgc schematic and the comparator is not drawn, so those rows have schematic figures only. The Verilog-A model is not built yet. The controller's ports, modes, bench, reset test and flow are described in doc/calibration_controller.rst.
 
 The core is drawn by layout/core.tcl and measures 24,488 um2 (its bounding box, from the sign-off of 43a64dd). It is clean in the kit's DRC and matches its schematic in LVS. doc/core_layout.png shows it, and is written by `make layout_png` (layout/plot.py).
 
@@ -49,4 +49,4 @@ On a machine with 8 cores CI took 26 min 38 s (the run of 43a64dd above), most o
 
 `make crossings` runs each block's shortest bench at the crossings, outside CI, and `make layout` draws the core.
 
-.ci/run installs the Debian packages that the build needs (make, tcl and g++), and rsync for the lock copy, and then calls `make test`. xschem, ngspice, Verilator, Magic, KLayout, `signoff` and the IHP SG13G2 PDK come with the design machine's image and are not installed by it.
+.ci/run installs the Debian packages that the build needs (make, tcl and g++), and rsync for the lock copy, and then calls `make test`. xschem, ngspice, Verilator, Icarus Verilog, Magic, KLayout, OpenROAD-flow-scripts with its Yosys and OpenROAD, `signoff` and the IHP SG13G2 PDK come with the design machine's image and are not installed by it. The flow's makefile also calls python3 with PyYAML (the Debian packages python3 and python3-yaml) and `time`.
