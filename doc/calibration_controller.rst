@@ -181,4 +181,4 @@ The figures come from ``signoff sim signoff/florga.toml sar_tb --corner tt --out
 
 The worst setup slacks are 8.91 ns at the slow corner and 9.44 ns at the fast corner. The routed block holds 24 flip-flops in 3117 um2 of cells at 31% utilization. The fault patch gives 226 failed checks. sar_tb takes about 10 s and sar_flow about 70 s on two cores.
 
-The routed netlist has not been simulated. The flow's slack is judged on its own parasitics, with one extraction model, and not at the typical corner.
+The routed netlist (6_final.v) was simulated once in Icarus by hand, with the kit's cell models and no delays, and not in any bench. The reset test gave no unknown output, and the settle-50 controller of sar_tb passed its 679 checks. The flow's slack is judged on its own parasitics, with one extraction model, and not at the typical corner.

@@ -99,7 +99,9 @@ namespace eval sar_flow {
             }
         }
         set root [pwd]
+        # A run left in the folder would let make skip every step.
         set work [file normalize $env(SIGNOFF_DIR)/orfs]
+        file delete -force $work
         file mkdir $work
         set platform $env(FLOW_HOME)/platforms/ihp-sg13g2
         set results $work/results/ihp-sg13g2/cal_ctrl/base
@@ -129,7 +131,10 @@ namespace eval sar_flow {
             set env(REPORT_RESULTS) $results
             set env(REPORT_SDC) $root/flow/cal_ctrl.sdc
             run_logged $work/sta_$corner.log openroad -exit -no_init -threads 1 $root/flow/report_corner.tcl
-            dict set slack $corner [corner_slack $work/sta_$corner.log $corner]
+            if {[catch {dict set slack $corner [corner_slack $work/sta_$corner.log $corner]} message]} {
+                puts stderr "sar_flow: $message"
+                exit 1
+            }
         }
         cd $root
 
