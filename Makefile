@@ -33,12 +33,12 @@ clean:
 	rm -rf $(BUILD)
 
 # TESTS
-# The measurement scripts' own tests, then the sign-off of every configuration.
+# The measurement and logic scripts' own tests, then the sign-off of every configuration.
 # SIGNOFF OPEN passes while rows stand in signoff/pending.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: all
-	set -o pipefail; for suite in measure model plots; do \
+	set -o pipefail; for suite in measure model plots logic; do \
 	    tclsh tests/$$suite.test | tee $(BUILD)/$$suite.log || exit 1; \
 	    grep -q "Failed	0" $(BUILD)/$$suite.log || exit 1; \
 	done
