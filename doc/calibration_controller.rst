@@ -8,6 +8,8 @@ The host can start a new calibration, hold the controller, load a code by hand a
 Ports
 -----
 
+.. ports-table-start
+
 .. list-table::
    :header-rows: 1
    :widths: 12 10 8 70
@@ -67,8 +69,12 @@ Ports
 
 start, hold, manual and code_in must be synchronous to clk. The flow times them as such.
 
+.. ports-table-end
+
 Modes
 -----
+
+.. modes-table-start
 
 .. list-table::
    :header-rows: 1
@@ -118,6 +124,8 @@ Reset wins over everything, hold wins over manual, and manual wins over the sear
 - hold stops the sequence where it is. busy and done keep their levels, and a paused search resumes where it stopped, so hold delays busy or done by its length. A start that comes and goes during hold is lost.
 - manual leaves any search with busy and done low and turns half on, so a code read back after a search and written again gives the same output. When manual falls the code stays until the next start.
 
+.. modes-table-end
+
 Bench and reset test
 --------------------
 
@@ -155,7 +163,7 @@ The deck's global density rules are left out of the DRC count. They bind the who
 Results
 -------
 
-The figures come from ``signoff sim signoff/florga.toml sar_tb --corner tt --out build/logic_dev/tb`` and ``signoff sim signoff/florga.toml sar_flow --corner tt --out build/logic_dev/flow`` on the logic branch. The corner argument only names the run, because both benches have no corners of their own.
+The figures come from ``bash .ci/run`` on a clean clone of commit bada1ee. Both benches run once, because they have no corners of their own.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +171,7 @@ The figures come from ``signoff sim signoff/florga.toml sar_tb --corner tt --out
    * - Figure
      - Result
      - Limit
-   * - Failed checks of sar_tb (1356 checks)
+   * - Failed checks of sar_tb (1358 checks)
      - 0
      - 0
    * - Output bits unknown after reset
@@ -181,4 +189,4 @@ The figures come from ``signoff sim signoff/florga.toml sar_tb --corner tt --out
 
 The worst setup slacks are 8.91 ns at the slow corner and 9.44 ns at the fast corner. The routed block holds 24 flip-flops in 3117 um2 of cells at 31% utilization. The fault patch gives 226 failed checks. sar_tb takes about 10 s and sar_flow about 70 s on two cores.
 
-The routed netlist (6_final.v) was simulated once in Icarus by hand, with the kit's cell models and no delays, and not in any bench. The reset test gave no unknown output, and the settle-50 controller of sar_tb passed its 679 checks. The flow's slack is judged on its own parasitics, with one extraction model, and not at the typical corner.
+The routed netlist (6_final.v) was simulated once in Icarus outside the benches, with the kit's cell models and no delays, and not in any bench. The reset test gave no unknown output, and the settle-50 controller of sar_tb passed its 679 checks. The flow's slack is judged on its own parasitics, with one extraction model, and not at the typical corner.

@@ -1,7 +1,7 @@
 Figures at the corners
 ======================
 
-The core (input stage and pair) is simulated as its extracted layout, and every other block as its schematic. The row figures below come from ``bash .ci/run`` on a clean clone of commit 43a64dd on 2026-12-22, which ended SIGNOFF PASS for the core and SIGNOFF OPEN for the front end. Each run's cells.spice in that CI run holds the core as extracted by Magic. The sign-off's own table words every florga row as "met on the schematic", because the other blocks are schematics. The schematic figures beside them come from ``signoff sim signoff/florga.toml tia_ac tia_noise rgc_dc startup calib_mm whole --schematic`` at the same commit.
+The core (input stage and pair) is simulated as its extracted layout, and every other block as its schematic. The row figures below come from ``bash .ci/run`` on a clean clone of commit 43a64dd on 2026-12-22, which ended SIGNOFF PASS for the core and SIGNOFF OPEN for the front end. Each run's cells.spice in that CI run holds the core as extracted by Magic. The sign-off's own table words every florga row as "met on the schematic", because the other blocks are schematics. The clean-clone CI run of bada1ee on 2026-12-23, which added the model, the controller's bench and its flow, gave the same value for every row below. The schematic figures beside them come from ``signoff sim signoff/florga.toml tia_ac tia_noise rgc_dc startup calib_mm whole --schematic`` at the same commit.
 
 The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives), slow_hot (ss, 1.14 V, 85 C, wcs passives) and fast_cold (ff, 1.26 V, 0 C, bcs passives). The crossings beyond them are in doc/crossings.rst.
 
@@ -278,4 +278,4 @@ Each ngspice run is single-threaded, and up to eight runs share the eight cores.
      - 21
      - 4 s or less
 
-CI took 26 min 38 s, of which the spec check of the front end took 1571 s. The whole-circuit corners set its length, and each now takes about 12 minutes against about 5 in the first cut, because the extracted core and the larger comparator lengthen every time step.
+CI took 26 min 38 s, of which the spec check of the front end took 1571 s. The run of bada1ee, with the model at four corners, sar_tb and sar_flow added, took 25 min 59 s, of which that check took 1524 s. The whole-circuit corners set its length, and each now takes about 12 minutes against about 5 in the first cut, because the extracted core and the larger comparator lengthen every time step.

@@ -24,7 +24,7 @@ First round
      - The controller waited 50 cycles inside a 25-cycle mismatch run, so the trimmed offset was never trimmed.
      - serious
      - SETTLE_CYCLES parameter, busy with the first trial bit, cycles counted from busy to done, a run without done fails.
-     - calib_mm uses SETTLE_CYCLES = 2 and takes done from the run; 13 cycles from busy to done at every corner (CI of 43a64dd). sar_tb checks busy 50 and 2 cycles after reset and done 13 cycles after busy, with no failure (``signoff sim`` of sar_tb on the logic branch).
+     - calib_mm uses SETTLE_CYCLES = 2 and takes done from the run; 13 cycles from busy to done at every corner (CI of 43a64dd). sar_tb checks busy 50 and 2 cycles after reset and done 13 cycles after busy, with no failure in 1358 checks (CI of bada1ee).
    * - R3
      - Early zeros of a short burst sit close to the threshold while the reference still moves.
      - serious
@@ -39,7 +39,7 @@ First round
      - Six binary decisions leave the residual up to a whole step on one side.
      - minor
      - A fixed one-unit source shifts the codes by half a step.
-     - Built as planned, then found wrong by R9 and replaced by its switched unit.
+     - Built as planned, then found wrong by R9 and replaced by its switched unit. sar_tb sweeps the offset across two steps in tenths of a unit (CI of bada1ee).
    * - R6
      - The comparator's input loads the buffer, so the slow_hot bandwidth falls to 807 MHz.
      - serious
@@ -74,7 +74,7 @@ These rows changed the input stage, the comparator, the half-step source and sta
      - The one-unit source is on during the search, so it only adds to the offset searched and the search still ends between -2u and 0.
      - serious
      - The controller switches the unit with done, after the last decision, in the direction that adds +u.
-     - Built: cal_ctrl asserts half with done, and caldac steers its one-unit source into outp only then. calib_mm's signed residual straddles zero at every corner and is at most 3.14 mV over 24 samples (CI of 43a64dd). dac_step gives a half step of 0.49 to 0.51 LSB at the crossings. sar_tb sweeps a modelled offset around zero and at both ends of the range and finds every final error within one unit, with half rising with done (``signoff sim`` of sar_tb on the logic branch).
+     - Built: cal_ctrl asserts half with done, and caldac steers its one-unit source into outp only then. calib_mm's signed residual straddles zero at every corner and is at most 3.14 mV over 24 samples (CI of 43a64dd). dac_step gives a half step of 0.49 to 0.51 LSB at the crossings. sar_tb sweeps a modelled offset around zero and at both ends of the range and finds every final error within one unit, with half rising with done (CI of bada1ee). Around the Verilog-A model, the transistor comparator and the controller calibrated 520 offsets spread across the DAC range at each corner, every residual within 0.998 unit (``make record_calibration``, doc/records.rst).
    * - R10
      - The booster load keeps -117 mV at slow_cold, because M1's gate sits high and the shared pbias sets a large Vdsat.
      - serious

@@ -1,0 +1,161 @@
+Florga datasheet
+================
+
+Florga is the optical receiver front end of a 1.25 Gb/s fibre-link transceiver on IHP SG13G2. It turns the current of a 0.25 pF photodiode into a differential voltage for a 200 fF load, with at least 66 dBohm of transimpedance across 800 MHz, from one supply of 1.14 to 1.26 V on sg13_lv devices over 0 to 85 C. An offset calibration loop cancels the offset of the chain at start-up and on request.
+
+The input stage is a regulated cascode with cascaded local feedback. A common-gate NMOS passes the photocurrent into its rppd load, a common-source booster drives its gate, and a second booster drives a small PMOS that returns current to the input node, so the input resistance falls below that of a plain regulated cascode. A resistor-loaded pair converts to differential against a reference taken from the input stage's output through an rppd and cap_cmim low-pass. Two source-degenerated post-amplifiers and a resistor-loaded output buffer follow. A 6-bit binary PMOS steering DAC injects at the pair's loads, a StrongARM comparator senses the output, and a successive-approximation controller in SystemVerilog runs the search once the low-pass has settled.
+
+Block diagram
+-------------
+
+::
+
+   iin ──┬──────────────┐
+    PD   │  rgc         │ vrgc   ┌──────┐ s2dp/n ┌─────┐   ┌─────┐   ┌────────┐ outp/outn
+   0.25p │  (CG and two ├───┬───►│ s2d  ├───────►│ pa1 ├──►│ pa2 ├──►│ outbuf ├───┬──► 200 fF
+   +150f │  boosters)   │   │    │ pair │◄─┐     └─────┘   └─────┘   └────────┘   │
+         └──────────────┘   └──► reflp ───┘ vref   ▲ caldac (6 bits + half step)  ▼
+                                                   └── code[5:0] ◄── cal_ctrl ◄── comp
+
+The input stage and the pair form the core, which is drawn (layout/core.tcl) and simulated as its extracted netlist. The other blocks are xschem schematics (cells/), spice/florga.spice holds the front end, and rtl/cal_ctrl.sv the controller.
+
+Pins
+----
+
+The analog front end (subcircuit florga):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - in
+     - input
+     - photodiode current, into a low-impedance node near 0.3 V
+   * - outp, outn
+     - output
+     - differential output, common mode near 1 V, for a 200 fF differential load
+   * - ibias
+     - input
+     - bias current, 50 uA into the pin
+   * - clkin
+     - input
+     - 50 MHz clock, buffered on chip by an sg13g2_buf_4
+   * - clk
+     - output
+     - buffered clock, for the controller and the comparator
+   * - code5 to code0
+     - input
+     - DAC code from the controller, through sg13g2_buf_2 buffers
+   * - half
+     - input
+     - half-step unit of the DAC, from the controller
+   * - cmp
+     - output
+     - comparator decision, high when outp is above outn
+   * - vdd, vss
+     - supply
+     - 1.14 to 1.26 V
+
+The calibration controller (cal_ctrl), whose bench, reset test and flow are described in doc/calibration_controller.rst:
+
+.. include:: calibration_controller.rst
+   :start-after: .. ports-table-start
+   :end-before: .. ports-table-end
+
+Controller modes
+----------------
+
+.. include:: calibration_controller.rst
+   :start-after: .. modes-table-start
+   :end-before: .. modes-table-end
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supply
+     - 1.14 to 1.26 V, through 0.2 ohm in every bench
+   * - Temperature
+     - 0 to 85 C
+   * - Devices
+     - sg13_lv MOS, rppd resistors and cap_cmim capacitors of the PDK
+   * - Photodiode
+     - 0.25 pF, with 150 fF of pad and ESD
+   * - Load
+     - 200 fF differential
+   * - Bias
+     - 50 uA, from 1 Mohm and 0.5 pF
+   * - Clock
+     - 50 MHz, 50 ohm source with 100 ps edges
+   * - Data
+     - 1.25 Gb/s NRZ, 20 uA peak to peak
+
+The sign-off corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives), slow_hot (ss, 1.14 V, 85 C, wcs passives) and fast_cold (ff, 1.26 V, 0 C, bcs passives). The crossings beyond them (fast devices at 1.14 V and 85 C, slow devices with bcs passives, fast devices with wcs passives) were run once outside CI and are recorded in doc/crossings.rst.
+
+Results
+-------
+
+The tables below are written by ``make datasheet_tables`` (scripts/results_table.tcl) from the values of the sign-off run named in their first line, ``bash .ci/run`` on a clean clone of bada1ee. A sampled row gives the worst of its samples at each corner, and "not held" marks a corner at which the row is not judged. The source column says what was simulated:
+
+- extracted core: the input stage and the pair as extracted from layout/core.tcl by Magic (capacitance only), every other block as its schematic with estimated wire loads,
+- schematic: the bench holds no core, or holds a copy of the rgc schematic that breaks its loop,
+- Verilog-A model: the model fitted at that corner, compared with the transistor chain in the same run,
+- RTL (Icarus) and routed controller: the controller's own bench and its OpenROAD flow.
+
+.. include:: results_florga.rst
+
+The drawn core is also signed off alone, loaded by the reference low-pass, the first post-amplifier and the DAC:
+
+.. include:: results_core.rst
+
+Every row is met. The input resistance and the model eye are stretch rows. Three plan budgets that are not rows stay open in signoff/pending: the input pole pair (2.52 GHz with Q 0.56 at slow_hot against the plan's 3 GHz), the pair's tail headroom at slow_cold (16 mV against the plan's 100 mV), and the ss and bcs crossing at 85 C, which is met (66.7 dBohm) but held by no row.
+
+Area and power
+--------------
+
+The drawn core (input stage and pair) measures 24,488 um2, its bounding box in the same run, and is clean in the kit's DRC and matches its schematic in LVS. The controller, routed by the stock flow, holds 24 flip-flops in 3117 um2 of standard cells, 31% of a core area of 10,095 um2 inside a die of 19,163 um2 (the flow's own figures in the same run). The reference low-pass, post-amplifiers, buffer, DAC, comparator and bias cell are not drawn, so the front end has no total area yet.
+
+The mean supply power at tt is 6.99 mW, taken by the whole-circuit bench from done to the end of the run, which holds the data burst. About 2.6 mA of it is the output buffer, which drives the 200 fF load and the comparator.
+
+Curves
+------
+
+Each plot is written by ``make plots`` from the sign-off run of bada1ee, with the generator named below it.
+
+.. figure:: transimpedance.png
+
+   Differential transimpedance against frequency at the four corners, extracted core, comparator clock low (scripts/plot_zt.tcl).
+
+.. figure:: input_noise.png
+
+   Input-referred noise current density from .noise at the four corners, with each corner's figure integrated to 800 MHz (scripts/plot_noise.tcl).
+
+.. figure:: model_eye.png
+
+   Eye of the Verilog-A model at tt, 127 bits of 1.25 Gb/s PRBS7 at 20 uA peak to peak, with the trimmed offset of the nominal chain (scripts/plot_eye.tcl).
+
+.. figure:: calibration_residual.png
+
+   Untrimmed and trimmed output offset of each mismatch sample of calib_mm at the four corners, against the 10 mV limit (scripts/plot_calib.tcl).
+
+.. figure:: core_layout.png
+
+   The drawn core (layout/plot.py, ``make layout_png``).
+
+What was not run
+----------------
+
+- Noise is an estimate from .noise with the comparator idle in reset. ngspice has no periodic noise or periodic steady-state analysis, and its devices are silent in transient, so the sampling noise of the clocked comparator and the noise in the whole-circuit transient are not simulated.
+- The eye comes from the Verilog-A model, not from the transistors. The whole-circuit bench on transistors counts bit errors and margins of a 127-bit burst instead. The model's noise is a white input current, and its transient carries none, so the bathtub in doc/records.rst adds Gaussian noise by calculation.
+- The model's offset in CI is the trimmed offset of the nominal chain, found by the controller's search on DC operating points, without the comparator's offset and without mismatch. doc/records.rst gives the eye with the specification's whole 10 mV instead.
+- Mismatch rows used fixed seeds: 20 samples a corner for the comparator offset and 6 samples a corner for the trimmed offset and the DAC margin, all at the four corners. Every other row is nominal.
+- The comparator, DAC, post-amplifiers, buffer, reference low-pass and bias cell are simulated as schematics with estimated wire loads. Only the core is drawn and extracted, with capacitance only.
+- The booster-loop phase margin is measured on a copy of the rgc schematic, because the loop can't be broken inside the extracted core. The extracted core's stability is shown by its peaking.
+- The controller's layout has no LVS, because the flow's LVS target fails as installed, and its DRC count leaves out the kit's global density rules, which bind the chip after fill. Its routed netlist is not simulated in any bench.
+- The crossings beyond the four corners (doc/crossings.rst) and the long records (doc/records.rst) are run by make targets outside CI.

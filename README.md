@@ -10,7 +10,7 @@ Florga is the optical receiver front end of a 1.25 Gb/s fibre-link transceiver o
 
 ## Results
 
-Unless a row says otherwise, the figures come from `bash .ci/run` on a clean clone of commit 43a64dd (2026-12-22), with the core (input stage and pair) simulated as its extracted layout and every other block as its schematic. The schematic column comes from `signoff sim signoff/florga.toml tia_ac tia_noise rgc_dc startup calib_mm whole --schematic` at the same commit. doc/corners.rst gives every row at every corner and the run time of each bench, and doc/crossings.rst the crossings beyond the four corners. Everything not met or not built yet is listed in signoff/pending.
+doc/datasheet.rst is the datasheet, with every row at every corner, the pins and the controller's ports, the main curves, and what was not run. The figures below come from `bash .ci/run` on a clean clone of commit bada1ee (2026-12-23), which ended SIGNOFF PASS for both configurations, with the core (input stage and pair) simulated as its extracted layout and every other block as its schematic. Its analog figures are identical to those of the earlier clean-clone run of 43a64dd, whose schematic run (`signoff sim signoff/florga.toml tia_ac tia_noise rgc_dc startup calib_mm whole --schematic`) gives the schematic column. The circuits have not changed since. doc/corners.rst gives the run time of each bench, doc/crossings.rst the crossings beyond the four corners, and doc/records.rst the long runs through the model. signoff/pending lists what no row holds: two budgets of the plan and one crossing.
 
 | Figure | Worst corner | Extracted core | Schematic | Limit |
 |---|---|---|---|---|
@@ -18,7 +18,7 @@ Unless a row says otherwise, the figures come from `bash .ci/run` on a clean clo
 | Transimpedance, ff and bcs at 1.14 V and 85 C | that crossing | 67.7 dBohm | 67.7 dBohm | at least 66 dBohm |
 | Bandwidth, worse clock level | slow_cold | 886 MHz | 1062 MHz | at least 800 MHz |
 | Peaking | slow_cold | 0.08 dB | 0.07 dB (slow_hot) | at most 1.5 dB |
-| Peaking of the core alone (core_ac, run of cf041bf) | slow_cold | 0.033 dB | | at most 1.5 dB |
+| Peaking of the core alone (core_ac) | slow_cold | 0.033 dB | | at most 1.5 dB |
 | Input noise (.noise estimate) | fast_cold | 12.6 pA/rtHz | 12.7 pA/rtHz | at most 20 pA/rtHz |
 | Input resistance at 100 MHz (stretch) | slow_hot | 31.1 ohm | 28.9 ohm | at most 50 ohm |
 | Booster load saturation margin | slow_cold | 143.7 mV | 143.7 mV | at least 100 mV |
@@ -31,10 +31,15 @@ Unless a row says otherwise, the figures come from `bash .ci/run` on a clean clo
 | Booster-loop phase margin | tt | | 77.5 deg | at least 45 deg |
 | Bias replica-loop phase margin | fast_cold | | 83.1 deg | at least 45 deg |
 | Comparator offset sigma, 20 samples | slow_hot | | 1.19 mV | at most 2 mV |
+| Model bandwidth error against the transistors | slow_cold | 2.88% | | at most 10% |
+| Model eye opening, 127-bit PRBS7 (stretch) | fast_cold | 90.2% | | at least 70% |
+| Controller testbench failures, reset test unknown outputs | | 0 and 0 | | 0 |
+| Routed controller violations (route, antenna, DRC) | | 0 | | 0 |
+| Controller slack, slow and fast corners with 5% derate | | 0.350 and 0.112 ns | | at least 0 |
 
-The booster loop is broken inside a copy of the rgc schematic and the comparator is not drawn, so those rows have schematic figures only. The Verilog-A model is not built yet. The controller's ports, modes, bench, reset test and flow are described in doc/calibration_controller.rst.
+The booster loop is broken inside a copy of the rgc schematic and the comparator is not drawn, so those rows have schematic figures only. The model rows compare the Verilog-A model, fitted at each corner, with the transistor chain on the extracted core in the same run. The controller's rows come from its own bench and its OpenROAD flow, described in doc/calibration_controller.rst. Three planted faults (a level shifter left out, a degeneration capacitor left out, the comparator read one edge early) and one in the core's layout (a MIM tab without its via) are each caught.
 
-The core is drawn by layout/core.tcl and measures 24,488 um2 (its bounding box, from the sign-off of 43a64dd). It is clean in the kit's DRC and matches its schematic in LVS. doc/core_layout.png shows it, and is written by `make layout_png` (layout/plot.py).
+The core is drawn by layout/core.tcl and measures 24,488 um2 (its bounding box). It is clean in the kit's DRC and matches its schematic in LVS. doc/core_layout.png shows it, and is written by `make layout_png` (layout/plot.py).
 
 ![core layout](doc/core_layout.png)
 
@@ -45,8 +50,13 @@ The project needs the `signoff` command, which is installed on the design machin
 - Main job, the whole-circuit bench at typical: `make all && signoff sim signoff/florga.toml whole --corner tt`
 - Tests, as .ci/run calls them: `make test`
 
-On a machine with 8 cores CI took 26 min 38 s (the run of 43a64dd above), most of it the four whole-circuit corners running side by side, each about 12 minutes on the extracted core.
+On a machine with 8 cores CI took 25 min 59 s (the run of bada1ee above), most of it the four whole-circuit corners running side by side, each about 12 minutes on the extracted core.
 
-`make crossings` runs each block's shortest bench at the crossings, outside CI, and `make layout` draws the core.
+Outside CI:
 
-.ci/run installs the Debian packages that the build needs (make, tcl and g++), and rsync for the lock copy, and then calls `make test`. xschem, ngspice, Verilator, Icarus Verilog, Magic, KLayout, OpenROAD-flow-scripts with its Yosys and OpenROAD, `signoff` and the IHP SG13G2 PDK come with the design machine's image and are not installed by it. The flow's makefile also calls python3 with PyYAML (the Debian packages python3 and python3-yaml) and `time`.
+- `make crossings` runs each block's shortest bench at the crossings beyond the four corners.
+- `make records` runs the long records through the model (`record_eye`, `record_calibration`, `record_fault`).
+- `make plots RUN=DIR` and `make datasheet_tables RUN=DIR RUN_ID=NAME` rewrite the datasheet's plots and tables from a sign-off run's build/signoff folder.
+- `make layout` draws the core, and `make layout_png` plots it.
+
+.ci/run installs the Debian packages that the build and tests need (make, tcl, g++, gnuplot-nox for the plot tests, and python3, python3-yaml and time for the OpenROAD flow's makefile), and rsync for the lock copy, and then calls `make test`. xschem, ngspice, Verilator, Icarus Verilog, OpenVAF, Magic, KLayout, OpenROAD-flow-scripts with its Yosys and OpenROAD, `signoff` and the IHP SG13G2 PDK come with the design machine's image and are checked for, not installed.
