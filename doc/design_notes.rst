@@ -91,3 +91,18 @@ Calibration
 - Two of 24 mismatch samples leave more than 10 mV after calibration (11.3 mV at tt, sample 6, in ``bash .ci/run`` on a clean clone). The comparator offset of 3.24 mV sigma added directly to a residual that the fixed half-step unit left between -2u and 0. Both were replaced.
 - With the kit buffers on the code inputs, a fresh operating point for each code in dac_step needed gmin stepping in 55 of 67 runs at slow_hot and landed on points with nbias at 7e14 V. The same deck with B-sources on the codes needed none. We did not find why. All 64 codes now step through one transient from a single operating point, first with half low and then high.
 - The half-step unit now steers into outp after the last decision and is dumped to vss before it. In dac_step at commit b8ad81d, before the second input stage, it moves the output by 0.50 LSB at every corner (0.597 mV against a 1.184 mV step at tt), and the source stays saturated while dumped (drain at 0.49 V at tt).
+
+Verilog-A model
+---------------
+
+The figures below come from ``signoff sim signoff/florga.toml model --corner CORNER`` at the corner named, with the core extracted.
+
+- At slow_hot the first fit of pa2 put a pole in the right half-plane, and the model's AC did not follow the transistors. The fitter now reflects such a pole into the left half-plane and fits the numerator again.
+- Without a zero in the reference low-pass the model read about 0.12 dB high at 100 MHz, because vref carries about -38 dB of vrgc at high frequency through the pair's gate capacitance. The low-pass now has a feedthrough zero near 175 MHz.
+- The model's input noise is white at the transistors' figure, but its integrated noise comes to 11.1 to 11.3 pA/rtHz against 12.04 (slow_hot and tt), because the transistors' input noise density rises with frequency. The noise row is judged on the transistors, and the bathtub in doc/records.rst uses the model's own output noise.
+- With the post-amplifiers' degeneration capacitor left out, the model's bandwidth error grows from about 2% to 5.6 to 7.5% (doc/records.rst), because a fit of fixed order places the load pole less well once its zero is gone.
+
+Calibration controller
+----------------------
+
+- The kit's KLayout deck gives 15 errors on the routed controller, every one a global density or fill-coverage rule. The block alone is far below those densities, which bind the chip after its fill, so the flow's DRC count leaves out the density rules and says so (doc/calibration_controller.rst).
