@@ -187,6 +187,6 @@ The figures come from ``bash .ci/run`` on a clean clone of commit bada1ee. Both 
      - 0.112 ns
      - at least 0
 
-The worst setup slacks are 8.91 ns at the slow corner and 9.44 ns at the fast corner. The routed block holds 24 flip-flops in 3117 um2 of cells at 31% utilization. The fault patch gives 226 failed checks. sar_tb takes about 10 s and sar_flow about 70 s on two cores.
+The worst setup slacks are 8.91 ns at the slow corner and 9.44 ns at the fast corner. The routed block holds 24 flip-flops in 3117 um2 of cells at 31% utilization. The fault patch gives 226 failed checks. In the CI run of b3df08e sar_tb took 13 s and sar_flow 90 s, from the file times of their run folders.
 
-The routed netlist (6_final.v) was simulated once in Icarus outside the benches, with the kit's cell models and no delays, and not in any bench. The reset test gave no unknown output, and the settle-50 controller of sar_tb passed its 679 checks. The flow's slack is judged on its own parasitics, with one extraction model, and not at the typical corner.
+The routed netlist (6_final.v) of commit 490fe28 was simulated once in Icarus outside the benches, with the kit's cell models and no delays, and not in any bench. The reset test gave no unknown output, and the settle-50 controller of sar_tb passed its 679 checks. The flow's slack is judged on its own parasitics, with one extraction model, and not at the typical corner.

@@ -114,7 +114,7 @@ The drawn core is also signed off alone, loaded by the reference low-pass, the f
 
 .. include:: results_core.rst
 
-Every row is met. The input resistance and the model eye are stretch rows. Three plan budgets that are not rows stay open in signoff/pending: the input pole pair (2.52 GHz with Q 0.56 at slow_hot against the plan's 3 GHz), the pair's tail headroom at slow_cold (16 mV against the plan's 100 mV), and the ss and bcs crossing at 85 C, which is met (66.7 dBohm) but held by no row.
+Every row is met. The input resistance and the model eye are stretch rows. Three items that no row holds stay open in signoff/pending: two budgets of the plan, the input pole pair (2.52 GHz with Q 0.56 at slow_hot against 3 GHz, CI of 43a64dd) and the pair's tail headroom at slow_cold (16 mV against 100 mV, schematic core at 43a64dd), and the crossing of ss devices with bcs passives at 85 C, which is met (66.7 dBohm, ``make crossings`` at 2dd11a8) but held by no row.
 
 Area and power
 --------------

@@ -95,7 +95,7 @@ Calibration
 Verilog-A model
 ---------------
 
-The figures below come from ``signoff sim signoff/florga.toml model --corner CORNER`` at the corner named, with the core extracted.
+The figures below come from ``signoff sim signoff/florga.toml model --corner CORNER`` at the corner named, at commit be0e931, with the core extracted.
 
 - At slow_hot the first fit of pa2 put a pole in the right half-plane, and the model's AC did not follow the transistors. The fitter now reflects such a pole into the left half-plane and fits the numerator again.
 - Without a zero in the reference low-pass the model read about 0.12 dB high at 100 MHz, because vref carries about -38 dB of vrgc at high frequency through the pair's gate capacitance. The low-pass now has a feedthrough zero near 175 MHz.
