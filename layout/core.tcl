@@ -9,7 +9,7 @@ snap internal
 # GEOMETRY
 # Every wire is painted from rectangles in microns. Device terminals are taken
 # to Metal2 bars, each terminal has one pickup stacked up to Metal4, and Metal4
-# verticals drop to one Metal3 track per net in the channel below the devices.
+# verticals drop to one Metal3 track per net in the channel beside the row.
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -80,38 +80,51 @@ proc write_marker_gds {path rects} {
 }
 
 # DEVICES
-# mos: finger width w (um), length l, nf fingers, lower left at (x, y).
-# Drains (even stripes) rise to a bar above, sources (odd stripes) fall to a bar
-# below, and the gate strap leaves on the left through the ring's open side.
-proc mos {name type x y w l nf {guard 1}} {
+# mos: finger width w (um), length l, nf fingers, lower left at (x, y). Drains
+# (even stripes) go to a bar above and sources (odd stripes) to a bar below, or
+# the other way round when flipped, and the gate strap leaves on the left.
+proc mos {name type x y w l nf {flip 0}} {
     global pickup
     box values ${x}um ${y}um ${x}um ${y}um
+    # Via1 covers only the quarter of each stripe nearest its bar, so that
+    # drain and source Metal2 never run side by side over the fingers.
+    set drain_via [expr {$flip ? "+25" : "-25"}]
+    set source_via [expr {$flip ? "-25" : "+25"}]
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf conn_gates 1 \
-        guard $guard glc 0 full_metal 0 viagate 0 viasrc 100 viadrn 100
+        guard 1 glc 0 full_metal 0 viagate 0 viasrc $source_via viadrn $drain_via
     lassign [bbox $name] x1 y1 x2 y2
     lassign [where $name/[expr {$nf == 1 ? "D" : "D0"}]] x0 yc
     lassign [where $name/G] gx gy
     set pitch [expr {$l + 0.38}]
     set top [expr {$y2 + 0.4}]
     set bottom [expr {$y1 - 0.4}]
+    if {$flip} {
+        set drain_bar [list [expr {$bottom - 0.5}] $bottom]
+        set source_bar [list $top [expr {$top + 0.5}]]
+        set drain_y [expr {$bottom - 0.25}]
+        set source_y [expr {$top + 0.25}]
+    } else {
+        set drain_bar [list $top [expr {$top + 0.5}]]
+        set source_bar [list [expr {$bottom - 0.5}] $bottom]
+        set drain_y [expr {$top + 0.25}]
+        set source_y [expr {$bottom - 0.25}]
+    }
 
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {$x0 + $k * $pitch}]
-        if {$k % 2 == 0} {
-            rect metal2 [expr {$sx - 0.1}] $yc [expr {$sx + 0.1}] [expr {$top + 0.5}]
-        } else {
-            rect metal2 [expr {$sx - 0.1}] [expr {$bottom - 0.5}] [expr {$sx + 0.1}] $yc
-        }
+        set bar [expr {$k % 2 == 0 ? $drain_bar : $source_bar}]
+        set far [expr {[lindex $bar 0] > $yc ? [lindex $bar 1] : [lindex $bar 0]}]
+        rect metal2 [expr {$sx - 0.1}] [expr {min($yc, $far)}] [expr {$sx + 0.1}] [expr {max($yc, $far)}]
     }
     set last_drain [expr {$x0 + 2 * ($nf / 2) * $pitch}]
-    rect metal2 [expr {$x0 - 0.1}] $top [expr {$last_drain + 0.1}] [expr {$top + 0.5}]
-    rect metal2 [expr {$x0 + $pitch - 0.1}] [expr {$bottom - 0.5}] [expr {$x2 + 1.0}] $bottom
+    rect metal2 [expr {$x0 - 0.1}] [lindex $drain_bar 0] [expr {$last_drain + 0.1}] [lindex $drain_bar 1]
+    rect metal2 [expr {$x0 + $pitch - 0.1}] [lindex $source_bar 0] [expr {$x2 + 1.0}] [lindex $source_bar 1]
 
     # drain pickup on the first stripe, source at the bar's right end
-    stack $x0 [expr {$top + 0.25}] metal2 metal4
-    set pickup($name.d) [list $x0 [expr {$top + 0.25}]]
-    stack [expr {$x2 + 0.7}] [expr {$bottom - 0.25}] metal2 metal4
-    set pickup($name.s) [list [expr {$x2 + 0.7}] [expr {$bottom - 0.25}]]
+    stack $x0 $drain_y metal2 metal4
+    set pickup($name.d) [list $x0 $drain_y]
+    stack [expr {$x2 + 0.7}] $source_y metal2 metal4
+    set pickup($name.s) [list [expr {$x2 + 0.7}] $source_y]
 
     # gate strap out to the left
     rect metal1 [expr {$x1 - 1.0}] [expr {$gy - 0.08}] $gx [expr {$gy + 0.08}]
@@ -119,16 +132,14 @@ proc mos {name type x y w l nf {guard 1}} {
     set pickup($name.g) [list [expr {$x1 - 0.7}] $gy]
 
     # body from the ring's right side
-    if {$guard} {
-        set by [expr {$y1 + 0.8}]
-        stack [expr {$x2 - 0.2}] $by metal1 metal4
-        set pickup($name.b) [list [expr {$x2 - 0.2}] $by]
-    }
+    set by [expr {$flip ? $y2 - 0.8 : $y1 + 0.8}]
+    stack [expr {$x2 - 0.2}] $by metal1 metal4
+    set pickup($name.b) [list [expr {$x2 - 0.2}] $by]
     return [list $x1 $y1 $x2 $y2]
 }
 
 # rppd of width w and length l, lower left at (x, y); the top head is taken to
-# the right so that both pickups can drop to the channel.
+# the right so that both pickups can drop to a channel.
 proc rppd {name x y w l} {
     global pickup markers
     box values ${x}um ${y}um ${x}um ${y}um
@@ -151,43 +162,63 @@ proc rppd {name x y w l} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# cap_cmim of w by l, lower left at (x, y). The top plate (TopMetal1) and the
-# bottom plate (Metal5) are both brought down to Metal4 beside the cap, on the
-# side that faces the channel.
-proc cmim {name x y w l side} {
-    global pickup
+# cap_cmim of w by l, lower left at (x, y)
+proc cmim {name x y w l} {
     box values ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::cap_cmim $name w $w l $l
+    return [bbox $name]
+}
+
+# Both plates leave the cap on one side at height yp: the bottom plate (Metal5)
+# by a tab, and the top plate (TopMetal1) by a strap over that tab, each
+# stacked down to Metal4.
+proc plates {name yp side} {
+    global pickup
     lassign [bbox $name] x1 y1 x2 y2
     lassign [where $name/C1] cx cy
-    if {$side eq "above"} {
-        set yp [expr {$y2 + 2.0}]
-        set tab [list [expr {$y2 - 1.0}] [expr {$y2 + 2.5}]]
+    if {$side eq "left"} {
+        set edge $x1
+        set out -1
     } else {
-        set yp [expr {$y1 - 2.0}]
-        set tab [list [expr {$y1 - 2.5}] [expr {$y1 + 1.0}]]
+        set edge $x2
+        set out 1
     }
-    rect metal6 [expr {$cx - 1.0}] [expr {min($cy, $yp - 1.0)}] [expr {$cx + 1.0}] [expr {max($cy, $yp + 1.0)}]
-    rect metal6 [expr {$cx - 1.0}] [expr {$yp - 1.0}] [expr {$x2 + 3.0}] [expr {$yp + 1.0}]
-    rect via5 [expr {$x2 + 1.5}] [expr {$yp - 0.5}] [expr {$x2 + 2.5}] [expr {$yp + 0.5}]
-    rect metal5 [expr {$x2 + 1.0}] [expr {$yp - 1.0}] [expr {$x2 + 3.0}] [expr {$yp + 1.0}]
-    stack [expr {$x2 + 2.0}] $yp metal4 metal5
-    set pickup($name.top) [list [expr {$x2 + 2.0}] $yp]
-    rect metal5 [expr {$x1 + 1.0}] [lindex $tab 0] [expr {$x1 + 2.0}] [lindex $tab 1]
-    set yb [expr {$side eq "above" ? $y2 + 2.0 : $y1 - 2.0}]
-    stack [expr {$x1 + 1.5}] $yb metal4 metal5
-    set pickup($name.bot) [list [expr {$x1 + 1.5}] $yb]
-    return [list $x1 $y1 $x2 $y2]
+    set xb [expr {$edge + $out * 1.8}]
+    set xt [expr {$edge + $out * 4.8}]
+
+    rect metal5 [expr {min($edge - $out * 0.5, $edge + $out * 2.3)}] [expr {$yp - 1.0}] \
+        [expr {max($edge - $out * 0.5, $edge + $out * 2.3)}] [expr {$yp + 1.0}]
+    stack $xb $yp metal4 metal5
+    set pickup($name.bot) [list $xb $yp]
+
+    rect metal6 [expr {min($cx, $xt + $out)}] [expr {$yp - 1.0}] [expr {max($cx, $xt + $out)}] [expr {$yp + 1.0}]
+    rect via5 [expr {$xt - 0.5}] [expr {$yp - 0.5}] [expr {$xt + 0.5}] [expr {$yp + 0.5}]
+    rect metal5 [expr {$xt - 1.0}] [expr {$yp - 1.0}] [expr {$xt + 1.0}] [expr {$yp + 1.0}]
+    stack $xt $yp metal4 metal5
+    set pickup($name.top) [list $xt $yp]
+}
+
+# Caps in one column share both plates: the bottom plates by a Metal5 strap
+# down their left edge, the top plates by a TopMetal1 strap down their middle.
+proc join_column {names} {
+    lassign [bbox [lindex $names 0]] x1 low
+    lassign [bbox [lindex $names end]] - - - high
+    lassign [where [lindex $names 0]/C1] cx first
+    lassign [where [lindex $names end]/C1] - last
+    rect metal5 $x1 $low [expr {$x1 + 1.0}] $high
+    rect metal6 [expr {$cx - 1.0}] $first [expr {$cx + 1.0}] $last
 }
 
 # ROUTING
 # A net is one Metal3 track at height y, joined by a Metal4 vertical from each
-# of its pickups.
+# of its pickups. Supply and bias nets have a track in each channel, joined by
+# a Metal4 bridge at the end of the middle row.
 set verticals {}
 set clashes {}
 
 proc net {name y width pins {port 0}} {
     global pickup verticals clashes
+    set name [lindex [split $name /] 0]
     set xs {}
     foreach pin $pins {
         lassign $pickup($pin) px py
@@ -195,8 +226,14 @@ proc net {name y width pins {port 0}} {
         set low [expr {min($py, $y) - 0.5}]
         set high [expr {max($py, $y) + 0.5}]
         foreach {other ox olow ohigh} $verticals {
-            if {$other ne $name && abs($ox - $px) < 0.85 && $low < $ohigh && $olow < $high} {
+            set apart [expr {abs($ox - $px)}]
+            if {$apart >= 0.85 || $low >= $ohigh || $olow >= $high} continue
+            if {$other ne $name} {
                 lappend clashes "$pin of $name at x $px against $other at x $ox"
+            } elseif {$apart > 0.01} {
+                # close verticals of one net are joined, leaving no notch
+                rect metal4 [expr {min($ox, $px) - 0.2}] [expr {max($low, $olow) + 0.2}] \
+                    [expr {max($ox, $px) + 0.2}] [expr {min($high, $ohigh) - 0.2}]
             }
         }
         lappend verticals $name $px $low $high
@@ -216,6 +253,31 @@ proc net {name y width pins {port 0}} {
     if {$port} { port make }
 }
 
+# Channels are laid out from their net lists: name, width, port, pins. The
+# nets in spaced get an extra micron on each side, since their coupling to
+# the neighbouring tracks loads the bandwidth.
+proc channel {nets first pitch {spaced {}}} {
+    global track
+    set y $first
+    set last ""
+    foreach {name wire port pins} $nets {
+        if {$last ne "" && ($name in $spaced || $last in $spaced)} {
+            set y [expr {$y + 1.0}]
+        }
+        set track($name) $y
+        set y [expr {$y + $pitch}]
+        set last $name
+    }
+    return [expr {$y - $pitch}]
+}
+
+proc route {nets} {
+    global track
+    foreach {name wire port pins} $nets {
+        net $name $track($name) $wire $pins $port
+    }
+}
+
 load core -silent
 box values 0 0 0 0
 set gap 3.0
@@ -225,137 +287,113 @@ proc next {bbox} {
     return [expr {[lindex $bbox 2] + $gap}]
 }
 
-proc top_of {bbox} {
-    global row_top
-    set row_top [expr {max($row_top, [lindex $bbox 3])}]
+proc bridge {name x low high} {
+    global pickup
+    set pickup($name.low) [list $x $high]
+    set pickup($name.high) [list $x $low]
 }
 
 # LOWER ROW
-# bypass caps of the two bias filters, the pair with its tail and loads, and
-# the common-gate device and second booster next to the input-node devices above
-set row_top 0
+# the pair as ABBA units with a shorted dummy at each end, its loads between
+# dummies, and the tail
 set x 0
-top_of [set bb [cmim cpb $x 0 28.5 28.5 above]]
-set x [expr {[lindex $bb 2] + 6.0}]
-top_of [set bb [cmim cml $x 0 28.5 28.5 above]]
-set x [expr {[lindex $bb 2] + 6.0}]
-set low 24.0
-
-top_of [set bb [mos tail nmos $x $low 2.0 0.5 32]]
-set x [next $bb]
-
-# loads side by side between dummies
+foreach {name fingers} {pair_dl 2 pair_a1 5 pair_b1 5 pair_b2 5 pair_a2 5 pair_dr 2} {
+    set x [next [mos $name nmos $x 0 4.0 0.18 $fingers]]
+}
 foreach name {load_dl load_n load_p load_dr} {
-    top_of [set bb [rppd $name $x $low 2 4.83]]
-    set x [next $bb]
+    set x [next [rppd $name $x 0 2 4.83]]
 }
+set bb [mos tail nmos $x 0 4.0 0.5 16]
+set bridge_x [expr {[lindex $bb 0] + 4.0}]
+set lower_top 7.0
 
-# ABBA units with a shorted dummy at each end
-foreach {name fingers} {pair_dl 2 pair_a1 10 pair_b1 10 pair_b2 10 pair_a2 10 pair_dr 2} {
-    top_of [set bb [mos $name nmos $x $low 2.0 0.18 $fingers]]
-    set x [next $bb]
-}
-
-top_of [set bb [mos m1 nmos $x $low 2.0 0.25 24]]
-set x [next $bb]
-top_of [set bb [mos mb2 nmos $x $low 2.0 0.25 4]]
-
-# CHANNEL
-set track [expr {$row_top + 2.5}]
+# LOWER CHANNEL
+# the pair's nets, the common-gate drain and the supplies
 set pitch 1.3
-# The pair's own nets lie nearest the lower row and the bias filters' nearest
-# the upper row, so that verticals from the two rows meet only on shared nets.
-set nets {
+set lower_nets {
     tail   0.5 0 {pair_a1.s pair_b1.s pair_b2.s pair_a2.s tail.d}
     outn   0.5 1 {pair_a1.d pair_a2.d load_n.n}
     outp   0.5 1 {pair_b1.d pair_b2.d load_p.n}
     vref   0.5 1 {pair_b1.g pair_b2.g}
-    vss    0.8 1 {pair_dl.d pair_dl.s pair_dl.g pair_dl.b pair_a1.b pair_b1.b pair_b2.b pair_a2.b
-                  pair_dr.d pair_dr.s pair_dr.g pair_dr.b tail.s tail.b load_dl.p load_dl.n
-                  load_dr.p load_dr.n rs.n m1.b mb1.s mb1.b mb2.b mnl.s mnl.b}
-    vdd    0.8 1 {load_n.p load_p.p rd.p ml1.s ml1.b mls.s mls.b rgp.p mp1.s mp1.b
-                  mdl.s mdl.b cpb.top cml.top}
     vrgc   0.5 1 {pair_a1.g pair_a2.g rd.n m1.d}
-    nbias  0.5 1 {tail.g mnl.g}
-    in     0.8 1 {m1.s rs.p rls.n cls1.top cls2.top cls3.top mb2.s mp1.d}
-    g1     0.5 0 {m1.g ml1.d mb1.d mb2.g}
+    nbias/low 0.5 1 {tail.g bridge_nbias.low}
+    vss/low   0.8 1 {pair_dl.d pair_dl.s pair_dl.g pair_dl.b pair_a1.b pair_b1.b pair_b2.b pair_a2.b
+                  pair_dr.d pair_dr.s pair_dr.g pair_dr.b tail.s tail.b load_dl.p load_dl.n
+                  load_dr.p load_dr.n rs.n m1.b mb2.b bridge_vss.low}
+    vdd/low   0.8 1 {load_n.p load_p.p bridge_vdd.low}
+}
+set lower_last [channel $lower_nets [expr {$lower_top + 2.5}] $pitch {outn outp vrgc}]
+
+# MIDDLE ROW
+# the input stage in the order of the signal: RD and the common-gate device
+# over the pair, the second booster, the sink, the return device and the
+# level shifter
+set middle [expr {$lower_last + 2.5 + 2.0}]
+set x 5.5
+set x [next [rppd rd $x $middle 5 18]]
+set x [next [mos m1 nmos $x $middle 4.0 0.25 12 1]]
+set x [next [mos mb2 nmos $x $middle 2.0 0.25 4]]
+set x [next [rppd rs $x $middle 4 10]]
+set x [next [mos mp1 pmos $x $middle 1.0 0.5 1]]
+set x [next [rppd rgp $x $middle 0.5 16.5]]
+set x [next [rppd rls $x $middle 0.5 19.4]]
+set bb [mos mls pmos $x $middle 2.25 0.5 2]
+set middle_top [expr {$middle + 21.0}]
+
+# UPPER CHANNEL
+set upper_nets {
+    in     0.8 1 {m1.s rs.p rls.n cls2.top mb2.s mp1.d}
     gp     0.5 0 {rgp.n mb2.d mp1.g}
-    gb1    0.5 0 {mb1.g mls.d rls.p cls1.bot cls2.bot cls3.bot}
+    g1     0.5 0 {m1.g ml1.d mb1.d mb2.g}
+    gb1    0.5 0 {mb1.g mls.d rls.p cls2.bot}
+    vdd/high  0.8 0 {rd.p rgp.p mp1.s mp1.b mls.s mls.b ml1.s ml1.b mdl.s mdl.b cpb.top cml.top bridge_vdd.high}
+    vss/high  0.8 0 {mb1.s mb1.b mnl.s mnl.b bridge_vss.high}
+    nbias/high 0.5 0 {mnl.g bridge_nbias.high}
     pbias  0.5 1 {rpb.p}
     pbf    0.5 0 {rpb.n mls.g cpb.bot}
     pdl    0.5 0 {mdl.d mdl.g mnl.d rml.p}
     pl1    0.5 0 {rml.n ml1.g cml.bot}
 }
-set upper [expr {$track + [llength $nets] / 4 * $pitch + 2.5}]
+set upper_first [expr {$middle_top + 2.5}]
+set upper_last [channel $upper_nets $upper_first $pitch]
 
 # UPPER ROW
-# bias filters and the first booster, then the input-node devices over the
-# common-gate device, and the level-shift caps at the end
-proc upper_row {x} {
-    global upper
-    set x [next [mos mnl nmos $x $upper 2.0 0.5 4]]
-    set x [next [mos mdl pmos $x $upper 5.0 0.3 8]]
-    foreach {name length} {rml 40 rpb 40} {
-        set x [next [rppd $name $x $upper 0.5 $length]]
-    }
-    set x [next [mos ml1 pmos $x $upper 5.0 0.3 24]]
-    set x [next [mos mb1 nmos $x $upper 2.0 0.13 16]]
-    set x [next [mos mls pmos $x $upper 2.25 0.5 2]]
-    set x [next [rppd rgp $x $upper 0.5 16.5]]
-    set x [next [rppd rd $x $upper 5 18]]
-    set x [next [rppd rs $x $upper 4 10]]
-    set x [next [rppd rls $x $upper 0.5 19.4]]
-    set x [next [mos mp1 pmos $x $upper 1.0 0.5 1]]
-    foreach name {cls1 cls2 cls3} {
-        set x [expr {[lindex [cmim $name $x [expr {$upper + 3.0}] 26.5 26.5 below] 2] + 6.0}]
-    }
+# the booster pair with its drains toward the channel, then the bias filters
+set upper [expr {$upper_last + 2.5 + 2.0}]
+set x 1.0
+set x [expr {[next [mos ml1 pmos $x $upper 10.0 0.3 12 1]] + 1.7}]
+set x [next [mos mb1 nmos $x $upper 4.0 0.13 8 1]]
+set x [next [mos mdl pmos $x $upper 10.0 0.3 4]]
+set x [next [mos mnl nmos $x $upper 4.0 0.5 2]]
+set x [next [rppd rml $x $upper 0.5 40]]
+set x [next [rppd rpb $x $upper 0.5 40]]
+
+# BRIDGES
+foreach {name offset} {vss 0 vdd 1.3 nbias 2.6} {
+    bridge bridge_$name [expr {$bridge_x + $offset}] $track($name/low) $track($name/high)
 }
 
-# The upper row is first drawn in a scratch cell to learn its pickups, and then
-# placed at the first offset where none of its verticals meets one of the
-# lower row's on another net.
-set y $track
-foreach {name wire port pins} $nets {
-    foreach pin $pins { set net_of($pin) $name }
-    set track_of($name) $y
-    set y [expr {$y + $pitch}]
+# MIM CAPS
+# The level-shift caps stand in one column over the sink and the level
+# shifter, clear of every g1 wire, and the two bias caps in a column beside
+# them. The caps' plates come out at the upper channel.
+set plate_y [expr {($upper_first + $upper_last) / 2.0}]
+set x 38.0
+set y 4.0
+foreach name {cls1 cls2 cls3} {
+    set y [expr {[lindex [cmim $name $x $y 26.5 26.5] 3] + 3.0}]
 }
-set lower_pins [array names pickup]
-set places $markers(places)
-load trial -silent
-upper_row 0
-set markers(places) $places
-load core
+join_column {cls1 cls2 cls3}
+plates cls2 $plate_y left
 
-set offset 60.0
-while {1} {
-    set free 1
-    foreach pin [array names pickup] {
-        if {$pin in $lower_pins} continue
-        lassign $pickup($pin) ux uy
-        set ux [expr {$ux + $offset}]
-        set ulow [expr {$track_of($net_of($pin)) - 0.5}]
-        foreach other $lower_pins {
-            if {$net_of($other) eq $net_of($pin)} continue
-            lassign $pickup($other) lx ly
-            set lhigh [expr {$track_of($net_of($other)) + 0.5}]
-            if {abs($ux - $lx) < 0.85 && $ulow < $lhigh} {
-                set free 0
-                break
-            }
-        }
-        if {!$free} break
-    }
-    if {$free} break
-    set offset [expr {$offset + 0.1}]
-    if {$offset > 100} { puts stderr "no free offset for the upper row"; quit -noprompt }
-}
-upper_row $offset
+set x [expr {[lindex [bbox cls1] 2] + 3.0}]
+set bb [cmim cpb $x [expr {$plate_y - 15.0}] 28.5 28.5]
+plates cpb $plate_y right
+cmim cml $x [expr {[lindex $bb 3] + 3.0}] 28.5 28.5
+plates cml [expr {[lindex $bb 3] + 8.0}] right
 
-foreach {name wire port pins} $nets {
-    net $name $track $wire $pins $port
-    set track [expr {$track + $pitch}]
-}
+route $lower_nets
+route $upper_nets
 
 # RESISTOR MARKERS
 set rects {}
@@ -372,8 +410,8 @@ foreach {marker mx my} $markers(places) {
 }
 
 # OUTPUT
-# Two Metal4 verticals of different nets that come too close would short or
-# break the spacing rule, so the layout is not written at all.
+# Two Metal4 verticals that come too close would short or leave a notch
+# below the spacing rule, so the layout is not written at all.
 if {[llength $clashes]} {
     foreach clash $clashes { puts stderr "clash: $clash" }
     quit -noprompt
