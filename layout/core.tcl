@@ -162,6 +162,32 @@ proc rppd {name x y w l} {
     return [list $x1 $y1 $x2 $y2]
 }
 
+# rppd laid along x, lower left at (x, y), with a pickup on each head
+proc rppd_across {name x y w l} {
+    global pickup markers
+    box values 0 0 0 0
+    magic::gencell sg13g2::rppd $name w $w l $l nx 1 bar 0 guard 0
+    select cell $name
+    rotate 90
+    move to ${x}um ${y}um
+    select clear
+    lassign [bbox $name] x1 y1 x2 y2
+    lassign [where $name/R1] tx ty
+    lassign [where $name/R2] bx by
+
+    set marker extblock_[string map {. p} ${w}x${l}]_across
+    if {![info exists markers($marker)]} {
+        set markers($marker) [list [expr {round(($x2 - $x1) * 1000)}] [expr {round(($y2 - $y1) * 1000)}]]
+    }
+    lappend markers(places) $marker $x1 $y1
+
+    stack $tx $ty metal2 metal4
+    set pickup($name.p) [list $tx $ty]
+    stack $bx $by metal2 metal4
+    set pickup($name.n) [list $bx $by]
+    return [list $x1 $y1 $x2 $y2]
+}
+
 # cap_cmim of w by l, lower left at (x, y)
 proc cmim {name x y w l} {
     box values ${x}um ${y}um ${x}um ${y}um
@@ -365,8 +391,10 @@ set x [expr {[next [mos ml1 pmos $x $upper 10.0 0.3 12 1]] + 1.7}]
 set x [next [mos mb1 nmos $x $upper 4.0 0.13 8 1]]
 set x [next [mos mdl pmos $x $upper 10.0 0.3 4]]
 set x [next [mos mnl nmos $x $upper 4.0 0.5 2]]
-set x [next [rppd rml $x $upper 0.5 40]]
-set x [next [rppd rpb $x $upper 0.5 40]]
+
+# the two 40 um filter resistors lie across, above the row
+rppd_across rml 33.0 [expr {$upper + 16.0}] 0.5 40
+rppd_across rpb 36.5 [expr {$upper + 19.0}] 0.5 40
 
 # BRIDGES
 foreach {name offset} {vss 0 vdd 1.3 nbias 2.6} {
@@ -379,15 +407,15 @@ foreach {name offset} {vss 0 vdd 1.3 nbias 2.6} {
 # them. The caps' plates come out at the upper channel.
 set plate_y [expr {($upper_first + $upper_last) / 2.0}]
 set x 38.0
-set y 4.0
+set y [expr {$plate_y - 20.0 - 27.7 - 2.0}]
 foreach name {cls1 cls2 cls3} {
-    set y [expr {[lindex [cmim $name $x $y 26.5 26.5] 3] + 3.0}]
+    set y [expr {[lindex [cmim $name $x $y 26.5 26.5] 3] + 2.0}]
 }
 join_column {cls1 cls2 cls3}
 plates cls2 $plate_y left
 
 set x [expr {[lindex [bbox cls1] 2] + 3.0}]
-set bb [cmim cpb $x [expr {$plate_y - 15.0}] 28.5 28.5]
+set bb [cmim cpb $x [expr {$plate_y - 27.5}] 28.5 28.5]
 plates cpb $plate_y right
 cmim cml $x [expr {[lindex $bb 3] + 3.0}] 28.5 28.5
 plates cml [expr {[lindex $bb 3] + 8.0}] right
