@@ -341,7 +341,7 @@ set lower_nets {
     outn   0.5 1 {pair_a1.d pair_a2.d load_n.n}
     outp   0.5 1 {pair_b1.d pair_b2.d load_p.n}
     vref   0.5 1 {pair_b1.g pair_b2.g}
-    vrgc   0.5 1 {pair_a1.g pair_a2.g rd.n m1.d}
+    vrgc   0.5 1 {pair_a1.g pair_a2.g rd.n m1.s}
     nbias/low 0.5 1 {tail.g bridge_nbias.low}
     vss/low   0.8 1 {pair_dl.d pair_dl.s pair_dl.g pair_dl.b pair_a1.b pair_b1.b pair_b2.b pair_a2.b
                   pair_dr.d pair_dr.s pair_dr.g pair_dr.b tail.s tail.b load_dl.p load_dl.n
@@ -355,9 +355,9 @@ set lower_last [channel $lower_nets [expr {$lower_top + 2.5}] $pitch {outn outp 
 # over the pair, the second booster, the sink, the return device and the
 # level shifter
 set middle [expr {$lower_last + 2.5 + 2.0}]
-set x 5.5
+set x 5.0
 set x [next [rppd rd $x $middle 5 18]]
-set x [next [mos m1 nmos $x $middle 4.0 0.25 12 1]]
+set x [next [mos m1 nmos $x $middle 4.0 0.25 12]]
 set x [next [mos mb2 nmos $x $middle 2.0 0.25 4]]
 set x [next [rppd rs $x $middle 4 10]]
 set x [next [mos mp1 pmos $x $middle 1.0 0.5 1]]
@@ -368,12 +368,12 @@ set middle_top [expr {$middle + 21.0}]
 
 # UPPER CHANNEL
 set upper_nets {
-    in     0.8 1 {m1.s rs.p rls.n cls2.top mb2.s mp1.d}
+    in     0.8 1 {m1.d rs.p rls.n cls2.top mb2.s mp1.d}
     gp     0.5 0 {rgp.n mb2.d mp1.g}
-    g1     0.5 0 {m1.g ml1.d mb1.d mb2.g}
+    g1     0.5 0 {m1.g ml1.s mb1.s mb2.g}
     gb1    0.5 0 {mb1.g mls.d rls.p cls2.bot}
-    vdd/high  0.8 0 {rd.p rgp.p mp1.s mp1.b mls.s mls.b ml1.s ml1.b mdl.s mdl.b cpb.top cml.top bridge_vdd.high}
-    vss/high  0.8 0 {mb1.s mb1.b mnl.s mnl.b bridge_vss.high}
+    vdd/high  0.8 0 {rd.p rgp.p mp1.s mp1.b mls.s mls.b ml1.d ml1.b mdl.s mdl.b cpb.top cml.top bridge_vdd.high}
+    vss/high  0.8 0 {mb1.d mb1.b mnl.s mnl.b bridge_vss.high}
     nbias/high 0.5 0 {mnl.g bridge_nbias.high}
     pbias  0.5 1 {rpb.p}
     pbf    0.5 0 {rpb.n mls.g cpb.bot}
@@ -386,9 +386,9 @@ set upper_last [channel $upper_nets $upper_first $pitch]
 # UPPER ROW
 # the booster pair with its drains toward the channel, then the bias filters
 set upper [expr {$upper_last + 2.5 + 2.0}]
-set x 1.0
-set x [expr {[next [mos ml1 pmos $x $upper 10.0 0.3 12 1]] + 1.7}]
-set x [next [mos mb1 nmos $x $upper 4.0 0.13 8 1]]
+set x 1.25
+set x [expr {[next [mos ml1 pmos $x $upper 10.0 0.3 12]] + 1.7}]
+set x [next [mos mb1 nmos $x $upper 4.0 0.13 8]]
 set x [next [mos mdl pmos $x $upper 10.0 0.3 4]]
 set x [next [mos mnl nmos $x $upper 4.0 0.5 2]]
 
