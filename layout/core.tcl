@@ -240,10 +240,11 @@ proc join_column {names} {
 # of its pickups. Supply and bias nets have a track in each channel, joined by
 # a Metal4 bridge at the end of the middle row.
 set verticals {}
+set tracks {}
 set clashes {}
 
 proc net {name y width pins {port 0}} {
-    global pickup verticals clashes
+    global pickup verticals clashes tracks
     set name [lindex [split $name /] 0]
     set xs {}
     foreach pin $pins {
@@ -275,6 +276,7 @@ proc net {name y width pins {port 0}} {
     set xmax [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
     set half [expr {$width / 2.0}]
     rect metal3 $xmin [expr {$y - $half}] $xmax [expr {$y + $half}]
+    lappend tracks $name $xmin $xmax $y
     label_at $name $xmin $y metal3
     if {$port} { port make }
 }
@@ -435,6 +437,23 @@ load core
 foreach {marker mx my} $markers(places) {
     box values ${mx}um ${my}um ${mx}um ${my}um
     getcell $marker
+}
+
+# G1 CLEAR OF CLS
+# CLS ties gb1 to the input, so g1 wiring beneath it would couple the
+# booster's output back to its gate.
+foreach name {cls1 cls2 cls3} {
+    lassign [bbox $name] x1 y1 x2 y2
+    foreach {net x low high} $verticals {
+        if {$net eq "g1" && $x > $x1 - 1.0 && $x < $x2 + 1.0 && $low < $y2 && $high > $y1} {
+            lappend clashes "g1 at x $x runs beneath $name"
+        }
+    }
+    foreach {net low high y} $tracks {
+        if {$net eq "g1" && $high > $x1 - 1.0 && $low < $x2 + 1.0 && $y > $y1 && $y < $y2} {
+            lappend clashes "the g1 track runs beneath $name"
+        }
+    }
 }
 
 # OUTPUT
