@@ -80,6 +80,21 @@ $(BUILD)/netlist/rgc_replicas.spice: $(BUILD)/netlist/rgc.spice benches/rgc_dc.s
 	grep -q '^xrep_rd ' $@
 	! grep -q '  ' $@
 
+# The pair's tail gets one copy of the same kind, from the s2d netlist. Its
+# gate follows whatever node drives the tail, so rgc_dc reads the tail's Vgs
+# from the copy rather than by name.
+$(BUILD)/netlist/s2d_replicas.spice: $(BUILD)/netlist/s2d.spice benches/rgc_dc.sp spice/core.spice
+	awk 'FILENAME == ARGV[1] { if ($$1 == "xdut" && $$NF == "core") for (i = 2; i < NF; i++) bench[i - 1] = $$i; next } \
+	     FILENAME == ARGV[2] { if ($$1 == ".subckt" && $$2 == "core") for (i = 3; i <= NF; i++) net[$$i] = bench[i - 2]; \
+	                           if ($$1 == "xs2d") for (i = 2; i < NF; i++) arg[i - 1] = $$i; next } \
+	     $$1 == ".subckt" { for (i = 3; i <= NF; i++) port[$$i] = net[arg[i - 2]]; next } \
+	     function node(name) { return (name in port) ? port[name] : "xdut.xs2d." name } \
+	     $$6 == "sg13_lv_nmos" && $$2 == "tail" && !done { line = "xrep_tail " node($$4) " " node($$3) " " node($$4) " " node($$5) " " $$6; \
+	         for (i = 7; i <= NF; i++) if ($$i !~ /^m=/) line = line " " $$i; print line; done = 1 }' \
+	    benches/rgc_dc.sp spice/core.spice $< > $@
+	grep -q '^xrep_tail 0 [^ ]* 0 0 sg13_lv_nmos ' $@
+	! grep -q '  ' $@
+
 # The bias cell's replica loop is broken the same way, at the gate of M8.
 $(BUILD)/netlist/bias_break.spice: $(BUILD)/netlist/bias.spice
 	awk '/^\.subckt bias /{ $$2 = "bias_break"; $$0 = $$0 " gbreak" } \
@@ -93,7 +108,7 @@ $(BUILD)/netlist/rd_replica.spice: $(BUILD)/netlist/rgc.spice
 	     for (i = 6; i <= NF; i++) if ($$i ~ /^[wl]=/) line = line " " $$i; print line }' $< > $@
 	grep -q '^xrep_rd rdrep 0 0 rppd w=[^ ]* l=' $@
 
-netlist: $(BUILD)/netlist/rgc_break.spice $(BUILD)/netlist/rgc_replicas.spice $(BUILD)/netlist/bias_break.spice
+netlist: $(BUILD)/netlist/rgc_break.spice $(BUILD)/netlist/rgc_replicas.spice $(BUILD)/netlist/bias_break.spice $(BUILD)/netlist/s2d_replicas.spice
 netlist: $(BUILD)/netlist/rd_replica.spice
 
 # CONTROLLER FOR D_COSIM
