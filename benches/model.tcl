@@ -262,7 +262,7 @@ proc fit_blocks {} {
 # MODEL DECK
 # The photodiode and its pad are inside the fitted input poles, so the model
 # is driven by the photocurrent alone.
-proc model_deck {parameters code stop bathtub} {
+proc model_deck {parameters code stop bathtub trace} {
     set text {* model: Verilog-A chain at the corner
 OSDI
 .model chain florga_model PARAMETERS
@@ -287,7 +287,7 @@ BATHTUB
 * PRBS7
 tran 10p STOP 0 10p
 let eye = v(outp) - v(outn)
-wrdata model_tran.txt eye
+wrdata TRACE eye
 .endc
 .end}
     set codes {}
@@ -309,7 +309,7 @@ echo vn_out = $&onoise_total
 }
     }
     string map [list BATHTUB $noise FIGURES $::chain_figures OSDI [osdi_lines [list $::osdi]] PARAMETERS "\n+ [join $values "\n+ "]" \
-        STIMULUS [file join $::dir model_prbs7.spice] VDD $::vdd CODES [join $codes \n] STOP $stop] $text
+        STIMULUS [file join $::dir model_prbs7.spice] VDD $::vdd CODES [join $codes \n] STOP $stop TRACE $trace] $text
 }
 
 # MAIN
@@ -353,17 +353,20 @@ proc characterise {} {
     list $parameters $measured
 }
 
-# Options for the records: --counted N bits, --offset_mv X in place of the
+# Options for the records: --counted N bits, --offset_mv X for an offset of X
+# at either polarity in place of 10 mV, --trimmed for the nominal chain's own
 # trimmed offset, --bathtub for the bit error ratio against the sampling phase.
 proc main {arguments} {
     global period light settle counted
-    set offset_mv {}
+    set offset_mv 10
+    set trimmed 0
     set bathtub 0
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         switch -- $option {
             --counted {set arguments [lassign $arguments counted]}
             --offset_mv {set arguments [lassign $arguments offset_mv]}
+            --trimmed {set trimmed 1}
             --bathtub {set bathtub 1}
             default {error "model: unknown option '$option'"}
         }
@@ -371,18 +374,22 @@ proc main {arguments} {
     if {!([string is integer -strict $counted] && $counted >= 127)} {
         error "model: --counted needs 127 bits or more, not '$counted'"
     }
-    if {$offset_mv ne "" && ![string is double -strict $offset_mv]} {
-        error "model: --offset_mv needs a number, not '$offset_mv'"
+    if {!([string is double -strict $offset_mv] && $offset_mv >= 0)} {
+        error "model: --offset_mv needs a magnitude in mV, not '$offset_mv'"
     }
     lassign [characterise] parameters measured
     dict with measured {}
 
     # OFFSET
-    # The trimmed offset of the nominal chain, without the comparator's own
-    # offset and without mismatch. The model's offset is the output with the
-    # DAC balanced, so that the model gives the same residual at the final code.
-    set residual [expr {$offset_mv eq "" ? $vd_trim : $offset_mv * 1e-3}]
-    dict set parameters voffset [expr {$residual - $unit * (2 * $code - 63 + 1)}]
+    # The specification allows 10 mV of output offset after calibration, so the
+    # eye is run with that offset at both polarities and the worse is kept.
+    # The model's offset is the output with the DAC balanced, so that the model
+    # gives the intended residual at the final code.
+    if {$trimmed} {
+        set residuals [dict create trimmed $vd_trim]
+    } else {
+        set residuals [dict create positive [expr {$offset_mv * 1e-3}] negative [expr {-$offset_mv * 1e-3}]]
+    }
 
     # MODEL
     set handle [open model_prbs7.spice w]
@@ -392,17 +399,28 @@ proc main {arguments} {
     set stop [expr {$first + ($counted + 3) * $period}]
     set names {zt_100m_dbohm bw_hz in_rthz}
     if {$bathtub} {lappend names vn_out}
-    set model [figures [run_deck model [model_deck $parameters $code $stop $bathtub]] $names]
+    set runs {}
+    set eyes {}
+    dict for {polarity residual} $residuals {
+        dict set parameters voffset [expr {$residual - $unit * (2 * $code - 63 + 1)}]
+        set output [run_deck model_$polarity [model_deck $parameters $code $stop $bathtub model_tran_$polarity.txt]]
+        lassign [trace::read model_tran_$polarity.txt model] times values
+        set result [eye_open::measure $times $values $first $period $counted $settle]
+        dict set runs $polarity [list $residual [figures $output $names] $times $values $result]
+        lappend eyes $result
+    }
+
+    # EYE
+    set worst [lindex [dict keys $runs] [eye_open::worst $eyes]]
+    lassign [dict get $runs $worst] residual model times values result
+    lassign $result eye opening swing phase
+    dict set parameters voffset [expr {$residual - $unit * (2 * $code - 63 + 1)}]
     set handle [open model_parameters.txt w]
     dict for {name value} $parameters {
         puts $handle [format "%s %.8g" $name $value]
     }
     puts $handle "code $code"
     close $handle
-
-    # EYE
-    lassign [trace::read model_tran.txt model] times values
-    lassign [eye_open::measure $times $values $first $period $counted $settle] eye opening swing phase
     set handle [open model_eye.txt w]
     foreach time $times value $values {
         if {$time >= $first && $time <= $first + $counted * $period} {
@@ -447,6 +465,9 @@ proc main {arguments} {
     }
     puts [format "eye_open_pct = %.2f" $eye]
     puts [format "eye_swing_mv = %.3f" [expr {$swing * 1e3}]]
+    dict for {polarity run} $runs {
+        puts [format "eye_open_%s_pct = %.2f" $polarity [lindex $run 4 0]]
+    }
     dict for {name value} $parameters {
         puts [format "%s = %.6g" $name $value]
     }

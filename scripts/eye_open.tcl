@@ -59,6 +59,20 @@ proc eye_open::measure {times values first period count offset} {
     return $best
 }
 
+# Index of the least open of several results of measure, the first on a tie.
+proc eye_open::worst {results} {
+    if {![llength $results]} {
+        error "eye_open: no eye to compare"
+    }
+    set worst 0
+    for {set index 1} {$index < [llength $results]} {incr index} {
+        if {[lindex $results $index 0] < [lindex $results $worst 0]} {
+            set worst $index
+        }
+    }
+    return $worst
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "eye_open.tcl"} {
     if {[llength $argv] != 5} {
         puts stderr "usage: eye_open.tcl FILE FIRST_BIT BIT BITS OFFSET"

@@ -143,6 +143,20 @@ test eye-inverted {an inverted output fails} -body {
     eye_open::measure $times $values 0.0 $period 127 0
 } -returnCodes error -result {eye_open: the output does not follow the burst}
 
+test eye-worst-orders {the less open of two eyes is kept, in both orders} -body {
+    # nominal offset of +2 mV, then 10 mV either way
+    lassign [burst_of $bits $period 300e-12 0.042 -0.018] times values
+    set up [eye_open::measure $times $values 0.0 $period 127 0]
+    lassign [burst_of $bits $period 300e-12 0.022 -0.038] times values
+    set down [eye_open::measure $times $values 0.0 $period 127 0]
+    list [format %.2f [lindex $up 0]] [format %.2f [lindex $down 0]] \
+        [eye_open::worst [list $up $down]] [eye_open::worst [list $down $up]]
+} -result {60.00 73.33 0 1}
+
+test eye-worst-empty {no eye to compare fails} -body {
+    eye_open::worst {}
+} -returnCodes error -result {eye_open: no eye to compare}
+
 test eye-missing {a missing trace fails} -body {
     exec tclsh [file join $root scripts eye_open.tcl] [file join $root tests cases no_such_trace.txt] 0 $period 127 0
 } -returnCodes error -match glob -result {*no trace file*}
