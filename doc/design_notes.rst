@@ -8,6 +8,10 @@ Single-to-differential pair
 
 - The s2d tail lost saturation at slow_cold with a 0.13 um pair. A 0.18 um pair has a lower threshold and lifted the tail node by about 35 mV. The tail still kept only 69 mV at slow_hot and 79 mV at slow_cold in the first cut (hand runs of benches/chain_ac.sp at those corners), because vrgc sat at 0.84 V.
 - With the second input stage vrgc sits at 0.76 V at slow_cold, and the tail's Vds there is 0.199 V against a Vgs - Vth of 0.183 V, so it keeps 16 mV (an operating point of the schematic core at 43a64dd, read from the tail device). The rows hold there, since slow_cold has the highest gain, but the plan's 100 mV is missed. This is open, and listed in signoff/pending. Its tail current is set by nbias, so a wider tail alone would only raise the current.
+- The tail now takes its own gate voltage (ntail) from a diode at its own density. A wider tail on nbias would only have raised the current at the bias diode's overdrive, and a lower-density nbias would have moved the bias cell and every other copy. nbias sets 25 uA in M4 (the bias diode's 2 um by 0.5 um finger), a 1:1 PMOS mirror (M5 and M6, 4 um by 0.5 um) feeds it into M7 (16 um by 1 um, four fingers), and the tail M3 is 30 times M7 (480 um by 1 um, 120 fingers). The margin is now 297, 129, 189 and 426 mV at tt, slow_cold, slow_hot and fast_cold, from 191, 16, 57 and 337 mV (``signoff sim signoff/florga.toml rgc_dc --corner tt,slow_cold,slow_hot,fast_cold --schematic`` at 3938d67).
+- The row reads Vds - (Vgs - Vth) like the booster row, with the threshold from a copy of the tail at its own gate voltage, because the extracted core renames devices. The model's Vdsat keeps a floor of several kT/q in moderate inversion (0.116 V for 512 um by 0.5 um at 0 C), so no density reaches 100 mV against it at slow_cold. Against Vdsat the tail keeps 74 mV there, read from the schematic's device.
+- The tail carries 816, 647, 720 and 949 uA at the four corners, against 769, 674, 721 and 827 uA before, because M7 sits nearer the tail's Vds than the bias diode did. The core draws 0.10 mA more at tt, and the mean power there is 7.10 mW on the schematic (``signoff sim signoff/florga.toml whole --corner tt --schematic`` at 3938d67). On the schematic the transimpedance moved by -0.19 to +0.68 dB and the bandwidth by 12 MHz or less (tia_ac at the four corners).
+- The drawn core does not carry M3 to M7 yet, so these figures are on the schematic, and rgc_dc stops on the extracted core until the layout has them.
 - With light degeneration the chain fell to 1.0 to 1.07 GHz. Stronger degeneration, with its zero near 1.3 GHz, gave 1228 MHz with no peaking at tt (``signoff sim signoff/florga.toml chain_ac --corner tt``).
 - The outbuf tail was starved at the slow corners at 3 mA, so the current was cut to 2.6 mA with a 113 ohm load.
 
@@ -101,6 +105,10 @@ The figures below come from ``signoff sim signoff/florga.toml model --corner COR
 - Without a zero in the reference low-pass the model read about 0.12 dB high at 100 MHz, because vref carries about -38 dB of vrgc at high frequency through the pair's gate capacitance. The low-pass now has a feedthrough zero near 175 MHz.
 - The model's input noise is white at the transistors' figure, but its integrated noise comes to 11.1 to 11.3 pA/rtHz against 12.04 (slow_hot and tt), because the transistors' input noise density rises with frequency. The noise row is judged on the transistors, and the bathtub in doc/records.rst uses the model's own output noise.
 - With the post-amplifiers' degeneration capacitor left out, the model's bandwidth error grows from about 2% to 5.6 to 7.5% (doc/records.rst), because a fit of fixed order places the load pole less well once its zero is gone.
+- The eye counted only the nominal chain's trimmed offset, about 0.1 mV. It now runs with the specification's 10 mV at both polarities and keeps the worse. The negative polarity closes it more, to 70.5, 79.4, 72.5 and 64.5% at tt, slow_cold, slow_hot and fast_cold, against 73.8, 81.9, 75.4 and 68.9% for the positive (``signoff sim signoff/florga.toml model --corner CORNER`` at df8064a, core extracted).
+- The intersymbol interference is mostly baseline wander behind the reference low-pass, not bandwidth. In the fast_cold model, poles ten times higher still left 88% with no offset, and a low-pass corner at half its frequency gave 95%. The low-pass can't be slowed without breaking the start-up row, so we raised the gain instead. The post-amplifier loads went from 3.3 to 4.0 um (about +1.4 dB each), and the degeneration capacitor from 40 to 47 um, which moves the zero from 0.74 to 0.50 GHz at fast_cold and wins back most of the bandwidth.
+- The eye with 10 mV is then 75.6, 82.8, 78.0 and 71.5% with the core extracted, and 76.0, 82.1, 77.5 and 72.4% on the schematic (same bench at a7f5d05). The extracted core there is the drawn one, still without the new tail, which adds 0.7 dB at fast_cold.
+- The gain costs bandwidth and headroom. tia_ac gives 874 and 875 MHz at slow_cold and slow_hot against 886, 0.15 dB of peaking, and 74.7 dBohm at fast_cold, 70.5 dBohm at the fast, hot, low-supply crossing (``signoff sim signoff/florga.toml tia_ac --corner tt,slow_cold,slow_hot,fast_cold`` at a7f5d05). The lower output common mode of the post-amplifiers takes about 30 mV from the pa2 and outbuf tails, which keep 75 to 90 mV of Vds - (Vgs - Vth) at the slow corners, close to pa1's 57 to 88 mV (operating point of the tia_ac deck on the schematic, read from the devices).
 
 Calibration controller
 ----------------------

@@ -49,6 +49,8 @@ Long eye and bathtub
 
 The long record agrees with the 127-bit eye of the model bench within 0.3 points, so the shorter burst in CI already holds nearly all of the intersymbol interference of the sequence. With the whole 10 mV of allowed offset the eye stays open by 68.9% or more, which is below the 70% stretch row at fast_cold only. The calibration residuals actually measured (doc/corners.rst) are at most a third of that limit.
 
+The 10 mV columns above take the offset at positive polarity only. The model bench now runs both polarities and keeps the worse, and ``make record_eye`` does the same for its limit record. The negative polarity closes the eye more, to 64.5% at fast_cold on the circuit of these records (``signoff sim signoff/florga.toml model --corner fast_cold`` at df8064a). These records have not been run again since.
+
 Calibration over 520 offsets
 ----------------------------
 
