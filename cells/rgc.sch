@@ -37,7 +37,7 @@ C {iopin.sym} -400 -100 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 -260 0 0 {name=RD w=5e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -290 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -230 0 1 {name=l2 lab=vrgc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M1 l=0.25u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M1 l=0.25u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -150 0 1 {name=l3 lab=vrgc}
 C {lab_pin.sym} -20 -120 0 0 {name=l4 lab=g1}
 C {lab_pin.sym} 20 -90 0 1 {name=l5 lab=in}
@@ -51,12 +51,12 @@ C {lab_pin.sym} -150 70 0 1 {name=l10 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -150 -260 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} -150 -290 0 1 {name=l11 lab=vrgc}
 C {lab_pin.sym} -150 -230 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -260 0 0 {name=ML1 l=0.3u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -260 0 0 {name=ML1 l=0.3u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -290 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 380 -260 0 0 {name=l14 lab=pl1}
 C {lab_pin.sym} 420 -230 0 1 {name=l15 lab=g1}
 C {lab_pin.sym} 420 -260 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -120 0 0 {name=MB1 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -120 0 0 {name=MB1 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -150 0 1 {name=l17 lab=g1}
 C {lab_pin.sym} 380 -120 0 0 {name=l18 lab=gb1}
 C {lab_pin.sym} 420 -90 0 1 {name=l19 lab=vss}
@@ -103,12 +103,12 @@ C {lab_pin.sym} 0 350 0 1 {name=l48 lab=pbf}
 C {sg13g2_pr/cap_cmim.sym} 200 320 0 0 {name=CPB model=cap_cmim w=28.5e-6 l=28.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 290 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 200 350 0 1 {name=l50 lab=pbf}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 320 0 0 {name=MDL l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 320 0 0 {name=MDL l=0.3u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 290 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 580 320 0 0 {name=l52 lab=pdl}
 C {lab_pin.sym} 620 350 0 1 {name=l53 lab=pdl}
 C {lab_pin.sym} 620 320 0 1 {name=l54 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 460 0 0 {name=MNL l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 460 0 0 {name=MNL l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 430 0 1 {name=l55 lab=pdl}
 C {lab_pin.sym} 580 460 0 0 {name=l56 lab=nbias}
 C {lab_pin.sym} 620 490 0 1 {name=l57 lab=vss}

@@ -13,7 +13,7 @@ T {DAC current lifts the common mode} 60 -390 0 0 0.15 0.15 {}
 T {l=0.18u, lower Vth for tail margin} 60 -230 0 0 0.15 0.15 {}
 T {input cap about 60 fF on vrgc} 60 -200 0 0 0.15 0.15 {}
 T {0.8 mA, 30 times ntail's diode} 160 -10 0 0 0.15 0.15 {}
-T {long and wide, Vov near 0.07 V at slow_cold} 160 10 0 0 0.15 0.15 {}
+T {wide, Vov near 0.07 V at slow_cold} 160 10 0 0 0.15 0.15 {}
 T {TAIL BIAS} 360 -80 0 0 0.3 0.3 {}
 T {nbias copy, 25 uA} 440 170 0 0 0.15 0.15 {}
 T {1:1 PMOS mirror} 440 -10 0 0 0.15 0.15 {}
@@ -25,12 +25,12 @@ C {iopin.sym} -400 -180 0 0 {name=p4 lab=outn}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=nbias}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1 l=0.18u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1 l=0.18u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=outn}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M2 l=0.18u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M2 l=0.18u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=l5 lab=outp}
 C {lab_pin.sym} 180 -200 0 0 {name=l6 lab=inr}
 C {lab_pin.sym} 220 -170 0 1 {name=l7 lab=tail}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 0 -370 0 1 {name=l10 lab=outn}
 C {sg13g2_pr/rppd.sym} 200 -400 0 0 {name=R2 w=2e-6 l=4.83e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -430 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 200 -370 0 1 {name=l12 lab=outp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M3 l=1u w=480u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M3 l=0.5u w=240u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 80 0 0 0 {name=l14 lab=ntail}
 C {lab_pin.sym} 120 30 0 1 {name=l15 lab=vss}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 820 -10 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 780 20 0 0 {name=l32 lab=pmirror}
 C {lab_pin.sym} 820 50 0 1 {name=l33 lab=ntail}
 C {lab_pin.sym} 820 20 0 1 {name=l34 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M7 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M7 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l35 lab=ntail}
 C {lab_pin.sym} 780 200 0 0 {name=l36 lab=ntail}
 C {lab_pin.sym} 820 230 0 1 {name=l37 lab=vss}

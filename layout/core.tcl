@@ -331,9 +331,8 @@ foreach {name fingers} {pair_dl 2 pair_a1 5 pair_b1 5 pair_b2 5 pair_a2 5 pair_d
 foreach name {load_dl load_n load_p load_dr} {
     set x [next [rppd $name $x 0 2 4.83]]
 }
-set bb [mos tail nmos $x 0 4.0 0.5 16]
-set bridge_x [expr {[lindex $bb 0] + 4.0}]
-set lower_top 7.0
+mos tail nmos $x 0 8.0 0.5 30
+set lower_top 11.0
 
 # LOWER CHANNEL
 # the pair's nets, the common-gate drain and the supplies
@@ -344,11 +343,13 @@ set lower_nets {
     outp   0.5 1 {pair_b1.d pair_b2.d load_p.n}
     vref   0.5 1 {pair_b1.g pair_b2.g}
     vrgc   0.5 1 {pair_a1.g pair_a2.g rd.n m1.s}
-    nbias/low 0.5 1 {tail.g bridge_nbias.low}
+    ntail  0.5 0 {tail.g m6.d m7.d m7.g}
+    pmirror 0.5 0 {m4.d m5.d m5.g m6.g}
+    nbias/low 0.5 1 {m4.g bridge_nbias.low}
     vss/low   0.8 1 {pair_dl.d pair_dl.s pair_dl.g pair_dl.b pair_a1.b pair_b1.b pair_b2.b pair_a2.b
                   pair_dr.d pair_dr.s pair_dr.g pair_dr.b tail.s tail.b load_dl.p load_dl.n
-                  load_dr.p load_dr.n rs.n m1.b mb2.b bridge_vss.low}
-    vdd/low   0.8 1 {load_n.p load_p.p bridge_vdd.low}
+                  load_dr.p load_dr.n rs.n m1.b mb2.b m4.s m4.b m7.s m7.b bridge_vss.low}
+    vdd/low   0.8 1 {load_n.p load_p.p m5.s m5.b m6.s m6.b bridge_vdd.low}
 }
 set lower_last [channel $lower_nets [expr {$lower_top + 2.5}] $pitch {outn outp vrgc}]
 
@@ -365,7 +366,15 @@ set x [next [rppd rs $x $middle 4 10]]
 set x [next [mos mp1 pmos $x $middle 1.0 0.5 1]]
 set x [next [rppd rgp $x $middle 0.5 16.5]]
 set x [next [rppd rls $x $middle 0.5 19.4]]
-set bb [mos mls pmos $x $middle 2.25 0.5 2]
+set x [next [mos mls pmos $x $middle 2.25 0.5 2]]
+
+# the tail's own bias, beside the level shifter
+set x [expr {$x + 5.0}]
+set x [next [mos m5 pmos $x $middle 2.0 0.5 2]]
+set x [next [mos m6 pmos $x $middle 2.0 0.5 2]]
+set x [next [mos m4 nmos $x $middle 2.0 0.5 1]]
+set bb [mos m7 nmos $x $middle 4.0 0.5 2]
+set bridge_x [expr {[lindex $bb 2] + 4.0}]
 set middle_top [expr {$middle + 21.0}]
 
 # UPPER CHANNEL
