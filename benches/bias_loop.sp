@@ -9,11 +9,11 @@ Rib ibsrc ibias 1meg
 Cib ibsrc 0 0.5p
 
 * DUT
-xdut ibias nbias pbias vdd 0 gbreak bias_break
+xdut ibias nbias pbias pshift vdd 0 gbreak bias_break
 
 * PBIAS LOADS
 * the input stage and the DAC at mid code, as in the front end
-xrgc in vrgc nbias pbias vdd 0 rgc
+xrgc in vrgc nbias pshift vdd 0 rgc
 Cpd in 0 0.4p
 xdac vdd 0 0 0 0 0 0 dacp dacn pbias vdd 0 caldac
 Rdacp vdd dacp 700

@@ -8,7 +8,7 @@ Vchain vdd vddc 0
 Ib vdd ibsrc 50u
 Rib ibsrc ibias 1meg
 Cib ibsrc 0 0.5p
-xbias ibias nbias pbias vdd 0 bias
+xbias ibias nbias pbias pshift vdd 0 bias
 
 * SOURCE AT THE RGC OUTPUT
 * 950 ohm is about RD, the output resistance of the input stage, and 0.91 V its
@@ -17,7 +17,7 @@ Vsrc src 0 dc 0.91 ac 1
 Rsrc src vrgc 950
 
 * CHAIN
-xlp vrgc vref 0 reflp
+xlp vrgc vref vdd 0 reflp
 xs2d vrgc vref s2dp s2dn nbias vddc 0 s2d
 xpa1 s2dp s2dn pa1p pa1n nbias vddc 0 postamp
 xpa2 pa1p pa1n pa2p pa2n nbias vddc 0 postamp
@@ -33,7 +33,7 @@ Ccmpn outn 0 100f
 
 * LOW-PASS STEP
 Vstep stepin 0 pulse(0 0.85 10n 100p 100p 1u 2u)
-xlpstep stepin stepout 0 reflp
+xlpstep stepin stepout vdd 0 reflp
 
 .control
 set num_threads=1

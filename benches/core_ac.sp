@@ -14,7 +14,7 @@ Rsup vsup vdd 0.2
 Ibias 0 ibias 50u
 Ribias ibias 0 1meg
 Cibias ibias 0 0.5p
-xbias ibias nbias pbias vdd 0 bias
+xbias ibias nbias pbias pshift vdd 0 bias
 
 * PHOTODIODE
 Iin 0 in dc 0 ac 1
@@ -22,8 +22,8 @@ Cdiode in 0 0.25p
 Cpad in 0 150f
 
 * CORE AND ITS LOADS
-xdut in vrgc vref s2dp s2dn nbias pbias vdd 0 core
-xlp vrgc vref 0 reflp
+xdut in vrgc vref s2dp s2dn nbias pshift vdd 0 core
+xlp vrgc vref vdd 0 reflp
 xpa1 s2dp s2dn pa1p pa1n nbias vdd 0 postamp
 xpa2 pa1p pa1n pa2p pa2n nbias vdd 0 postamp
 

@@ -8,7 +8,7 @@ Vidac vdd vdddac 0
 Ib vdd ibsrc 50u
 Rib ibsrc ibias 1meg
 Cib ibsrc 0 0.5p
-xbias ibias nbias pbias vdd 0 bias
+xbias ibias nbias pbias pshift vdd 0 bias
 
 * CODE COUNTER AND HALF THROUGH THE KIT BUFFERS
 * The codes are stepped in one transient, one code every 20 ns, and half rises

@@ -96,9 +96,9 @@ Ribias ibias 0 1meg
 Cibias ibias 0 0.5p
 
 * CHAIN
-xbias ibias nbias pbias vdd 0 bias
-xcore in vrgc vref s2dp s2dn nbias pbias vdd 0 core
-xreflp vrgc vref 0 reflp
+xbias ibias nbias pbias pshift vdd 0 bias
+xcore in vrgc vref s2dp s2dn nbias pshift vdd 0 core
+xreflp vrgc vref vdd 0 reflp
 xpa1 s2dp s2dn pa1p pa1n nbias vdd 0 postamp
 xpa2 pa1p pa1n pa2p pa2n nbias vdd 0 postamp
 xbuf pa2p pa2n outp outn nbias vdd 0 outbuf

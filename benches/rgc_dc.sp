@@ -7,13 +7,13 @@ Rsup vsup vdd 0.2
 Ib vdd ibsrc 50u
 Rib ibsrc ibias 1meg
 Cib ibsrc 0 0.5p
-xbias ibias nbias pbias vdd 0 bias
+xbias ibias nbias pbias pshift vdd 0 bias
 
 * CORE AND THE REFERENCE LOW-PASS
 Vmeas vdd vddr 0
-xdut in vrgc vref s2dp s2dn nbias pbias vddr 0 core
+xdut in vrgc vref s2dp s2dn nbias pshift vddr 0 core
 Cpd in 0 0.4p
-xlp vrgc vref 0 reflp
+xlp vrgc vref vdd 0 reflp
 
 * THRESHOLD REPLICAS
 * Written from the rgc netlist by make, with the RD copy that turns its drop

@@ -7,14 +7,14 @@ Rsup vsup vdd 0.2
 Ib vdd ibsrc 50u
 Rib ibsrc ibias 1meg
 Cib ibsrc 0 0.5p
-xbias ibias nbias pbias vdd 0 bias
+xbias ibias nbias pbias pshift vdd 0 bias
 
 * DUT
-xdut in vrgc nbias pbias vdd 0 gbreak rgc_break
+xdut in vrgc nbias pshift vdd 0 gbreak rgc_break
 Cpd in 0 0.4p
 
 * NEXT STAGE
-xlp vrgc vref 0 reflp
+xlp vrgc vref vdd 0 reflp
 xs2d vrgc vref s2dp s2dn nbias vdd 0 s2d
 
 * INJECTION

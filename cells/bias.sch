@@ -14,11 +14,20 @@ T {PMOS pair, input near 0.25 V} 760 -100 0 0 0.15 0.15 {}
 T {Cc sets the dominant pole, loop crosses near 10 MHz} 1160 -100 0 0 0.15 0.15 {}
 T {pbias copies carry 6.25 uA/um at l=0.5u} 1160 100 0 0 0.15 0.15 {}
 T {replica of the rgc level-shift rppd, 10 kohm} 1560 100 0 0 0.15 0.15 {}
+T {LEVEL-SHIFT BIAS} 1960 -380 0 0 0.3 0.3 {}
+T {half of M0, gate on ibias to avoid the ripple on nbias} 2040 -300 0 0 0.15 0.15 {}
+T {cascode holds the M11 drain, 25 uA whatever vdd} 2040 -180 0 0 0.15 0.15 {}
+T {same density as M9, rgc takes 28 uA} 2040 -60 0 0 0.15 0.15 {}
+T {CASCODE BIAS} 2360 -380 0 0 0.3 0.3 {}
+T {copy of M12 at l=2u, about 3 uA} 2440 -300 0 0 0.15 0.15 {}
+T {start-up leak from pbias, about 0.5 uA} 2440 -180 0 0 0.15 0.15 {}
+T {long diode, cascode gate near 0.8 V} 2440 -60 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=ibias}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=nbias}
 C {iopin.sym} -400 -220 0 0 {name=p3 lab=pbias}
-C {iopin.sym} -400 -180 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -400 -140 0 0 {name=p5 lab=vss}
+C {iopin.sym} -400 -180 0 0 {name=p6 lab=pshift}
+C {iopin.sym} -400 -140 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -400 -100 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -260 0 0 {name=M0 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -290 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 -260 0 0 {name=l2 lab=ibias}
@@ -95,3 +104,36 @@ C {lab_pin.sym} 1600 110 0 1 {name=l56 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1800 80 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1800 50 0 1 {name=l57 lab=pbias}
 C {lab_pin.sym} 1800 110 0 1 {name=l58 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -260 0 0 {name=M11 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -290 0 1 {name=l59 lab=sink}
+C {lab_pin.sym} 1980 -260 0 0 {name=l60 lab=ibias}
+C {lab_pin.sym} 2020 -230 0 1 {name=l61 lab=vss}
+C {lab_pin.sym} 2020 -260 0 1 {name=l62 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -140 0 0 {name=M13 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -170 0 1 {name=l69 lab=pshift}
+C {lab_pin.sym} 1980 -140 0 0 {name=l70 lab=cascode}
+C {lab_pin.sym} 2020 -110 0 1 {name=l71 lab=sink}
+C {lab_pin.sym} 2020 -140 0 1 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -20 0 0 {name=M12 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -50 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 1980 -20 0 0 {name=l64 lab=pshift}
+C {lab_pin.sym} 2020 10 0 1 {name=l65 lab=pshift}
+C {lab_pin.sym} 2020 -20 0 1 {name=l66 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 2200 -20 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2200 -50 0 1 {name=l67 lab=pshift}
+C {lab_pin.sym} 2200 10 0 1 {name=l68 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -260 0 0 {name=M14 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -290 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 2380 -260 0 0 {name=l74 lab=pshift}
+C {lab_pin.sym} 2420 -230 0 1 {name=l75 lab=cascode}
+C {lab_pin.sym} 2420 -260 0 1 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -140 0 0 {name=M16 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -170 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 2380 -140 0 0 {name=l78 lab=pbias}
+C {lab_pin.sym} 2420 -110 0 1 {name=l79 lab=cascode}
+C {lab_pin.sym} 2420 -140 0 1 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -20 0 0 {name=M15 l=3.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -50 0 1 {name=l81 lab=cascode}
+C {lab_pin.sym} 2380 -20 0 0 {name=l82 lab=cascode}
+C {lab_pin.sym} 2420 10 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 2420 -20 0 1 {name=l84 lab=vss}

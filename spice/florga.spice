@@ -5,9 +5,9 @@
 .subckt florga in outp outn ibias clkin clk code5 code4 code3 code2 code1 code0 half cmp vdd vss
 
 * BIAS AND CORE
-xbias ibias nbias pbias vdd vss bias
-xcore in vrgc vref s2dp s2dn nbias pbias vdd vss core
-xreflp vrgc vref vss reflp
+xbias ibias nbias pbias pshift vdd vss bias
+xcore in vrgc vref s2dp s2dn nbias pshift vdd vss core
+xreflp vrgc vref vdd vss reflp
 
 * POST-AMPLIFIERS AND BUFFER
 xpa1 s2dp s2dn pa1p pa1n nbias vdd vss postamp
