@@ -20,7 +20,7 @@ T {cascode holds the M11 drain, 25 uA whatever vdd} 2040 -180 0 0 0.15 0.15 {}
 T {same density as M9, rgc takes 28 uA} 2040 -60 0 0 0.15 0.15 {}
 T {CASCODE BIAS} 2360 -380 0 0 0.3 0.3 {}
 T {copy of M12 at l=2u, about 3 uA} 2440 -300 0 0 0.15 0.15 {}
-T {start-up leak from pbias, about 0.5 uA} 2440 -180 0 0 0.15 0.15 {}
+T {start-up leak from pbias, about 1 uA, shortens start-up} 2440 -180 0 0 0.15 0.15 {}
 T {long diode, cascode gate near 0.8 V} 2440 -60 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=ibias}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=nbias}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 2420 -290 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 2380 -260 0 0 {name=l74 lab=pshift}
 C {lab_pin.sym} 2420 -230 0 1 {name=l75 lab=cascode}
 C {lab_pin.sym} 2420 -260 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -140 0 0 {name=M16 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -140 0 0 {name=M16 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -170 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 2380 -140 0 0 {name=l78 lab=pbias}
 C {lab_pin.sym} 2420 -110 0 1 {name=l79 lab=cascode}
