@@ -74,6 +74,94 @@ Input noise before and after, tia_noise (.noise from 1 MHz to 800 MHz, shares of
 
 The bias cell's share fell from about 35% to 7 to 11%. The sink and RD now lead, as the budget expected once the booster-gate terms were filtered.
 
+Supply rejection
+----------------
+
+Ripple on vdd reached the differential output along three paths:
+
+- vrgc hangs from vdd through RD, while vref was vrgc low-passed to vss, so the pair amplified the difference above the low-pass corner.
+- The level-shift current was a copy of pbias, which the replica loop sets to about 0.21 vdd across an rppd. Between the level-shift filter and the bias filters (about 2 to 6 MHz) it moved the input node, and the sink turned that into vrgc.
+- Above about 500 MHz vrgc stops following vdd. Its supply response stays flat in magnitude up to about 0.7 GHz while its phase falls (50 degrees at 0.9 GHz at slow_cold), because the booster output g1 and the input node are coupled to vdd inside the input stage.
+
+The level shifter now takes its current from the bias cell's own pshift output, not from pbias. M11 copies half of M0 with its gate on ibias, M13 cascodes it, and M12 is the diode that rgc's MLS mirrors. The cascode gate comes from a long diode (M15) fed by a copy of M12 (M14) and a small leak from pbias (M16) that starts the branch. pbias, the DAC and the replica loop are unchanged. The shift now follows the rppd corner, 0.26 V at slow_cold and 0.23 V at fast_cold against 0.26 V and 0.29 V before.
+
+The reference capacitor returns to a three-pole RC ladder from vdd inside reflp (R2 to R4, C2 to C4), whose response follows the supply ripple on vrgc. Its last pole includes the pair's gate on vref. reflp gained a vdd port. No device in rgc or s2d was changed.
+
+Figures from ``signoff sim signoff/florga.toml BENCH --corner CORNER`` on the extracted core. Before is commit 7b11c48, after is commit d4026f2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+     - Limit
+   * - Worst output per volt of vdd, 1 MHz to 2 GHz (dB)
+     - tt
+     - 14.91 at 91 MHz
+     - -5.34 at 677 MHz
+     - at most 0
+   * - Same
+     - slow_cold
+     - 17.89 at 141 MHz
+     - -0.47 at 726 MHz
+     - at most 0
+   * - Same
+     - slow_hot
+     - not run
+     - -3.97 at 577 MHz
+     - at most 0
+   * - Same
+     - fast_cold
+     - not run
+     - -7.18 at 1910 MHz
+     - at most 0
+   * - Output per volt at 1 MHz (dB)
+     - slow_cold
+     - 13.52
+     - -23.47
+     -
+   * - Bandwidth (MHz)
+     - slow_cold
+     - 886.4
+     - 819.4
+     - at least 800
+   * - Start-up to 0.25 mV (cycles)
+     - slow_hot
+     - 43.2
+     - 45.8
+     - at most 50
+   * - Booster load margin (mV)
+     - slow_cold
+     - 143.7
+     - 148.0
+     - at least 100
+   * - Input noise (pA/rtHz)
+     - fast_cold
+     - 12.58
+     - 12.72
+     - at most 20
+   * - Transimpedance at 100 MHz (dBohm)
+     - fast_cold
+     - 71.95
+     - 71.63
+     - at least 66
+   * - Bias replica-loop phase margin (deg)
+     - fast_cold
+     - 83.1
+     - 82.5
+     - at least 45
+
+The before figures at slow_hot and fast_cold were not run at 7b11c48. The runs of 58fee16, with only the level shifter changed and reflp still to vss, gave 14.49 and 14.43 dB there.
+
+- A plain mirror of nbias for the level shifter changed little. Its output conductance at 0.5 V and the ripple on nbias (about 5% of vdd above 10 MHz, coupled from the tails' drains) still moved pshift by 6% of the ripple. Moving the gate to ibias and adding the cascode fixed most of it. A cascode gate fed from pbias then moved by 0.2 V per volt of vdd, so the gate is fed from M12's own copy, and M16 only starts it.
+- A return to a copy of RD with a capacitor (one pole) cannot follow vrgc, whose response lags without losing magnitude. The best single pole left +4.7 dB at slow_cold near 1.2 GHz (a fit to the simulated responses). Two poles left about +2.4 dB in simulation, three poles about -1 dB.
+- The first three-pole ladder (about 17 and 135 ohm, 3 pF and 0.43 pF, then 740 ohm into the pair's gate) gave -1.6 dB at slow_cold but cut the bandwidth there to 795 MHz. The pair's gate capacitance couples the signal on its tail into vref, and 740 ohm no longer held vref still. Each 100 ohm in series with the reference capacitor costs about 9 MHz. The ladder was scaled to 0.7 of its impedance (last resistor about 520 ohm), which gives 819 MHz and -0.47 dB.
+- With a 0.5 uA leak in M16 start-up took 46.9 cycles at slow_hot, because the self-biased cascode branch settled slowly. A 1 uA leak gives 45.8 cycles, at a cost of 0.14 dB of rejection at slow_cold.
+
+The ladder is matched to the supply response of today's extracted core. A redrawn core with less wiring on g1, in and vrgc moves that response, so the ladder must be tuned again on the new extraction.
+
 Transimpedance chain
 --------------------
 
