@@ -153,12 +153,14 @@ Figures from ``signoff sim signoff/florga.toml BENCH --corner CORNER`` on the ex
      - 82.5
      - at least 45
 
-The before figures at slow_hot and fast_cold were not run at 7b11c48. The runs of 58fee16, with only the level shifter changed and reflp still to vss, gave 14.49 and 14.43 dB there.
+The before figures at slow_hot and fast_cold were not run at 7b11c48.
+
+The trials in the first three points below were hand runs of supply_ripple and tia_ac at slow_cold on netlists edited under build/, on top of 7b11c48, and were not committed.
 
 - A plain mirror of nbias for the level shifter changed little. Its output conductance at 0.5 V and the ripple on nbias (about 5% of vdd above 10 MHz, coupled from the tails' drains) still moved pshift by 6% of the ripple. Moving the gate to ibias and adding the cascode fixed most of it. A cascode gate fed from pbias then moved by 0.2 V per volt of vdd, so the gate is fed from M12's own copy, and M16 only starts it.
 - A return to a copy of RD with a capacitor (one pole) cannot follow vrgc, whose response lags without losing magnitude. The best single pole left +4.7 dB at slow_cold near 1.2 GHz (a fit to the simulated responses). Two poles left about +2.4 dB in simulation, three poles about -1 dB.
-- The first three-pole ladder (about 17 and 135 ohm, 3 pF and 0.43 pF, then 740 ohm into the pair's gate) gave -1.6 dB at slow_cold but cut the bandwidth there to 795 MHz. The pair's gate capacitance couples the signal on its tail into vref, and 740 ohm no longer held vref still. Each 100 ohm in series with the reference capacitor costs about 9 MHz. The ladder was scaled to 0.7 of its impedance (last resistor about 520 ohm), which gives 819 MHz and -0.47 dB.
-- With a 0.5 uA leak in M16 start-up took 46.9 cycles at slow_hot, because the self-biased cascode branch settled slowly. A 1 uA leak gives 45.8 cycles, at a cost of 0.14 dB of rejection at slow_cold.
+- The first three-pole ladder (about 17 and 135 ohm, 3 pF and 0.43 pF, then 740 ohm into the pair's gate) gave -1.6 dB at slow_cold but cut the bandwidth there to 795 MHz. The pair's gate capacitance couples the signal on its tail into vref, and 740 ohm no longer held vref still. Each 100 ohm in series with the reference capacitor costs about 9 MHz. The ladder was scaled to 0.7 of its impedance (last resistor about 520 ohm), which gives 819 MHz and -0.61 dB at 58fee16.
+- With a 0.5 uA leak in M16 (58fee16) start-up took 46.9 cycles at slow_hot, because the self-biased cascode branch settled slowly. A 1 uA leak (d4026f2) gives 45.8 cycles, at a cost of 0.14 dB of rejection at slow_cold.
 
 The ladder is matched to the supply response of today's extracted core. A redrawn core with less wiring on g1, in and vrgc moves that response, so the ladder must be tuned again on the new extraction.
 
