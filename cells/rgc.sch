@@ -14,8 +14,8 @@ T {300 uA, Vov near 0.14 V} 440 -300 0 0 0.15 0.15 {}
 T {short channel, higher threshold} 440 -160 0 0 0.15 0.15 {}
 T {gm raised with ML1} 440 -140 0 0 0.15 0.15 {}
 T {LEVEL SHIFT} 760 -380 0 0 0.3 0.3 {}
-T {pbias copy, 28 uA} 840 -300 0 0 0.15 0.15 {}
-T {0.28 V, same rppd as the bias replica} 840 -160 0 0 0.15 0.15 {}
+T {pshift copy, 28 uA from ibias} 840 -300 0 0 0.15 0.15 {}
+T {about 0.26 V, follows the rppd corner} 840 -160 0 0 0.15 0.15 {}
 T {3.2 pF in three units, 5 MHz with RLS} 990 -160 0 0 0.15 0.15 {}
 T {bottom plates on gb1, off the input} 990 -130 0 0 0.15 0.15 {}
 T {SECOND BOOSTER AND RETURN} 1160 -380 0 0 0.3 0.3 {}
