@@ -159,6 +159,15 @@ $(BUILD)/netlist/core.spice: spice/core.spice $(BUILD)/netlist/rgc.spice $(BUILD
 	grep -q '^xrgc .* core_rgc$$' $@
 	grep -q '^xs2d .* core_s2d$$' $@
 
+# CORE WIRING
+# The wiring on the core's nets, summed from the netlist that signoff extracts.
+# Not run by CI; the figures are recorded in doc/design_notes.rst.
+.PHONY: wiring
+wiring: layout
+	signoff extract signoff/core.toml core
+	tclsh scripts/net_wiring.tcl $(BUILD)/extracted/core.spice in xrgc_g1 vrgc xrgc_gb1 \
+	    xs2d_tail outp outn
+
 # CROSSINGS
 # Each block's shortest bench once at the corners that the specification's
 # ranges allow beyond the sign-off four, beside slow_cold. Not run by CI; the

@@ -6,6 +6,7 @@ source [file join $root scripts eye_count.tcl]
 source [file join $root scripts settle_count.tcl]
 source [file join $root scripts noise_share.tcl]
 source [file join $root scripts results_table.tcl]
+source [file join $root scripts net_wiring.tcl]
 
 # SYNTHETIC TRACES
 # A trace of the burst as it leaves the chain: each bit held for one period,
@@ -289,5 +290,39 @@ test results-garbled {a value that is not a number fails} -body {
 test results-command {the command exits non-zero on a missing file} -body {
     exec tclsh [file join $root scripts results_table.tcl] r /nonexistent.csv $limits
 } -returnCodes error -match glob -result {*nonexistent*}
+
+# NET WIRING
+proc wiring_of {lines nets} {
+    set total [wiring::sum $lines]
+    lmap net $nets { format %.2f [expr {[dict get $total $net] * 1e15}] }
+}
+
+test wiring-known {each capacitor counts on both of its nets} -body {
+    set file [open [file join $root tests cases wiring_three_nets.spice]]
+    set lines [split [read $file] \n]
+    close $file
+    wiring_of $lines {a b c vss}
+} -result {13.00 14.50 0.50 22.00}
+
+test wiring-order {the sums do not follow the order of the lines} -body {
+    list [wiring_of {{C0 a vss 4f} {C1 b vss 1f} {C2 a b 2f}} {a b}] \
+         [wiring_of {{C2 a b 2f} {C1 b vss 1f} {C0 a vss 4f}} {a b}]
+} -result {{6.00 3.00} {6.00 3.00}}
+
+test wiring-units {suffixes and exponents give the same farads} -body {
+    wiring_of {{C0 a vss 0.002p} {C1 a vss 3e-15} {C2 a vss 4000a}} {a}
+} -result {9.00}
+
+test wiring-garbled {a capacitance that is not a number fails} -body {
+    wiring::sum {{C0 a vss 1,5f}}
+} -returnCodes error -match glob -result {*cannot read capacitance*}
+
+test wiring-short {a capacitor line without its value fails} -body {
+    wiring::sum {{C0 a vss}}
+} -returnCodes error -match glob -result {*cannot read capacitor line*}
+
+test wiring-command {the command exits non-zero on a net with no capacitor} -body {
+    exec tclsh [file join $root scripts net_wiring.tcl] [file join $root tests cases wiring_three_nets.spice] d
+} -returnCodes error -match glob -result {*no capacitor on net d*}
 
 cleanupTests
