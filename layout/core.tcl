@@ -83,7 +83,7 @@ proc write_marker_gds {path rects} {
 # mos: finger width w (um), length l, nf fingers, lower left at (x, y). Drains
 # (even stripes) go to a bar above and sources (odd stripes) to a bar below, or
 # the other way round when flipped, and the gate strap leaves on the left.
-proc mos {name type x y w l nf {flip 0}} {
+proc mos {name type x y w l nf {flip 0} {tap 0}} {
     global pickup
     box values ${x}um ${y}um ${x}um ${y}um
     # Via1 covers only the quarter of each stripe nearest its bar, so that
@@ -120,9 +120,11 @@ proc mos {name type x y w l nf {flip 0}} {
     rect metal2 [expr {$x0 - 0.1}] [lindex $drain_bar 0] [expr {$last_drain + 0.1}] [lindex $drain_bar 1]
     rect metal2 [expr {$x0 + $pitch - 0.1}] [lindex $source_bar 0] [expr {$x2 + 1.0}] [lindex $source_bar 1]
 
-    # drain pickup on the first stripe, source at the bar's right end
-    stack $x0 $drain_y metal2 metal4
-    set pickup($name.d) [list $x0 $drain_y]
+    # drain pickup on stripe tap (the first by default), source at the bar's
+    # right end
+    set xd [expr {$x0 + $tap * $pitch}]
+    stack $xd $drain_y metal2 metal4
+    set pickup($name.d) [list $xd $drain_y]
     stack [expr {$x2 + 0.7}] $source_y metal2 metal4
     set pickup($name.s) [list [expr {$x2 + 0.7}] $source_y]
 
@@ -325,8 +327,10 @@ proc bridge {name x low high} {
 # the pair as ABBA units with a shorted dummy at each end, its loads between
 # dummies, and the tail
 set x 0
-foreach {name fingers} {pair_dl 2 pair_a1 5 pair_b1 5 pair_b2 5 pair_a2 5 pair_dr 2} {
-    set x [next [mos $name nmos $x 0 4.0 0.18 $fingers]]
+# Each unit's drain leaves from its middle stripe, away from the gate strap,
+# because drain-to-gate coupling here is multiplied by the pair's gain.
+foreach {name fingers tap} {pair_dl 2 0 pair_a1 5 2 pair_b1 5 2 pair_b2 5 2 pair_a2 5 2 pair_dr 2 0} {
+    set x [next [mos $name nmos $x 0 4.0 0.18 $fingers 0 $tap]]
 }
 foreach name {load_dl load_n load_p load_dr} {
     set x [next [rppd $name $x 0 2 4.83]]
