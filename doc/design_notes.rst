@@ -168,6 +168,75 @@ The trials in the first three points below were hand runs of supply_ripple and t
 
 The ladder is matched to the supply response of today's extracted core. A redrawn core with less wiring on g1, in and vrgc moves that response, so the ladder must be tuned again on the new extraction.
 
+Core layout
+-----------
+
+The first drawing of the core put its devices in two rows joined by long Metal3 tracks, with the cap_cmim blocks at the far ends. Its extracted netlist carried 60.0 fF of wiring on in, 77.0 fF on g1, 59.6 fF on gb1, 58.7 fF on the s2d tail and 36.9 fF on vrgc, against schematic estimates of 10, 5, none, 5 and 10 fF, and the bandwidth at slow_cold fell from 1062 MHz on the schematic to 886 MHz. The box was 24,488 um2 (``make wiring`` and tia_ac at 59b251f).
+
+The redrawn core has three rows and two channels. The pair, its loads and its tail are in the lower row. The input stage stands in the middle row in the order of the signal, with RD and M1 over the pair. The booster pair and the bias filters are in the upper row. The three level-shift caps stand in one column over the sink and the level shifter, clear of every g1 wire, and the two bias caps in a column beside them. The script refuses to write a layout in which two Metal4 verticals of different nets come closer than 0.85 um, or in which g1 runs beneath a level-shift cap.
+
+The wiring below is the sum of every extracted capacitor on the net (``make wiring``, scripts/net_wiring.tcl), and the bandwidth comes from ``signoff sim signoff/florga.toml tia_ac --corner slow_cold`` (its second figure is the same corner at 85 C, which is slow_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - in (fF)
+     - g1 (fF)
+     - vrgc (fF)
+     - Box (um2)
+     - Bandwidth at slow_cold (MHz)
+   * - Two rows (59b251f)
+     - 60.0
+     - 77.0
+     - 36.9
+     - 24,488
+     - 886.4
+   * - Three rows, first working copy (not committed)
+     - 52.6
+     - 62.2
+     - 32.5
+     - 11,258
+     - 925.8 and 943.5
+   * - Via1 only at each stripe's bar end (not committed)
+     - 47.3
+     - 46.4
+     - 27.5
+     - 11,258
+     -
+   * - Pair at 4 um fingers, tracks beside outp, outn and vrgc spaced (322c8b6)
+     - 46.5
+     - 46.2
+     - 22.8
+     - 11,786
+     - 956.9 and 972.0
+   * - Filter resistors laid across, fewer stripes on vrgc and g1 (7ddc219)
+     - 47.0
+     - 44.3
+     - 22.8
+     - 10,240
+     - 959.7 and 976.4
+   * - New tail and its bias drawn (9e7262a)
+     - 47.0
+     - 44.3
+     - 24.0
+     - 10,937
+     - 905.0 and 923.7
+   * - Pair drains taken from the middle stripe (44d134c)
+     - 47.0
+     - 44.3
+     - 23.8
+     - 10,937
+     - 849.9 and 874.9
+
+The bandwidth column moves with the chain as well as with the layout. The 9e7262a row has the post-amplifiers' higher gain for the model eye and the new tail (on the schematic they take the bandwidth from 1062 to 988 MHz), and the 44d134c row has the supply replica in reflp as well.
+
+- The in, g1 and vrgc nets miss the plan's 20 fF after the three attempts above, and most of what is left belongs to the devices and caps themselves. Extracted alone with its pickups, ML1 carries 12.3 fF between drain and source stripes, MB1 5.8 fF, and M1 5.6 fF between vrgc and in and 5.3 fF from its gate strap to the ring (Magic, capacitance only, one device to a cell). The three level-shift caps put 8.6 fF from their top plates (in) to the substrate and 9.1 fF from top to bottom plate outside the MIM. So g1 keeps at least 38 fF and in at least 24 fF in the devices, and vrgc about 14 fF.
+- Via1 over the whole stripe put drain and source Metal2 side by side over the fingers, which gave ML1 22 fF between drain and source. Via1 now covers only the quarter of each stripe nearest its bar.
+- A sweep of added capacitance on the schematic core at slow_cold ranked the nets: 20 fF on vrgc cost 72 MHz, 20 fF on each pair output 41 MHz, 40 fF on g1 9 MHz, while 40 fF on in or gb1 gave 16 MHz more and 40 fF on the tail nothing. vrgc and the pair outputs were worked hardest for that reason.
+- The drain pickups of the pair's units sat next to their gate straps, and the coupling from outn to vrgc (2.1 fF) is multiplied by the pair's gain. Taking each drain from the middle stripe cut it to 1.7 fF and gave 4 MHz.
+- The pair's tail went to 240 um by 0.5 um at the same density as the 480 um by 1 um tail that first fixed its margin, so it fits the core with a quarter of the gate area. Its margin is 132 mV at slow_cold against 129 mV (rgc_dc on the schematic).
+
 Transimpedance chain
 --------------------
 
