@@ -32,7 +32,7 @@ about [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dhalf dbusy ddone] [code5 code4
 
 .control
 save outp outn vdd busy done half code5 code4 code3 code2 code1 code0
-tran 10p 500n
+tran 10p 350n
 let vdiff = v(outp)-v(outn)
 let last = length(time) - 1
 let vmid = v(vdd)[last]/2
@@ -47,14 +47,16 @@ print cal_cycles
 
 * CODE 0, CODE 32 AND THE END OF THE SEARCH
 * Code 0 is read just before the first trial, code 32 just before its decision
-* and the final code just before half rises.
+* and the final code just before half rises. The trimmed output is read two
+* cycles after that, in the same clock phase.
 let before_trial = tbusy - 3e-9
 let before_decision = tbusy + 17e-9
 let before_half = tdone - 3e-9
+let after_half = tdone + 37e-9
 meas tran vd_code0 find vdiff at=$&before_trial
 meas tran vd_code32 find vdiff at=$&before_decision
 meas tran vd_search find vdiff at=$&before_half
-meas tran vd_trim find vdiff at=480n
+meas tran vd_trim find vdiff at=$&after_half
 
 * OFFSETS
 * With half off, code 32 leaves one unit more on the outp side and code 0
