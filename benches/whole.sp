@@ -35,7 +35,7 @@ about [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dhalf dbusy ddone] [code5 code4
 
 .control
 save outp outn vdd vsup vsup#branch busy done xdut.vref
-tran 10p 2.02u
+tran 100p 2.02u
 let last = length(time) - 1
 let vmid = v(vdd)[last]/2
 meas tran tbusy when v(busy)=$&vmid rise=1
