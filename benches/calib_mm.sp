@@ -32,7 +32,7 @@ about [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dhalf dbusy ddone] [code5 code4
 
 .control
 save outp outn vdd busy done half code5 code4 code3 code2 code1 code0
-tran 10p 350n
+tran 100p 500n
 let vdiff = v(outp)-v(outn)
 let last = length(time) - 1
 let vmid = v(vdd)[last]/2
@@ -47,12 +47,16 @@ print cal_cycles
 
 * CODE 0, CODE 32 AND THE END OF THE SEARCH
 * Code 0 is read just before the first trial, code 32 just before its decision
-* and the final code just before half rises. The trimmed output is read two
-* cycles after that, in the same clock phase.
+* and the final code just before half rises.
 let before_trial = tbusy - 3e-9
 let before_decision = tbusy + 17e-9
 let before_half = tdone - 3e-9
-let after_half = tdone + 37e-9
+
+* The output follows the half step with a tail of about 40 ns, so the trimmed
+* output is read 175 ns after done, where it is within about 0.005 mV of its
+* final value. Two cycles after done it still reads 0.06 mV short. A done later
+* than 325 ns puts this read past the end of the run, which then fails.
+let after_half = tdone + 175e-9
 meas tran vd_code0 find vdiff at=$&before_trial
 meas tran vd_code32 find vdiff at=$&before_decision
 meas tran vd_search find vdiff at=$&before_half
