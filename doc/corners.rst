@@ -254,28 +254,158 @@ The power row is held at tt only. The schematic run gave 6.18, 6.30 and 7.76 mW 
 Run time
 --------
 
-Each ngspice run is single-threaded, and up to eight runs share the eight cores. The times below are the wall time of each run in the CI run of 43a64dd, from the file times of its deck and its log.
+One CI run must stay within 200 CPU-minutes, so that a machine with 2 cores finishes inside 120 minutes. Every ngspice run is single-threaded (signoff's .spiceinit sets num_threads=1). The CPU times below are user plus system time from ``/usr/bin/time -v`` around one ``signoff sim`` call on this 8-core machine, with at most two of our runs at once while other work shared the machine. They include signoff's own work for that call, which is about 2 s.
+
+Time step of the long transients
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without TMAX, ngspice never steps further than TSTEP, so ``tran 10p`` held the whole bench, calib_mm and comp_offset at 10 ps through every quiet stretch. whole and calib_mm now take 100 ps. The fine runs below are at commit 46080ca, the coarse ones at 9276e09 (whole also at 765e0bd, with the same deck), all at tt on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 10 ps
+     - 100 ps
+     - Row
+   * - whole, busy to done (cycles)
+     - 12.9999
+     - 13.0003
+     - at most 40
+   * - whole, bit errors
+     - 0
+     - 0
+     - 0
+   * - whole, mean power from done (mW)
+     - 6.98722
+     - 6.98723
+     - at most 10
+   * - whole, zero and one margins (mV)
+     - 43.586, 42.365
+     - 43.578, 42.366
+     -
+   * - whole, residual after calibration (mV)
+     - 0.1454
+     - 0.1454
+     -
+   * - whole, CPU time (s)
+     - 640
+     - 155
+     -
+   * - calib_mm nominal, trimmed offset (mV)
+     - 0.08941
+     - 0.08949
+     - at most 10
+   * - calib_mm nominal, DAC margin (mV) and code
+     - 86.1277, 31
+     - 86.1277, 31
+     - at least 0
+   * - calib_mm nominal, CPU time (s)
+     - 227
+     - 45
+     -
+   * - calib_mm samples 1 and 2, trimmed offset (mV)
+     - 1.78840, 1.59293
+     - 1.78845, 1.59308
+     - at most 10
+   * - calib_mm samples 1 and 2, DAC margin (mV)
+     - 73.8518, 62.9410
+     - 73.8518, 62.9410
+     - at least 0
+   * - calib_mm samples 1 and 2, codes
+     - 29, 38
+     - 29, 38
+     -
+   * - calib_mm samples 1 and 2, CPU time of both (s)
+     - 314
+     - 75
+     -
+
+The runs were ``signoff sim signoff/florga.toml whole --corner tt -j 1``, ``signoff sim signoff/florga.toml calib_mm --corner tt --samples 0 -j 1`` (nominal) and ``signoff sim signoff/florga.toml calib_mm --corner tt --samples 2 -j 2``. The fine two-sample run was made in an export of 46080ca (``git archive``) after ``make all`` there. Every figure that a row judges agrees within 0.0004 cycles, 0.00001 mW, 0.00016 mV of trimmed offset and 0.0001 mV of DAC margin, and the bit errors and codes are equal. The eye margins, which no row judges, move by 0.008 mV at most. The fine whole run shared the machine with the fine calib_mm run, and the 155 s of the coarse one is a run alone (161 s beside another).
+
+comp_offset keeps 10 ps. Its 20 trip points at tt were identical at 50 and 100 ps except sample 2, which moved by one search step (31 uV, from 1.6932 to 1.7245 mV), and the sigma moved from 1.1523 to 1.1547 mV. The decision time at 1 mV came out 25 to 30 ps shorter. A coarser step therefore moves a judged figure, and the bench's 15 s a run is affordable. These were ``signoff sim signoff/florga.toml comp_offset --corner tt -j 1`` on the deck of 9276e09 and on that deck with ``tran 100p`` (66 s for 20 runs) and ``tran 50p`` (86 s), against 297 s at 10 ps.
+
+End of calib_mm
+~~~~~~~~~~~~~~~
+
+With the controller built for a settle count of 2, busy rises at 45 ns and done at 305 ns (13 cycles). We tried ending calib_mm 45 ns after done and reading the trimmed output two cycles after done (commit bb52cbc, nominal at 10 ps, 142 s). The trimmed offset then read 0.0348 mV against 0.0894 mV at 480 ns. A trace of the fine run shows why. The output follows the half step with a tail of about 40 ns, and is still 0.005 mV from its final value at 480 ns. The bench therefore still runs to 500 ns, and reads the trimmed output 175 ns after done, in place of at a fixed 480 ns. A run in which done never rises fails at the measurement of done, as before, and a done later than 325 ns now fails too, because the read falls past the end. Ending at 350 ns would save about 20 s a run at 100 ps (34 s against 54 s, nominal, the deck of bb52cbc at 100 ps run directly in ngspice), or 8 CPU-minutes in CI.
+
+Start order
+~~~~~~~~~~~
+
+signoff's help does not say in which order runs start, and signoff starts them in the order of the [[spec]] rows, as its source in /opt/signoff shows. The rows of the locked limits file come first and the configuration's own rows after them. Each row's runs are queued corner by corner, each corner's samples in turn, and a run that an earlier row already needs is not queued again. The order of the [[bench]] entries sets nothing, and ``minutes`` is only a bench's time-out. So the runs start with tia_ac, tia_noise, rgc_loop, rgc_dc and startup, then the 80 comp_offset runs and the 24 calib_mm runs, and the four whole runs come after them. They can't be moved forward without reordering the locked rows, so we left the [[bench]] entries as they were. On 8 cores the runs queued ahead of whole take about 4.5 minutes, and whole now takes about 2.6 minutes a corner, so its late start costs a few minutes of wall time and no CPU time.
+
+CPU time of one CI run
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each bench was run once at tt with the decks of commit 9276e09, one at a time beside at most one other run of ours. Runs per CI are corners times samples, with the reruns of the planted faults. The degeneration-capacitor fault reruns tia_ac and the level-shifter fault reruns rgc_dc at four corners, the read-early fault reruns sar_tb once, and tia_ac also runs at the fast, hot, low-supply crossing.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs
-     - Wall time of one run
+     - Runs per CI
+     - CPU time of one run (s)
+     - In all (CPU-min)
+   * - comp_offset
+     - 80 (4 x 20)
+     - 14.9
+     - 19.8
+   * - calib_mm
+     - 24 (4 x 6)
+     - 37.2
+     - 14.9
    * - whole
      - 4
-     - 701 to 717 s
-   * - calib_mm
-     - 24
-     - 205 to 271 s
-   * - comp_offset
-     - 80
-     - 14 to 18 s
+     - 155.3
+     - 10.4
+   * - sar_flow
+     - 1
+     - 86.0
+     - 1.4
+   * - tia_ac
+     - 9 (4, one crossing, 4 fault)
+     - 6.7
+     - 1.0
    * - startup
      - 4
-     - 8 to 9 s
-   * - tia_ac, tia_noise, rgc_dc, rgc_loop, bias_loop
-     - 21
-     - 4 s or less
+     - 9.7
+     - 0.6
+   * - sar_tb
+     - 2 (1, 1 fault)
+     - 17.4
+     - 0.6
+   * - model
+     - 4
+     - 6.7
+     - 0.4
+   * - rgc_dc
+     - 8 (4, 4 fault)
+     - 2.5
+     - 0.3
+   * - tia_noise
+     - 4
+     - 3.7
+     - 0.2
+   * - bias_loop
+     - 4
+     - 1.4
+     - 0.1
+   * - rgc_loop
+     - 4
+     - 1.2
+     - 0.1
+   * - make all, script tests, core.toml, fault builds
+     - 1
+     - 42
+     - 0.7
+   * - Sum
+     -
+     -
+     - 50.6 of 200
 
-CI took 26 min 38 s, of which the spec check of the front end took 1571 s. The run of bada1ee, with the model at four corners, sar_tb and sar_flow added, took 25 min 59 s, of which that check took 1524 s. The whole-circuit corners set its length, and each now takes about 12 minutes against about 5 in the first cut, because the extracted core and the larger comparator lengthen every time step.
+The last row is ``make all`` in a fresh export (17.3 s), the four script suites of ``make test`` (``tclsh tests/measure.test``, ``model.test``, ``plots.test`` and ``logic.test``, 0.7 s together, with two plot tests failing because gnuplot is not installed on this machine), ``signoff run signoff/core.toml`` (20.5 s, SIGNOFF PASS) and ``make netlist layout`` twice for the faults' builds (1.9 s each). The checks of signoff/florga.toml other than its benches (extraction, LVS, lock) are not in the sum. In the core's run all of them together with core_ac and its fault took 20.5 s. comp_offset's runs were 20 samples in one call, calib_mm's were two samples two at a time, and sar_tb and sar_flow use two cores for part of their run. The other corners were not timed.
+
+The CPU time of a run depends on what else the machine runs. The fine calib_mm run took 227 s nominal beside the whole run, and 157 s a sample two at a time. CI on a clean clone of 59b251f took about 330 CPU-minutes on a machine shared with other runs, where the same benches at the fine step add up to 125 CPU-minutes here (whole, calib_mm and comp_offset alone). A shared machine that doubles these times still stays inside the budget.
+
+Before the change, the CI run of 43a64dd took 26 min 38 s on 8 cores, with the whole runs at 701 to 717 s and calib_mm at 205 to 271 s of wall time each.

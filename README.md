@@ -50,7 +50,7 @@ The project needs the `signoff` command, which is installed on the design machin
 - Main job, the whole-circuit bench at typical: `make all && signoff sim signoff/florga.toml whole --corner tt`
 - Tests, as .ci/run calls them: `make test`
 
-On a machine with 8 cores CI took 25 min 59 s (the run of bada1ee above), most of it the four whole-circuit corners running side by side, each about 12 minutes on the extracted core.
+On a machine with 8 cores CI took 25 min 59 s (the run of bada1ee above), most of it the four whole-circuit corners running side by side, each about 12 minutes on the extracted core. Since then whole and calib_mm take a 100 ps step. The CPU time of one run of each bench at tt, multiplied by its runs per CI, adds up to about 51 CPU-minutes against a budget of 200 (Figures at the corners, Run time, on the decks of 9276e09). The CPU time of a whole clean-clone CI run has not been measured since.
 
 Outside CI:
 
