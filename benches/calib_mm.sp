@@ -32,7 +32,7 @@ about [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dhalf dbusy ddone] [code5 code4
 
 .control
 save outp outn vdd busy done half code5 code4 code3 code2 code1 code0
-tran 10p 500n
+tran 100p 500n
 let vdiff = v(outp)-v(outn)
 let last = length(time) - 1
 let vmid = v(vdd)[last]/2
@@ -51,10 +51,16 @@ print cal_cycles
 let before_trial = tbusy - 3e-9
 let before_decision = tbusy + 17e-9
 let before_half = tdone - 3e-9
+
+* The output follows the half step with a tail of about 40 ns, so the trimmed
+* output is read 175 ns after done, where it is within about 0.005 mV of its
+* final value. Two cycles after done it still reads 0.06 mV short. A done later
+* than 325 ns puts this read past the end of the run, which then fails.
+let after_half = tdone + 175e-9
 meas tran vd_code0 find vdiff at=$&before_trial
 meas tran vd_code32 find vdiff at=$&before_decision
 meas tran vd_search find vdiff at=$&before_half
-meas tran vd_trim find vdiff at=480n
+meas tran vd_trim find vdiff at=$&after_half
 
 * OFFSETS
 * With half off, code 32 leaves one unit more on the outp side and code 0
