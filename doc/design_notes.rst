@@ -89,9 +89,39 @@ Ripple on vdd reached the differential output along three paths:
 
 The level shifter now takes its current from the bias cell's own pshift output, not from pbias. M11 copies half of M0 with its gate on ibias, M13 cascodes it, and M12 is the diode that rgc's MLS mirrors. The cascode gate comes from a long diode (M15) fed by a copy of M12 (M14) and a small leak from pbias (M16) that starts the branch. pbias, the DAC and the replica loop are unchanged. The shift now follows the rppd corner, 0.26 V at slow_cold and 0.23 V at fast_cold against 0.26 V and 0.29 V before.
 
-The reference capacitor returns to a three-pole RC ladder from vdd inside reflp (R2 to R4, C2 to C4), whose response follows the supply ripple on vrgc. Its last pole includes the pair's gate on vref. reflp gained a vdd port. No device in rgc or s2d was changed.
+The reference capacitor C1 returns to a three-section RC ladder from vdd inside reflp (R2 to R4, C2 to C4), whose response follows the supply ripple on vrgc. reflp gained a vdd port. No device in rgc or s2d was changed. Above a few MHz vref follows the ladder's output through C1, so the ladder's impedance is in series with the pair's gate on vref, and the signal on the pair's tail reaches vref through that gate. The ladder therefore falls in impedance towards vref, and its last section is as low as the supply rejection allows. Its last pole includes the pair's gate. The values below are nominal.
 
-Figures from ``signoff sim signoff/florga.toml BENCH --corner CORNER`` on the extracted core. Before is commit 7b11c48, after is commit d4026f2.
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Drawn (um)
+     - Value
+   * - R2
+     - 50 by 0.5
+     - 4.0 ohm
+   * - C2
+     - 88.3 by 88.3
+     - 11.7 pF
+   * - R3
+     - 13.5 by 1.27
+     - 29.6 ohm
+   * - C3
+     - 25.7 by 25.7
+     - 0.99 pF
+   * - R4
+     - 2 by 1.24
+     - 195 ohm
+   * - C4
+     - 8.4 by 8.4
+     - 0.107 pF
+   * - C1
+     - 46.3 by 46.3
+     - 3.22 pF
+
+The block's MIM comes to 10,670 um2, against 5,380 um2 for the first ladder.
+
+The new level shifter and the first ladder (about 12, 95 and 520 ohm, matched to the first drawn core) gave the figures below, from ``signoff sim signoff/florga.toml BENCH --corner CORNER`` on the extracted core. Before is commit 7b11c48, after is commit d4026f2.
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +196,81 @@ The trials in the first three points below were hand runs of supply_ripple and t
 - The first three-pole ladder (about 17 and 135 ohm, 3 pF and 0.43 pF, then 740 ohm into the pair's gate) gave -1.6 dB at slow_cold but cut the bandwidth there to 795 MHz. The pair's gate capacitance couples the signal on its tail into vref, and 740 ohm no longer held vref still. Each 100 ohm in series with the reference capacitor costs about 9 MHz. The ladder was scaled to 0.7 of its impedance (last resistor about 520 ohm), which gives 819 MHz and -0.61 dB at 58fee16.
 - With a 0.5 uA leak in M16 (58fee16) start-up took 46.9 cycles at slow_hot, because the self-biased cascode branch settled slowly. A 1 uA leak (d4026f2) gives 45.8 cycles, at a cost of 0.14 dB of rejection at slow_cold.
 
-The ladder is matched to the supply response of today's extracted core. A redrawn core with less wiring on g1, in and vrgc moves that response, so the ladder must be tuned again on the new extraction.
+The first ladder was matched to the first drawn core. The compact core, the rebuilt tail and the higher post-amplifier gain moved vrgc's supply response, and at aca788d the same ladder left +9.98 dB at slow_cold, while its 520 ohm last section cost 59 MHz at slow_cold (845.7 MHz against 905.0 MHz with C1 returned to vss). We tuned the ladder again at a lower impedance. Figures from ``signoff sim signoff/florga.toml BENCH --corner CORNER`` on the extracted core, before at aca788d and after at b92d330.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+     - Limit
+   * - Worst output per volt of vdd, 1 MHz to 2 GHz (dB)
+     - tt
+     - 6.35 at 796 MHz
+     - -1.95 at 1867 MHz
+     - at most 0
+   * - Same
+     - slow_cold
+     - 9.98 at 743 MHz
+     - -0.47 at 778 MHz
+     - at most 0
+   * - Same
+     - slow_hot
+     - 6.63 at 709 MHz
+     - -2.87 at 647 MHz
+     - at most 0
+   * - Same
+     - fast_cold
+     - 4.81 at 873 MHz
+     - -0.53 at 2000 MHz
+     - at most 0
+   * - Bandwidth (MHz)
+     - slow_cold
+     - 845.7
+     - 882.7
+     - at least 800
+   * - Bandwidth at 85 C (MHz)
+     - slow_cold
+     - 871.0
+     - 906.1
+     -
+   * - Peaking (dB)
+     - slow_cold
+     - 0.09
+     - 0.14
+     - at most 1.5
+   * - Start-up to 0.25 mV (cycles)
+     - slow_hot
+     - 45.88
+     - 45.54
+     - at most 50
+   * - Input noise (pA/rtHz)
+     - fast_cold
+     - 12.36
+     - 12.03
+     - at most 20
+   * - Transimpedance at 100 MHz (dBohm)
+     - fast_cold
+     - 76.22
+     - 76.38
+     - at least 66
+   * - Peaking (dB)
+     - fast_cold
+     - 0.04
+     - 0.03
+     - at most 1.5
+
+The ladder costs 22 MHz at slow_cold against C1 returned to vss, down from 59 MHz. The lower impedance on vref also takes 0.3 pA/rtHz off the input noise. At b92d330 the model's bandwidth error stays at 0.77% or less and its eye with 10 mV at 75.1% or more at the four corners (``signoff sim signoff/florga.toml model --corner CORNER``), and core_ac gives 0.023 dB of peaking at slow_cold (``signoff sim signoff/core.toml core_ac --corner slow_cold``).
+
+The trials below were hand runs of the supply_ripple and tia_ac decks as signoff wrote them at aca788d, with the reflp subcircuit replaced in copies under build/. With the final ladder these runs give the bench's figures at b92d330 to the last digit.
+
+- The first ladder scaled to half its impedance (about 6, 48 and 258 ohm) gave +8.43 dB at slow_cold and 875.0 MHz. Its poles no longer fit the new vrgc, so the ladder was fitted again.
+- For the fit, vref was driven by an ideal source in the hand-run decks, one run with the ripple and one with the source, so the output and vref's current are linear in vref at each corner. Any passive network on vref then gives the output per volt of vdd and the bandwidth in a few milliseconds, with the kit's rppd and cap_cmim values at each corner. These figures fall within 0.15 dB and 0.2 MHz of the hand runs, and the fitted ladders were checked in the decks.
+- The last resistor sets most of the cost. With R4 at 100, 140 and 180 ohm and the other elements fitted, the worst corner gave -0.04, -0.19 and -0.35 dB (slow_cold), and the bandwidth 891.0, 887.3 and 880.6 MHz. We took the fit at 195 ohm, which gives about 0.5 dB of margin at 882.7 MHz.
+- No three-section ladder reaches much below -0.7 dB at both slow_cold and fast_cold, and that fit costs about 35 MHz. Slow_cold alone stops near -1 dB. vref would have to keep its magnitude within 0.5 dB of vdd up to 1 GHz while its phase falls by 45 degrees, and real RC poles lose more magnitude for that phase. The two corners also pull apart, because the ladder's RC product moves by about 50% between them and vrgc's delay by about 30%. A fourth section gained about 0.1 dB in the fit at the same bandwidth. A capacitor from vdd to the ladder's output, a resistor in series with C3, a high-pass T beside the ladder and a capacitor from vref to vss gave no better fit.
+- R2 is the shortest rppd (0.5 um) at a 50 um width. A lower R2 (3.5 ohm on a wider resistor) gained under 1 MHz in the fit for another 1,000 um2 of MIM.
 
 Transimpedance chain
 --------------------
