@@ -10,7 +10,7 @@ T {3.25 pF, tau about 65 ns} 40 -80 0 0 0.15 0.15 {}
 T {SUPPLY REPLICA} 360 -300 0 0 0.3 0.3 {}
 T {C1 returns to a copy of the ripple on vrgc} 440 -260 0 0 0.15 0.15 {}
 T {about 4 ohm and 11.7 pF, so the later sections do not load it} 440 -220 0 0 0.15 0.15 {}
-T {about 30 ohm and 1 pF} 440 -120 0 0 0.15 0.15 {}
+T {about 30 ohm and 1 pF, the three poles fitted together to the ripple on vrgc} 440 -120 0 0 0.15 0.15 {}
 T {about 195 ohm, low because the pair's gate couples the tail's signal into vref} 440 -20 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=out}
