@@ -13,7 +13,7 @@ T {RL for about +4 dB, opens the eye with 10 mV offset at fast_cold} 60 -420 0 0
 T {l=0.15u, Vgs low enough for the tail} 60 -230 0 0 0.15 0.15 {}
 T {narrow, light load on the stage before} 60 -210 0 0 0.15 0.15 {}
 T {Rs 100 ohm sets the low-frequency gain} 440 -160 0 0 0.15 0.15 {}
-T {zero near 0.35 GHz, below the lowered load pole,} 440 -130 0 0 0.15 0.15 {}
+T {zero near 0.4 GHz, below the lowered load pole,} 440 -130 0 0 0.15 0.15 {}
 T {offsets the input stage roll-off} 440 -110 0 0 0.15 0.15 {}
 T {0.4 mA nbias copy per side} 60 40 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=inp}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 220 -200 0 1 {name=l12 lab=vss}
 C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=R3 w=4e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -230 0 1 {name=l13 lab=sp}
 C {lab_pin.sym} 400 -170 0 1 {name=l14 lab=sn}
-C {sg13g2_pr/cap_cmim.sym} 500 -200 0 0 {name=C1 model=cap_cmim w=56e-6 l=56e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -200 0 0 {name=C1 model=cap_cmim w=47e-6 l=47e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -230 0 1 {name=l15 lab=sp}
 C {lab_pin.sym} 500 -170 0 1 {name=l16 lab=sn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3 l=0.5u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
