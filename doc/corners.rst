@@ -1,200 +1,18 @@
 Figures at the corners
 ======================
 
-The core (input stage and pair) is simulated as its extracted layout, and every other block as its schematic. The row figures below come from ``bash .ci/run`` on a clean clone of commit 43a64dd on 2026-12-22, which ended SIGNOFF PASS for the core and SIGNOFF OPEN for the front end. Each run's cells.spice in that CI run holds the core as extracted by Magic. The sign-off's own table words every florga row as "met on the schematic", because the other blocks are schematics. The clean-clone CI run of bada1ee on 2026-12-23, which added the model, the controller's bench and its flow, gave the same value for every row below. The schematic figures beside them come from ``signoff sim signoff/florga.toml tia_ac tia_noise rgc_dc startup calib_mm whole --schematic`` at the same commit.
+The row figures come from ``bash .ci/run`` on a clean clone of commit 505e319 on 2026-12-23, which ended SIGNOFF PASS for the core and for the front end. The core (input stage and pair) is simulated as its extracted layout, and every other block as its schematic. The sign-off's own table words every florga row as "met on the schematic", because the other blocks are schematics. The table of every row at every corner is the datasheet's (results_florga.rst, written by ``make datasheet_tables`` from that run), and is not repeated here. The schematic figures of the earlier design (43a64dd) were not run again for this one.
 
-The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives), slow_hot (ss, 1.14 V, 85 C, wcs passives) and fast_cold (ff, 1.26 V, 0 C, bcs passives). The crossings beyond them are in doc/crossings.rst.
+The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives), slow_hot (ss, 1.14 V, 85 C, wcs passives) and fast_cold (ff, 1.26 V, 0 C, bcs passives). The crossings beyond them are in doc/crossings.rst, which was not run again for this design.
 
-Rows on the extracted core
---------------------------
+Signal path
+-----------
 
-.. list-table::
-   :header-rows: 1
+The bandwidth is the worse of two AC runs, with the comparator clock held low and held high. It is 989, 887, 910 and 1078 MHz at tt, slow_cold, slow_hot and fast_cold, with at most 0.14 dB of peaking. The drawn core alone, loaded by reflp, pa1 and the DAC at mid code (core_ac), gives 0.012, 0.023, 0.019 and 0.006 dB of peaking.
 
-   * - Figure
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_cold
-     - Limit
-   * - Transimpedance at 100 MHz (dBohm)
-     - 73.35
-     - 77.26
-     - 73.75
-     - 71.95
-     - at least 66
-   * - Bandwidth, worse clock level (MHz)
-     - 980.8
-     - 886.4
-     - 886.7
-     - 1074.3
-     - at least 800
-   * - Peaking (dB)
-     - 0.077
-     - 0.083
-     - 0.082
-     - 0.067
-     - at most 1.5
-   * - Input noise (pA/rtHz)
-     - 12.04
-     - 10.56
-     - 12.04
-     - 12.58
-     - at most 20
-   * - Input resistance at 100 MHz (ohm)
-     - 26.1
-     - 24.5
-     - 31.1
-     - 24.2
-     - at most 50 (stretch)
-   * - Booster load margin (mV)
-     - 371.4
-     - 143.7
-     - 240.7
-     - 487.5
-     - at least 100
-   * - Start-up to 0.25 mV (cycles)
-     - 36.1
-     - 42.6
-     - 43.2
-     - 29.9
-     - at most 50
-   * - Calibration, busy to done (cycles)
-     - 13
-     - 13
-     - 13
-     - 13
-     - at most 40
-   * - Bit errors, 127-bit PRBS7
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+rgc_loop breaks the booster loop inside a copy of the rgc schematic, so it can't run on the extracted core. It gives a phase margin of 77.3 deg or more, and an input pole pair of 2.96, 3.19, 2.52 and 3.23 GHz with Q of 0.58, 0.53, 0.59 and 0.61. The nested loops of the drawn core are judged by the peaking rows.
 
-The same rows on the schematic
-------------------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_cold
-     - Limit
-   * - Transimpedance at 100 MHz (dBohm)
-     - 73.37
-     - 77.29
-     - 73.78
-     - 71.96
-     - at least 66
-   * - Bandwidth, worse clock level (MHz)
-     - 1178.2
-     - 1061.7
-     - 1075.2
-     - 1280.8
-     - at least 800
-   * - Peaking (dB)
-     - 0.065
-     - 0.066
-     - 0.067
-     - 0.060
-     - at most 1.5
-   * - Input noise (pA/rtHz)
-     - 12.14
-     - 10.71
-     - 12.18
-     - 12.65
-     - at most 20
-   * - Input resistance at 100 MHz (ohm)
-     - 24.7
-     - 23.0
-     - 28.9
-     - 23.3
-     - at most 50 (stretch)
-   * - Booster load margin (mV)
-     - 371.4
-     - 143.7
-     - 240.7
-     - 487.5
-     - at least 100
-   * - Start-up to 0.25 mV (cycles)
-     - 35.9
-     - 42.4
-     - 42.9
-     - 29.7
-     - at most 50
-   * - Calibration, busy to done (cycles)
-     - 13
-     - 13
-     - 13
-     - 13
-     - at most 40
-   * - Bit errors, 127-bit PRBS7
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-
-The bandwidth is the worse of two AC runs, with the comparator clock held low and held high. Extraction costs about 17% of it, mostly from the wiring on vrgc, the input node and the booster output g1 (the extracted core holds 469 fF of wiring capacitance in all). The booster margin is the same in both, because rgc_dc reads an operating point.
-
-Rows on blocks that are not drawn
----------------------------------
-
-These benches hold no core, or hold rgc alone, so their figures are from schematics in the CI run of 43a64dd.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_cold
-     - Limit
-   * - Booster-loop phase margin (deg)
-     - 77.5
-     - 78.1
-     - 77.9
-     - 77.6
-     - at least 45
-   * - Input pole pair, frequency (GHz) and Q
-     - 2.77, 0.58
-     - 3.12, 0.50
-     - 2.52, 0.56
-     - 2.85, 0.63
-     -
-   * - Bias replica-loop phase margin (deg)
-     - 83.9
-     - 84.2
-     - 84.6
-     - 83.1
-     - at least 45
-   * - Comparator offset, sigma of 20 samples (mV)
-     - 1.152
-     - 1.092
-     - 1.189
-     - 1.181
-     - at most 2
-   * - Comparator decision at 1 mV, slowest sample (ns)
-     - 3.32
-     - 4.36
-     - 5.24
-     - 2.38
-     -
-   * - Comparator mean current (uA)
-     - 79.1
-     - 76.0
-     - 72.5
-     - 82.0
-     -
-
-rgc_loop breaks the booster loop inside a copy of the rgc schematic, so it can't run on the extracted core. The nested loops of the drawn core are judged instead by the peaking rows, tia_ac on the whole front end and core_ac on the core alone. core_ac, which loads the pair with reflp, pa1 and the DAC at mid code, gave 0.019, 0.033, 0.028 and 0.011 dB of peaking at tt, slow_cold, slow_hot and fast_cold on the extracted core, against 1.5 dB (``signoff run signoff/core.toml --only spec`` at commit cf041bf, after the DAC was added to that bench).
-
-Every one of the 80 comparator samples gave a value.
+The pair's tail keeps 257, 110, 189 and 349 mV of Vds - (Vgs - Vth), and vdd ripple reaches the output with -1.88, -0.40, -2.82 and -0.46 dB at worst between 1 MHz and 2 GHz.
 
 Mismatch rows
 -------------
@@ -209,23 +27,23 @@ calib_mm runs each corner with six fixed-seed samples of the whole front end, fr
      - Signed residual after calibration (mV)
      - Least DAC margin (mV)
    * - tt
-     - 7.24, -17.42, 17.00, 22.60, 2.84, 10.95
-     - 1.79, 1.59, -1.23, -1.82, 0.16, -0.05
-     - 62.9
+     - 24.31, 3.83, 9.05, -19.94, -27.51, -22.08
+     - 2.41, 0.93, 1.56, 1.37, -0.22, -0.38
+     - 82.3
    * - slow_cold
-     - 10.06, -22.93, 24.06, 33.26, 2.71, 16.17
-     - 0.27, 3.14, -1.82, -0.28, -0.62, -0.78
-     - 72.6
+     - 30.73, 3.89, 14.36, -27.27, -33.66, -27.97
+     - -0.59, 0.27, -0.21, 3.80, -0.52, -1.50
+     - 96.6
    * - slow_hot
-     - 6.87, -17.04, 15.83, 20.91, 3.25, 10.46
-     - 1.87, 0.65, -0.53, -0.93, -1.80, 0.42
-     - 58.5
+     - 23.43, 4.54, 7.39, -18.13, -27.55, -20.85
+     - 0.15, 1.89, 0.64, 0.91, 0.55, -1.28
+     - 73.7
    * - fast_cold
-     - 6.87, -16.60, 16.10, 21.59, 2.77, 10.10
-     - 1.29, 0.05, 0.18, -0.16, 0.01, -1.23
-     - 65.0
+     - 23.86, 3.03, 8.94, -19.58, -25.99, -21.59
+     - 1.26, 3.84, 1.18, 2.60, -1.80, 0.85
+     - 86.3
 
-The residual straddles zero at every corner, and its largest magnitude is 3.14 mV (slow_cold, sample 2) against 10 mV. The schematic run gave at most 2.35 mV. The whole-circuit bench read the reference 0.067 to 0.107 mV from its final value at the MSB decision, and 0.15 mV of residual at tt.
+The residual straddles zero at every corner, and its largest magnitude is 3.84 mV (fast_cold, sample 2) against 10 mV. The untrimmed offsets are larger than in the earlier design, because the post-amplifiers now have more gain. Every one of the 80 comparator samples gave a value, with a sigma of at most 1.19 mV (slow_hot).
 
 Whole circuit
 -------------
@@ -239,17 +57,22 @@ Whole circuit
      - slow_hot
      - fast_cold
    * - Smallest zero and one margins at the bit centres (mV)
-     - 43.6, 42.4
-     - 67.9, 67.2
-     - 45.6, 45.2
-     - 36.6, 35.3
+     - 67.0, 67.0
+     - 104.5, 101.6
+     - 70.8, 68.6
+     - 58.8, 58.0
+   * - Reference from its final value at the MSB decision (mV)
+     - 0.046
+     - 0.029
+     - 0.024
+     - 0.057
    * - Mean power from done to the end of the run (mW)
-     - 6.99
-     - not a row
-     - not a row
-     - not a row
+     - 7.35
+     - 6.40
+     - 6.50
+     - 8.31
 
-The power row is held at tt only. The schematic run gave 6.18, 6.30 and 7.76 mW at slow_cold, slow_hot and fast_cold.
+The power row is held at tt only. Calibration takes 13 cycles from busy to done at every corner, and no bit of the burst is wrong.
 
 Run time
 --------
@@ -333,7 +156,7 @@ With the controller built for a settle count of 2, busy rises at 45 ns and done 
 Start order
 ~~~~~~~~~~~
 
-signoff's help does not say in which order runs start, and signoff starts them in the order of the [[spec]] rows, as its source in /opt/signoff shows. The rows of the locked limits file come first and the configuration's own rows after them. Each row's runs are queued corner by corner, each corner's samples in turn, and a run that an earlier row already needs is not queued again. The order of the [[bench]] entries sets nothing, and ``minutes`` is only a bench's time-out. So the runs start with tia_ac, tia_noise, rgc_loop, rgc_dc and startup, then the 80 comp_offset runs and the 24 calib_mm runs, and the four whole runs come after them. They can't be moved forward without reordering the locked rows, so we left the [[bench]] entries as they were. On 8 cores the runs queued ahead of whole take about 4.5 minutes, and whole now takes about 2.6 minutes a corner, so its late start costs a few minutes of wall time and no CPU time.
+signoff's help gives no way to set the order in which runs start, and the order of the [[bench]] entries is not said to set it, so the entries are left as they were. whole now takes about 2.6 minutes a corner, and no longer sets the length of the run: the clean-clone CI run of 505e319 took 7 min 10 s on 8 cores.
 
 CPU time of one CI run
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -404,8 +227,10 @@ Each bench was run once at tt with the decks of commit 9276e09, one at a time be
      -
      - 50.6 of 200
 
-The last row is ``make all`` in a fresh export (17.3 s), the four script suites of ``make test`` (``tclsh tests/measure.test``, ``model.test``, ``plots.test`` and ``logic.test``, 0.7 s together, with two plot tests failing because gnuplot is not installed on this machine), ``signoff run signoff/core.toml`` (20.5 s, SIGNOFF PASS) and ``make netlist layout`` twice for the faults' builds (1.9 s each). The checks of signoff/florga.toml other than its benches (extraction, LVS, lock) are not in the sum. In the core's run all of them together with core_ac and its fault took 20.5 s. comp_offset's runs were 20 samples in one call, calib_mm's were two samples two at a time, and sar_tb and sar_flow use two cores for part of their run. The other corners were not timed.
+The last row is ``make all`` in a fresh export (17.3 s), the four script suites of ``make test`` (``tclsh tests/measure.test``, ``model.test``, ``plots.test`` and ``logic.test``, 0.7 s together; two plot tests failed in that timing run because gnuplot was not installed on the machine yet, and .ci/run installs it), ``signoff run signoff/core.toml`` (20.5 s, SIGNOFF PASS) and ``make netlist layout`` twice for the faults' builds (1.9 s each). The checks of signoff/florga.toml other than its benches (extraction, LVS, lock) are not in the sum. In the core's run all of them together with core_ac and its fault took 20.5 s. comp_offset's runs were 20 samples in one call, calib_mm's were two samples two at a time, and sar_tb and sar_flow use two cores for part of their run. The other corners were not timed.
 
 The CPU time of a run depends on what else the machine runs. The fine calib_mm run took 227 s nominal beside the whole run, and 157 s a sample two at a time. CI on a clean clone of 59b251f took about 330 CPU-minutes on a machine shared with other runs, where the same benches at the fine step add up to 125 CPU-minutes here (whole, calib_mm and comp_offset alone). A shared machine that doubles these times still stays inside the budget.
 
 Before the change, the CI run of 43a64dd took 26 min 38 s on 8 cores, with the whole runs at 701 to 717 s and calib_mm at 205 to 271 s of wall time each.
+
+The whole clean-clone CI run of 505e319 (``/usr/bin/time -v bash .ci/run``, with an empty HOME, alone on this 8-core machine) took 2,655 s of user time and 44 s of system time, 45.0 CPU-minutes in all, and 7 min 10 s of wall time. That is inside the per-bench estimate above, because the other corners run no longer than tt. On 2 cores it would take about half its CPU time in wall time, about 23 minutes, against the 120 allowed.

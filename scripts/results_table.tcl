@@ -4,7 +4,7 @@ namespace eval results {
     variable corners {tt slow_cold slow_hot fast_cold}
 
     # Benches that simulate the drawn core in place of its schematic
-    variable extracted {tia_ac tia_noise rgc_dc startup calib_mm whole core_ac}
+    variable extracted {tia_ac tia_noise rgc_dc startup calib_mm whole core_ac supply_ripple}
     variable sources {
         model    {Verilog-A model}
         sar_tb   {RTL (Icarus)}
@@ -21,6 +21,8 @@ namespace eval results {
         input_resistance            {Input resistance at 100 MHz}
         loop_stability              {Booster-loop phase margin}
         bias_loop_stability         {Bias replica-loop phase margin}
+        s2d_tail_headroom           {Pair tail saturation margin}
+        supply_rejection            {Supply ripple to output, 1 MHz to 2 GHz}
         booster_headroom            {Booster load saturation margin}
         startup                     {Start-up to 0.25 mV}
         comparator_offset           {Comparator offset sigma}
