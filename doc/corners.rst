@@ -233,4 +233,4 @@ The CPU time of a run depends on what else the machine runs. The fine calib_mm r
 
 Before the change, the CI run of 43a64dd took 26 min 38 s on 8 cores, with the whole runs at 701 to 717 s and calib_mm at 205 to 271 s of wall time each.
 
-The whole clean-clone CI run of 505e319 (``/usr/bin/time -v bash .ci/run``, with an empty HOME, alone on this 8-core machine) took 2,655 s of user time and 44 s of system time, 45.0 CPU-minutes in all, and 7 min 10 s of wall time. That is inside the per-bench estimate above, because the other corners run no longer than tt. On 2 cores it would take about half its CPU time in wall time, about 23 minutes, against the 120 allowed.
+The whole clean-clone CI run of 505e319 (``/usr/bin/time -v bash .ci/run``, with an empty HOME, alone on this 8-core machine) took 2,655 s of user time and 44 s of system time, 45.0 CPU-minutes in all, and 7 min 10 s of wall time. That is below the sum of the per-bench estimates above (50.6 CPU-minutes). On 2 cores it would take about half its CPU time in wall time, about 23 minutes, against the 120 allowed.
