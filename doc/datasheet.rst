@@ -101,7 +101,7 @@ The sign-off corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs pass
 Results
 -------
 
-The tables below are written by ``make datasheet_tables`` (scripts/results_table.tcl) from the values of the sign-off run named in their first line, ``bash .ci/run`` on a clean clone of bada1ee. A sampled row gives the worst of its samples at each corner, and "not held" marks a corner at which the row is not judged. The source column says what was simulated:
+The tables below are written by ``make datasheet_tables`` (scripts/results_table.tcl) from the values of the sign-off run named in their first line, ``bash .ci/run`` on a clean clone of 505e319. A sampled row gives the worst of its samples at each corner, and "not held" marks a corner at which the row is not judged. The source column says what was simulated:
 
 - extracted core: the input stage and the pair as extracted from layout/core.tcl by Magic (capacitance only), every other block as its schematic with estimated wire loads,
 - schematic: the bench holds no core, or holds a copy of the rgc schematic that breaks its loop,
@@ -114,19 +114,55 @@ The drawn core is also signed off alone, loaded by the reference low-pass, the f
 
 .. include:: results_core.rst
 
-Every row is met. The input resistance and the model eye are stretch rows. Three items that no row holds stay open in signoff/pending: two budgets of the plan, the input pole pair (2.52 GHz with Q 0.56 at slow_hot against 3 GHz, CI of 43a64dd) and the pair's tail headroom at slow_cold (16 mV against 100 mV, schematic core at 43a64dd), and the crossing of ss devices with bcs passives at 85 C, which is met (66.7 dBohm, ``make crossings`` at 2dd11a8) but held by no row.
+Every row is met. The input resistance and the model eye are stretch rows. The model eye counts the whole 10 mV of trimmed offset that the specification allows, at the polarity that closes it more. Besides the leaf blocks that are not drawn yet, signoff/pending holds three budgets of the plan that no row holds, each missed after three recorded attempts: the redrawn core's bandwidth at the slow corners (886.5 and 909.6 MHz against 950 MHz), the wiring on the core's in, g1 and vrgc nets (47.0, 44.3 and 23.8 fF against 20 fF each, doc/design_notes.rst), and the input pole pair (2.52 GHz with Q 0.59 at slow_hot against 3 GHz). The crossing of ss devices with bcs passives at 85 C is listed too, because no row can hold a corner's passives; it was met at 66.7 dBohm in ``make crossings`` at 2dd11a8, on the earlier design.
+
+Supply rejection and sensitivity
+--------------------------------
+
+Ripple on vdd reaches the differential output with at most -0.40 dB between 1 MHz and 2 GHz, at slow_cold, and with -1.88, -2.82 and -0.46 dB at tt, slow_hot and fast_cold (supply_ripple, input dark, DAC at mid code). The level shifter takes its current from ibias, and the reference low-pass returns its capacitor to an RC copy of the ripple on vrgc, so the pair sees little of either. The pair's tail keeps at least 110 mV of saturation margin, at slow_cold.
+
+The sensitivity below follows from the input noise row of the same run. The input current is taken as Gaussian over 800 MHz, and a bit error ratio of 1e-12 needs a peak-to-peak signal of 2Q times its rms value, with Q = 7.03. The optical modulation amplitude assumes 0.8 A/W. These figures leave out the offset and the intersymbol interference, which take part of the eye, and the comparator's and the receiver's own decision noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input noise (pA/rtHz)
+     - rms current in 800 MHz (nA)
+     - Peak to peak at 1e-12 (uA)
+     - Modulation amplitude (dBm)
+   * - tt
+     - 11.7
+     - 332
+     - 4.67
+     - -22.3
+   * - slow_cold
+     - 10.5
+     - 296
+     - 4.16
+     - -22.8
+   * - slow_hot
+     - 11.9
+     - 336
+     - 4.73
+     - -22.3
+   * - fast_cold
+     - 12.0
+     - 341
+     - 4.79
+     - -22.2
 
 Area and power
 --------------
 
-The drawn core (input stage and pair) measures 24,488 um2, its bounding box in the same run, and is clean in the kit's DRC and matches its schematic in LVS. The controller, routed by the stock flow, holds 24 flip-flops in 3117 um2 of standard cells, 31% of a core area of 10,095 um2 inside a die of 19,163 um2 (the flow's own figures in the same run). The reference low-pass, post-amplifiers, buffer, DAC, comparator and bias cell are not drawn, so the front end has no total area yet.
+The drawn core (input stage and pair) measures 10,937 um2, its bounding box in the same run, and is clean in the kit's DRC and matches its schematic in LVS. The controller, routed by the stock flow, holds 24 flip-flops in 3117 um2 of standard cells, 31% of a core area of 10,095 um2 inside a die of 19,163 um2 (the flow's own figures in the same run). The reference low-pass, post-amplifiers, buffer, DAC, comparator and bias cell are not drawn, so the front end has no total area yet.
 
-The mean supply power at tt is 6.99 mW, taken by the whole-circuit bench from done to the end of the run, which holds the data burst. About 2.6 mA of it is the output buffer, which drives the 200 fF load and the comparator.
+The mean supply power at tt is 7.35 mW, taken by the whole-circuit bench from done to the end of the run, which holds the data burst. About 2.6 mA of it is the output buffer, which drives the 200 fF load and the comparator. The same bench gives 6.40, 6.50 and 8.31 mW at slow_cold, slow_hot and fast_cold, where the power row is not held.
 
 Curves
 ------
 
-Each plot is written by ``make plots`` from the sign-off run of bada1ee, with the generator named below it.
+Each plot is written by ``make plots`` from the sign-off run of 505e319, with the generator named below it.
 
 .. figure:: transimpedance.png
 
@@ -138,7 +174,7 @@ Each plot is written by ``make plots`` from the sign-off run of bada1ee, with th
 
 .. figure:: model_eye.png
 
-   Eye of the Verilog-A model at tt, 127 bits of 1.25 Gb/s PRBS7 at 20 uA peak to peak, with the trimmed offset of the nominal chain (scripts/plot_eye.tcl).
+   Eye of the Verilog-A model at tt, 127 bits of 1.25 Gb/s PRBS7 at 20 uA peak to peak, with 10 mV of output offset at the polarity that closes it more (scripts/plot_eye.tcl).
 
 .. figure:: calibration_residual.png
 
@@ -153,9 +189,10 @@ What was not run
 
 - Noise is an estimate from .noise with the comparator idle in reset. ngspice has no periodic noise or periodic steady-state analysis, and its devices are silent in transient, so the sampling noise of the clocked comparator and the noise in the whole-circuit transient are not simulated.
 - The eye comes from the Verilog-A model, not from the transistors. The whole-circuit bench on transistors counts bit errors and margins of a 127-bit burst instead. The model's noise is a white input current, and its transient carries none, so the bathtub in doc/records.rst adds Gaussian noise by calculation.
-- The model's offset in CI is the trimmed offset of the nominal chain, found by the controller's search on DC operating points, without the comparator's offset and without mismatch. doc/records.rst gives the eye with the specification's whole 10 mV instead.
+- The model eye in CI takes the specification's whole 10 mV of trimmed offset, not an offset found by a search. doc/records.rst gives the record with the nominal chain's trimmed offset beside it.
 - Mismatch rows used fixed seeds: 20 samples a corner for the comparator offset and 6 samples a corner for the trimmed offset and the DAC margin, all at the four corners. Every other row is nominal.
 - The comparator, DAC, post-amplifiers, buffer, reference low-pass and bias cell are simulated as schematics with estimated wire loads. Only the core is drawn and extracted, with capacitance only.
 - The booster-loop phase margin is measured on a copy of the rgc schematic, because the loop can't be broken inside the extracted core. The extracted core's stability is shown by its peaking.
 - The controller's layout has no LVS, because the flow's LVS target fails as installed, and its DRC count leaves out the kit's global density rules, which bind the chip after fill. Its routed netlist is not simulated in any bench.
-- The crossings beyond the four corners (doc/crossings.rst) and the long records (doc/records.rst) are run by make targets outside CI.
+- The crossings beyond the four corners (doc/crossings.rst) and the long records (doc/records.rst) are run by make targets outside CI. Neither was run again for this design (the rebuilt tail, the supply replica, the post-amplifiers' higher gain and the redrawn core), so both give the earlier design's figures.
+- Supply ripple is judged by an AC run with the input dark and the DAC at mid code. Its effect on the calibration search and on the comparator's decisions is not simulated.
