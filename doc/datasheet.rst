@@ -3,7 +3,7 @@ Florga datasheet
 
 Florga is the optical receiver front end of a 1.25 Gb/s fibre-link transceiver on IHP SG13G2. It turns the current of a 0.25 pF photodiode into a differential voltage for a 200 fF load, with at least 66 dBohm of transimpedance across 800 MHz, from one supply of 1.14 to 1.26 V on sg13_lv devices over 0 to 85 C. An offset calibration loop cancels the offset of the chain at start-up and on request.
 
-The input stage is a regulated cascode with cascaded local feedback. A common-gate NMOS passes the photocurrent into its rppd load, a common-source booster drives its gate, and a second booster drives a small PMOS that returns current to the input node, so the input resistance falls below that of a plain regulated cascode. A resistor-loaded pair converts to differential against a reference taken from the input stage's output through an rppd and cap_cmim low-pass. Two source-degenerated post-amplifiers and a resistor-loaded output buffer follow. A 6-bit binary PMOS steering DAC injects at the pair's loads, a StrongARM comparator senses the output, and a successive-approximation controller in SystemVerilog runs the search once the low-pass has settled.
+The input stage is a regulated cascode with cascaded local feedback. A common-gate NMOS passes the photocurrent into its rppd load, a common-source booster drives its gate, and a second booster drives a small PMOS that returns current to the input node, so the input resistance falls below that of a plain regulated cascode. A resistor-loaded pair converts to differential against a reference taken from the input stage's output through an rppd and cap_cmim low-pass, whose capacitor returns to an RC copy of the supply ripple on that output. The pair's tail has its own bias diode at a low current density. Two source-degenerated post-amplifiers and a resistor-loaded output buffer follow. A 6-bit binary PMOS steering DAC injects at the pair's loads, a StrongARM comparator senses the output, and a successive-approximation controller in SystemVerilog runs the search once the low-pass has settled.
 
 Block diagram
 -------------
@@ -121,7 +121,7 @@ Supply rejection and sensitivity
 
 Ripple on vdd reaches the differential output with at most -0.40 dB between 1 MHz and 2 GHz, at slow_cold, and with -1.88, -2.82 and -0.46 dB at tt, slow_hot and fast_cold (supply_ripple, input dark, DAC at mid code). The level shifter takes its current from ibias, and the reference low-pass returns its capacitor to an RC copy of the ripple on vrgc, so the pair sees little of either. The pair's tail keeps at least 110 mV of saturation margin, at slow_cold.
 
-The sensitivity below follows from the input noise row of the same run. The input current is taken as Gaussian over 800 MHz, and a bit error ratio of 1e-12 needs a peak-to-peak signal of 2Q times its rms value, with Q = 7.03. The optical modulation amplitude assumes 0.8 A/W. These figures leave out the offset and the intersymbol interference, which take part of the eye, and the comparator's and the receiver's own decision noise.
+The sensitivity below follows from the input noise row of the same run. The input current is taken as Gaussian over 800 MHz, and a bit error ratio of 1e-12 needs a peak-to-peak signal of 2Q times its rms value, with Q = 7.03. The optical modulation amplitude assumes 0.8 A/W. These figures leave out the offset and the intersymbol interference, which take part of the eye, and the noise of the decision circuit that follows the front end.
 
 .. list-table::
    :header-rows: 1
