@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reviewers who had no part in it: once before any design work, and once after the first cut had been measured at typical. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it with its present result. Each result names the run that made it. The CI run of 43a64dd is the clean-clone run recorded in doc/corners.rst, with the core simulated as its extracted layout. No limit was eased.
+The plan was reviewed three times by reviewers who had no part in it: before any design work, after the first cut had been measured at typical, and after every row was met with the core drawn. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it with its present result. Each result names the run that made it. The first two rounds' results come mostly from the clean-clone CI run of 43a64dd, on the design of that time, with the core simulated as its extracted layout. The third round's come from the clean-clone CI run of 505e319, recorded in doc/corners.rst. No limit was eased.
 
 First round
 -----------
@@ -110,3 +110,78 @@ These rows changed the input stage, the comparator, the half-step source and sta
      - minor
      - A1 raised with MB1's gm.
      - tia_ac gives Rin of 31.1 ohm at slow_hot, its worst corner, and 24.5 ohm at slow_cold, with 79.8 to 80.3% of the input current reaching RD at every corner on the extracted core (CI of 43a64dd).
+
+Third round
+-----------
+
+After every row was met with the core drawn (clean clone of 59b251f), that run was read and measured again: the core's extracted netlist, a whole-chain AC and noise bench, a supply-ripple bench, start-up from the supply ramp, and PRBS7 bursts of 5 uA to 1 mA and at 2.5 Gb/s. R17 to R23 come from those measurements, and R24 to R28 from a reading of the plan's section on work beyond the specification against the circuit. R17 to R21, R24 and R28 are built, and their results come from the clean-clone CI run of 505e319 unless another run is named. The other rows belong to later work and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R17
+     - The core's layout put 60 fF of wiring on in, 77 fF on g1 and 37 fF on vrgc, against 10, 5 and 10 fF estimated, and the bandwidth at slow_cold fell from 1062 MHz on the schematic to 886 MHz. The 24,488 um2 box was mostly empty.
+     - serious
+     - Compact redraw in three rows, the input stage in the order of the signal, the MIM caps over the devices, no g1 beneath the level-shift caps; in, g1 and vrgc at 20 fF or less, a box of 12,000 um2 or less and 950 MHz or more at the slow corners.
+     - The box is 10,937 um2, DRC-clean and LVS-matched. ``make wiring`` gives 47.0, 44.3 and 23.8 fF on in, g1 and vrgc, most of it in the devices and the level-shift caps themselves (doc/design_notes.rst, Core layout), so the 20 fF budget is missed and listed in signoff/pending. The redraw alone gave 959.7 MHz at slow_cold (7ddc219). After R18 to R20 and R24 took their share, tia_ac gives 886.5 MHz at slow_cold and 909.6 MHz at slow_hot, against the 950 MHz budget, also listed in signoff/pending.
+   * - R18
+     - The pair's tail kept 16 mV of saturation margin at slow_cold.
+     - serious
+     - A tail of lower density on its own gate voltage, from a local diode fed by a copy of nbias.
+     - rgc_dc prints the tail's Vds - (Vgs - Vth), held by the row s2d_tail_headroom at 100 mV or more: 257, 110, 189 and 349 mV at tt, slow_cold, slow_hot and fast_cold.
+   * - R19
+     - Ripple on vdd reached the output with +14 to +18 dB at 100 MHz, because vrgc follows vdd through RD and its low-passed reference did not.
+     - serious
+     - The reference capacitor returns to an RC copy of the supply ripple on vrgc; the level-shift current comes from ibias (R24).
+     - supply_ripple prints the worst output per volt of vdd from 1 MHz to 2 GHz with vrgc/vdd and vref/vdd, held by the row supply_rejection at 0 dB or less: -1.88, -0.40, -2.82 and -0.46 dB.
+   * - R20
+     - The model eye counted only the nominal chain's trimmed offset, about 0.1 mV. With 10 mV it was 68.9% at fast_cold.
+     - serious
+     - The eye counts the whole 10 mV at both polarities and keeps the worse; the post-amplifiers' gain was raised by about 1.4 dB each.
+     - model gives 78.0, 83.8, 79.2 and 75.1% with 10 mV, against the stretch row's 70%.
+   * - R21
+     - CI took about 330 CPU-minutes on a shared 8-core machine and could not finish on 2 cores in 120 minutes.
+     - serious
+     - whole and calib_mm at a 100 ps step after a comparison with 10 ps at tt; CPU time measured and written in the README.
+     - The judged figures at 100 ps match those at 10 ps within 0.0004 cycles, 0.00001 mW and 0.00016 mV (doc/corners.rst). The CI run of 505e319 took 45.0 CPU-minutes and 7 min 10 s on 8 cores. calib_mm still runs to 0.5 us, because its output settles after the half step with a time constant of about 40 ns, and the trimmed offset is read 175 ns after done.
+   * - R22
+     - Only the core is drawn, and the other leaves carry estimated wire loads that the core's extraction showed 3 to 15 times low.
+     - serious
+     - Every leaf drawn and judged alone in signoff/blocks.toml, the front end simulated with every leaf extracted, inter-block wire loads from a floorplan.
+     - Left to the next piece of work, which draws the leaves. The leaves stand in signoff/pending under their names.
+   * - R23
+     - At 2.5 Gb/s the eye is closed, overload starts between 300 uA and 600 uA peak to peak, and the datasheet gave no sensitivity or supply rejection.
+     - minor now
+     - Steps 2 and 3 of the plan; the datasheet's sensitivity from the noise.
+     - The datasheet gives the supply rejection and a sensitivity of 4.2 to 4.8 uA peak to peak, -22.8 to -22.2 dBm of modulation amplitude at 0.8 A/W. The 2.5 Gb/s mode and the overload bench are left to later work.
+   * - R24
+     - A reference capacitor returned to vdd alone cannot reach 0 dB, because the level-shift current was a divider of vdd and moved the input node between about 2 and 6 MHz.
+     - serious
+     - The level-shift current from ibias through a cascoded mirror; the reference capacitor returns to a three-section RC ladder from vdd, because a single pole copy of RD lags vrgc's supply response.
+     - The same supply_ripple row as R19. The shift now follows the rppd corner, and the booster margin is 156 mV at slow_cold against 144 mV before. The ladder's last section costs about 20 MHz at slow_cold (doc/design_notes.rst, Supply rejection).
+   * - R25
+     - Harder post-amplifier degeneration cannot give both 1.6 GHz and 66 dBohm.
+     - serious
+     - An equaliser cell with its own gain, switched by rate.
+     - Left to the 2.5 Gb/s mode.
+   * - R26
+     - A recalibration on a change of rate is lost when start arrives outside idle.
+     - serious
+     - Both modes calibrated after reset, start latched in any state.
+     - Left to the 2.5 Gb/s mode.
+   * - R27
+     - The locked post-amplifier peaking row would fail if pa1 became the equaliser.
+     - serious
+     - The equaliser is its own cell.
+     - Left to the drawn leaves and the 2.5 Gb/s mode. The post-amplifier is unchanged in kind; its loads and degeneration capacitor were resized for R20.
+   * - R28
+     - CI on 2 cores exceeds 120 minutes on the old figures, and mismatch runs in the blocks' configuration would add more.
+     - serious
+     - Nominal rows for the drawn blocks, calib_mm ending after done, and a CPU budget of 200 CPU-minutes in the README.
+     - The CI run of 505e319 took 45.0 CPU-minutes, about 23 minutes on 2 cores. calib_mm does not end early (R21). The blocks' configuration is left to the next piece of work.
