@@ -101,7 +101,7 @@ The sign-off corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs pass
 Results
 -------
 
-The tables below are written by ``make datasheet_tables`` (scripts/results_table.tcl) from the values of the sign-off run named in their first line, ``bash .ci/run`` on a clean clone of 505e319. A sampled row gives the worst of its samples at each corner, and "not held" marks a corner at which the row is not judged. The source column says what was simulated:
+The tables below are written by ``make datasheet_tables`` (scripts/results_table.tcl) from the values of the sign-off run named in their first line, ``bash .ci/run`` on a clean clone of 505e319. That run took 45.0 CPU-minutes and 7 min 10 s on a machine with 8 cores (doc/corners.rst, Run time). A sampled row gives the worst of its samples at each corner, and "not held" marks a corner at which the row is not judged. The source column says what was simulated:
 
 - extracted core: the input stage and the pair as extracted from layout/core.tcl by Magic (capacitance only), every other block as its schematic with estimated wire loads,
 - schematic: the bench holds no core, or holds a copy of the rgc schematic that breaks its loop,
