@@ -114,7 +114,7 @@ The drawn core is also signed off alone, loaded by the reference low-pass, the f
 
 .. include:: results_core.rst
 
-Every row is met. The input resistance and the model eye are stretch rows. The model eye counts the whole 10 mV of trimmed offset that the specification allows, at the polarity that closes it more. Besides the leaf blocks that are not drawn yet, signoff/pending holds three budgets of the plan that no row holds, each missed after three recorded attempts: the redrawn core's bandwidth at the slow corners (886.5 and 909.6 MHz against 950 MHz), the wiring on the core's in, g1 and vrgc nets (47.0, 44.3 and 23.8 fF against 20 fF each, doc/design_notes.rst), and the input pole pair (2.52 GHz with Q 0.59 at slow_hot against 3 GHz). The crossing of ss devices with bcs passives at 85 C is listed too, because no row can hold a corner's passives; it was met at 66.7 dBohm in ``make crossings`` at 2dd11a8, on the earlier design.
+Every row is met. The input resistance and the model eye are stretch rows. The model eye counts the whole 10 mV of trimmed offset that the specification allows, at the polarity that closes it more. Besides the leaf blocks that are not drawn yet, signoff/pending holds three budgets of the plan that no row holds, each missed after three recorded attempts: the redrawn core's bandwidth at the slow corners (886.5 and 909.6 MHz against 950 MHz), the wiring on the core's in, g1 and vrgc nets (47.0, 44.3 and 23.8 fF against 20 fF each, doc/design_notes.rst), and the input pole pair (2.52 GHz with Q 0.59 at slow_hot against 3 GHz). The crossing of ss devices with bcs passives at 85 C is listed too, because no row can hold a corner's passives; it gives 70.5 dBohm (``signoff sim crossings/florga_crossings.toml tia_ac --corner slow_bcs_hot`` at 27ec713).
 
 Supply rejection and sensitivity
 --------------------------------
