@@ -382,6 +382,8 @@ set bridge_x [expr {[lindex $bb 2] + 4.0}]
 set middle_top [expr {$middle + 21.0}]
 
 # UPPER CHANNEL
+# M1, ML1 and MB1 take their sources on the even stripes (the proc's d
+# pickups), so that vrgc and g1 get the six or four odd ones.
 set upper_nets {
     in     0.8 1 {m1.d rs.p rls.n cls2.top mb2.s mp1.d}
     gp     0.5 0 {rgp.n mb2.d mp1.g}
@@ -399,7 +401,7 @@ set upper_first [expr {$middle_top + 2.5}]
 set upper_last [channel $upper_nets $upper_first $pitch]
 
 # UPPER ROW
-# the booster pair with its drains toward the channel, then the bias filters
+# the booster pair with its g1 stripes toward the channel, then the bias filters
 set upper [expr {$upper_last + 2.5 + 2.0}]
 set x 1.25
 set x [expr {[next [mos ml1 pmos $x $upper 10.0 0.3 12]] + 1.7}]
