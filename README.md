@@ -49,7 +49,7 @@ signoff/pending lists what no row holds. Besides the leaf blocks that are not dr
 
 ## Use
 
-The project needs the `signoff` command, which is installed on the design machines. Only a last line of SIGNOFF PASS is signed off. While rows stand in signoff/pending, the run ends SIGNOFF OPEN.
+The project needs the `signoff` command, which is installed on the design machines. Only a last line of SIGNOFF PASS is signed off. A failing item that stands in signoff/pending makes the run end SIGNOFF OPEN, and the project's own rows there (keys with no colon) list what no row holds.
 
 - Main job, the whole-circuit bench at typical: `make all && signoff sim signoff/florga.toml whole --corner tt`
 - Tests, as .ci/run calls them: `make test`
