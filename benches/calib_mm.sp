@@ -54,7 +54,7 @@ let before_half = tdone - 3e-9
 
 * The output follows the half step with a tail of about 40 ns, so the trimmed
 * output is read 175 ns after done, where it is within about 0.005 mV of its
-* final value. Two cycles after done it still reads 0.06 mV short. A done later
+* final value. Two cycles after done it still read 0.05 mV short. A done later
 * than 325 ns puts this read past the end of the run, which then fails.
 let after_half = tdone + 175e-9
 meas tran vd_code0 find vdiff at=$&before_trial

@@ -17,7 +17,7 @@ T {wide, Vov near 0.07 V at slow_cold} 160 10 0 0 0.15 0.15 {}
 T {TAIL BIAS} 360 -80 0 0 0.3 0.3 {}
 T {nbias copy, 25 uA} 440 170 0 0 0.15 0.15 {}
 T {1:1 PMOS mirror} 440 -10 0 0 0.15 0.15 {}
-T {tail's finger and length, sets ntail} 840 -10 0 0 0.15 0.15 {}
+T {tail's length, 1/30 of its width, sets ntail} 840 -10 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=inp}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=inr}
 C {iopin.sym} -400 -220 0 0 {name=p3 lab=outp}
