@@ -119,9 +119,9 @@ Every row is met. The input resistance and the model eye are stretch rows. The m
 Supply rejection and sensitivity
 --------------------------------
 
-Ripple on vdd reaches the differential output with at most -0.40 dB between 1 MHz and 2 GHz, at slow_cold, and with -1.88, -2.82 and -0.46 dB at tt, slow_hot and fast_cold (supply_ripple, input dark, DAC at mid code). The level shifter takes its current from ibias, and the reference low-pass returns its capacitor to an RC copy of the ripple on vrgc, so the pair sees little of either. The pair's tail keeps at least 110 mV of saturation margin, at slow_cold.
+In the CI run of 505e319, ripple on vdd reaches the differential output with at most -0.40 dB between 1 MHz and 2 GHz, at slow_cold, and with -1.88, -2.82 and -0.46 dB at tt, slow_hot and fast_cold (supply_ripple, input dark, DAC at mid code). The level shifter takes its current from ibias, and the reference low-pass returns its capacitor to an RC copy of the ripple on vrgc, so the pair sees little of either. The pair's tail keeps at least 110 mV of saturation margin, at slow_cold.
 
-The sensitivity below follows from the input noise row of the same run. The input current is taken as Gaussian over 800 MHz, and a bit error ratio of 1e-12 needs a peak-to-peak signal of 2Q times its rms value, with Q = 7.03. The optical modulation amplitude assumes 0.8 A/W. These figures leave out the offset and the intersymbol interference, which take part of the eye, and the noise of the decision circuit that follows the front end.
+The sensitivity below is worked by hand from the input noise row of the CI run of 505e319. The input current is taken as Gaussian over 800 MHz, and a bit error ratio of 1e-12 needs a peak-to-peak signal of 2Q times its rms value, with Q = 7.03. The optical modulation amplitude assumes 0.8 A/W. These figures leave out the offset and the intersymbol interference, which take part of the eye, and the noise of the decision circuit that follows the front end.
 
 .. list-table::
    :header-rows: 1

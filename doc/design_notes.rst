@@ -341,12 +341,12 @@ The wiring below is the sum of every extracted capacitor on the net (``make wiri
 
 The bandwidth column moves with the chain as well as with the layout. The 9e7262a row has the post-amplifiers' higher gain for the model eye and the new tail (on the schematic they take the bandwidth from 1062 to 988 MHz), and the 44d134c row has the supply replica in reflp as well.
 
-- The in, g1 and vrgc nets miss the plan's 20 fF after the three attempts above, and most of what is left belongs to the devices and caps themselves. Extracted alone with its pickups, ML1 carries 12.3 fF between drain and source stripes, MB1 5.8 fF, and M1 5.6 fF between vrgc and in and 5.3 fF from its gate strap to the ring (Magic, capacitance only, one device to a cell). The three level-shift caps put 8.6 fF from their top plates (in) to the substrate and 9.1 fF from top to bottom plate outside the MIM. So g1 keeps at least 38 fF and in at least 24 fF in the devices, and vrgc about 14 fF.
+- The in, g1 and vrgc nets miss the plan's 20 fF after the three attempts above, and most of what is left belongs to the devices and caps themselves. Extracted alone with its pickups, ML1 carries 12.3 fF between drain and source stripes, MB1 5.8 fF, and M1 5.6 fF between vrgc and in and 5.3 fF from its gate strap to the ring (Magic, capacitance only, one device to a cell, in trial cells drawn with the procedures of layout/core.tcl at 7ddc219 and not committed). The three level-shift caps put 8.6 fF from their top plates (in) to the substrate and 9.1 fF from top to bottom plate outside the MIM. So g1 keeps at least 38 fF and in at least 24 fF in the devices, and vrgc about 14 fF.
 - Via1 over the whole stripe put drain and source Metal2 side by side over the fingers, which gave ML1 22 fF between drain and source. Via1 now covers only the quarter of each stripe nearest its bar.
-- A sweep of added capacitance on the schematic core at slow_cold ranked the nets: 20 fF on vrgc cost 72 MHz, 20 fF on each pair output 41 MHz, 40 fF on g1 9 MHz, while 40 fF on in or gb1 gave 16 MHz more and 40 fF on the tail nothing. vrgc and the pair outputs were worked hardest for that reason.
+- A sweep of added capacitance on the schematic core at slow_cold ranked the nets (hand runs of ``signoff sim signoff/florga.toml tia_ac --corner slow_cold --schematic`` at 59b251f, with capacitors added to build/netlist/core.spice): 20 fF on vrgc cost 72 MHz, 20 fF on each pair output 41 MHz, 40 fF on g1 9 MHz, while 40 fF on in or gb1 gave 16 MHz more and 40 fF on the tail nothing. vrgc and the pair outputs were worked hardest for that reason.
 - The drain pickups of the pair's units sat next to their gate straps, and the coupling from outn to vrgc (2.1 fF) is multiplied by the pair's gain. Taking each drain from the middle stripe cut it to 1.7 fF and gave 4 MHz.
 - The bandwidth misses the plan's 950 MHz at slow_cold and slow_hot. The compact core alone gave 959.7 MHz at slow_cold on the chain of the time (7ddc219), and the three changes that followed, each held by a row, took it back: the post-amplifiers' gain for the model eye, the tail's own bias, and the supply replica behind vref. A 56 um degeneration capacitor in the post-amplifiers, with its zero near 0.35 GHz, then gave 901.7 and 922.0 MHz, but left only 0.05 dB of supply rejection at slow_cold, because its lift also raises the ripple near 770 MHz (38c61e3). 51 um gave 897.1 MHz with 0.22 dB (a hand run on top of 8aab066). Both were reverted to keep the supply row's margin, and the bandwidth stays at 886.5 MHz, listed in signoff/pending.
-- The pair's tail went to 240 um by 0.5 um at the same density as the 480 um by 1 um tail that first fixed its margin, so it fits the core with a quarter of the gate area. Its margin is 132 mV at slow_cold against 129 mV (rgc_dc on the schematic).
+- The pair's tail went to 240 um by 0.5 um at the same density as the 480 um by 1 um tail that first fixed its margin, so it fits the core with a quarter of the gate area. Its margin is 132 mV at slow_cold against 129 mV (``signoff sim signoff/florga.toml rgc_dc --corner slow_cold --schematic`` on the schematics of 9e7262a and de2e1eb).
 
 Transimpedance chain
 --------------------
