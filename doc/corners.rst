@@ -234,3 +234,5 @@ The CPU time of a run depends on what else the machine runs. The fine calib_mm r
 Before the change, the CI run of 43a64dd took 26 min 38 s on 8 cores, with the whole runs at 701 to 717 s and calib_mm at 205 to 271 s of wall time each.
 
 The whole clean-clone CI run of 505e319 (``/usr/bin/time -v bash .ci/run``, with an empty HOME, alone on this 8-core machine) took 2,655 s of user time and 44 s of system time, 45.0 CPU-minutes in all, and 7 min 10 s of wall time. That is below the sum of the per-bench estimates above (50.6 CPU-minutes). On 2 cores it would take about half its CPU time in wall time, about 23 minutes, against the 120 allowed.
+
+The clean-clone CI run of 0cb1b4e, the same circuits with a liveness check added to the supply-ripple bench, took 421 s of wall time and 2,644 s of CPU time (44.1 CPU-minutes) on the same 8-core machine, and gave the same value for every row.

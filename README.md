@@ -10,7 +10,7 @@ Florga is the optical receiver front end of a 1.25 Gb/s fibre-link transceiver o
 
 ## Results
 
-doc/datasheet.rst is the datasheet, with every row at every corner, the pins and the controller's ports, the main curves, and what was not run. The figures below come from `bash .ci/run` on a clean clone of commit 505e319 (2026-12-23), which ended SIGNOFF PASS for both configurations. In every analog row the core (input stage and pair) is simulated as its extracted layout, and every other block as its schematic with estimated wire loads. The schematic figures of the earlier design were not run again. doc/corners.rst gives more figures of the same run and the run time of each bench, doc/design_notes.rst the design failures and the trials behind the figures, and doc/records.rst the long runs through the model.
+doc/datasheet.rst is the datasheet, with every row at every corner, the pins and the controller's ports, the main curves, and what was not run. The figures below come from `bash .ci/run` on a clean clone of commit 505e319 (2026-12-23), which ended SIGNOFF PASS for both configurations. The clean-clone run of 0cb1b4e below gave the same value for every row. In every analog row the core (input stage and pair) is simulated as its extracted layout, and every other block as its schematic with estimated wire loads. The schematic figures of the earlier design were not run again. doc/corners.rst gives more figures of the same run and the run time of each bench, doc/design_notes.rst the design failures and the trials behind the figures, and doc/records.rst the long runs through the model.
 
 | Figure | Worst corner | Value | Blocks extracted | Limit |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ The project needs the `signoff` command, which is installed on the design machin
 - Main job, the whole-circuit bench at typical: `make all && signoff sim signoff/florga.toml whole --corner tt`
 - Tests, as .ci/run calls them: `make test`
 
-CI on a clean clone of 505e319, run as `/usr/bin/time -v bash .ci/run` with an empty HOME on a machine with 8 cores, took 7 min 10 s of wall time and 45.0 CPU-minutes (2,655 s user, 44 s system), against a budget of 200 CPU-minutes. On 2 cores that is about 23 minutes. The benches' CPU time in one CI run, measured bench by bench at tt, is 20 CPU-minutes for comp_offset (80 runs), 15 for calib_mm (24 runs), 10 for whole (4 runs) and under 2 for each other bench (doc/corners.rst, Run time). whole and calib_mm take a 100 ps step, which gave the same judged figures as 10 ps at tt. calib_mm still runs to 0.5 us, not to a few cycles after done, because its output settles after the half step with a tail of about 40 ns, and a read two cycles after done was 0.05 mV short.
+CI on a clean clone of 0cb1b4e, run as `HOME=$(mktemp -d) CI=true /usr/bin/time -f '%e s wall, %U s user + %S s system CPU' bash .ci/run` on a machine with 8 cores (nproc), took 421 s (7 min 1 s) of wall time and 2,644 s of CPU time (2,604 s user, 40 s system), 44.1 CPU-minutes against a budget of 200. On a machine with 2 cores the same CPU time comes to about 22 minutes of wall time, inside the 120 minutes allowed. The earlier clean-clone run of 505e319 took 7 min 10 s and 45.0 CPU-minutes. The benches' CPU time in one CI run, measured bench by bench at tt, is 20 CPU-minutes for comp_offset (80 runs), 15 for calib_mm (24 runs), 10 for whole (4 runs) and under 2 for each other bench (doc/corners.rst, Run time). whole and calib_mm take a 100 ps step, which gave the same judged figures as 10 ps at tt. calib_mm still runs to 0.5 us, not to a few cycles after done, because its output settles after the half step with a tail of about 40 ns, and a read two cycles after done was 0.05 mV short.
 
 Outside CI:
 
