@@ -138,18 +138,28 @@ $(BUILD)/stim/whole_prbs7.spice: scripts/prbs7.tcl
 	@mkdir -p $(@D)
 	tclsh $< Iphoto vdd in 1.5e-6 800e-12 635 0 20e-6 100e-12 > $@
 
-# DRAWN CORE
-# The core's layout is drawn by layout/core.tcl. Its LVS netlist is the core of
-# spice/core.spice over copies of rgc and s2d without their estimated wire
-# loads, which the extraction replaces.
+# DRAWN BLOCKS
+# Each block with a script in layout/ is drawn by it, with the procedures of
+# layout/draw.tcl. The core's LVS netlist is the core of spice/core.spice over
+# copies of rgc and s2d without their estimated wire loads, which the
+# extraction replaces. Each other drawn block's LVS netlist is its schematic
+# netlist without them.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN   := $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))))
+LEAVES  := $(filter-out core,$(DRAWN))
 
 .PHONY: layout
-layout: $(BUILD)/layout/core.gds $(BUILD)/netlist/core.spice
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(BUILD)/netlist/core.spice $(LEAVES:%=$(BUILD)/lvs/%.spice)
 
-$(BUILD)/layout/core.gds: layout/core.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout.log 2>&1 < /dev/null
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1 < /dev/null
 	test -f $@
+
+$(BUILD)/lvs/%.spice: $(BUILD)/netlist/%.spice
+	@mkdir -p $(@D)
+	sed -e '/cparasitic/d' $< > $@
 
 $(BUILD)/netlist/core.spice: spice/core.spice $(BUILD)/netlist/rgc.spice $(BUILD)/netlist/s2d.spice
 	{ for cell in rgc s2d; do \
