@@ -145,7 +145,7 @@ $(BUILD)/stim/whole_prbs7.spice: scripts/prbs7.tcl
 # extraction replaces. Each other drawn block's LVS netlist is its schematic
 # netlist without them.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN   := $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))))
+DRAWN   := $(basename $(notdir $(filter-out layout/draw.tcl layout/floorplan.tcl,$(wildcard layout/*.tcl))))
 LEAVES  := $(filter-out core,$(DRAWN))
 
 .PHONY: layout
@@ -191,11 +191,26 @@ crossings: all
 	    --samples 5 --out $(BUILD)/crossings -j 8 | tee $(BUILD)/crossings.log
 	cat $(BUILD)/crossings/spec/table.md
 
-# LAYOUT PICTURE
-# doc/core_layout.png is committed and written only by this target.
+# FLOORPLAN
+# layout/floorplan.tcl places the drawn blocks' boxes and prints each box, the
+# front end's box and the length of each net between blocks, from which the
+# wire loads of spice/florga.spice are set. Not run by CI.
+.PHONY: floorplan
+floorplan: $(BUILD)/layout/floorplan.gds
+
+$(BUILD)/layout/floorplan.gds: layout/floorplan.tcl $(DRAWN:%=$(BUILD)/layout/%.gds)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/floorplan.log 2>&1 < /dev/null
+	test -f $@
+	sed -n '/^FLOORPLAN/,/^box/p' $(BUILD)/layout/floorplan.log
+
+# LAYOUT PICTURES
+# doc/core_layout.png and doc/floorplan.png are committed and written only by
+# this target.
 .PHONY: layout_png
-layout_png: $(BUILD)/layout/core.gds
+layout_png: $(BUILD)/layout/core.gds $(BUILD)/layout/floorplan.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/core_layout.png \
+	    $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/floorplan.gds doc/floorplan.png \
 	    $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # DATASHEET
