@@ -349,3 +349,11 @@ proc finish {} {
     gds write ../$cell.gds
     quit -noprompt
 }
+
+# The Magic PCell stops a cap_cmim at 30 um a side, short of the kit's own
+# 5625 um2 limit, so larger caps pass their limits explicitly.
+proc cmim_large {name x y w l} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::cap_cmim $name w $w l $l wmax 75.0 lmax 75.0
+    return [bbox $name]
+}
