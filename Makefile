@@ -146,10 +146,12 @@ $(BUILD)/stim/whole_prbs7.spice: scripts/prbs7.tcl
 # netlist without them.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := $(basename $(notdir $(filter-out layout/draw.tcl layout/floorplan.tcl,$(wildcard layout/*.tcl))))
-LEAVES  := $(filter-out core,$(DRAWN))
 
 .PHONY: layout
-layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(BUILD)/netlist/core.spice $(LEAVES:%=$(BUILD)/lvs/%.spice)
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(BUILD)/netlist/core.spice
+
+# every leaf's, drawn or not, since the blocks' configuration names them all
+netlist: $(filter-out $(BUILD)/lvs/rgc.spice $(BUILD)/lvs/s2d.spice,$(CELLS:%=$(BUILD)/lvs/%.spice))
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
