@@ -95,12 +95,6 @@ $(BUILD)/netlist/s2d_replicas.spice: $(BUILD)/netlist/s2d.spice benches/rgc_dc.s
 	grep -q '^xrep_tail 0 [^ ]* 0 0 sg13_lv_nmos ' $@
 	! grep -q '  ' $@
 
-# The bias cell's replica loop is broken the same way, at the gate of M8.
-$(BUILD)/netlist/bias_break.spice: $(BUILD)/netlist/bias.spice
-	awk '/^\.subckt bias /{ $$2 = "bias_break"; $$0 = $$0 " gbreak" } \
-	     toupper($$1) == "XM8" { $$3 = "gbreak" } { print }' $< > $@
-	grep -q '^XM8 [^ ]* gbreak ' $@
-
 # tia_ac turns vrgc into RD's share of the input current with a copy of RD,
 # since an extracted core renames RD itself.
 $(BUILD)/netlist/rd_replica.spice: $(BUILD)/netlist/rgc.spice
@@ -108,7 +102,7 @@ $(BUILD)/netlist/rd_replica.spice: $(BUILD)/netlist/rgc.spice
 	     for (i = 6; i <= NF; i++) if ($$i ~ /^[wl]=/) line = line " " $$i; print line }' $< > $@
 	grep -q '^xrep_rd rdrep 0 0 rppd w=[^ ]* l=' $@
 
-netlist: $(BUILD)/netlist/rgc_break.spice $(BUILD)/netlist/rgc_replicas.spice $(BUILD)/netlist/bias_break.spice $(BUILD)/netlist/s2d_replicas.spice
+netlist: $(BUILD)/netlist/rgc_break.spice $(BUILD)/netlist/rgc_replicas.spice $(BUILD)/netlist/s2d_replicas.spice
 netlist: $(BUILD)/netlist/rd_replica.spice
 
 # CONTROLLER FOR D_COSIM
