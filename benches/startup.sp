@@ -25,6 +25,7 @@ xdut in outp outn ibias clkin clk vdd 0 0 0 0 0 0 cmp vdd 0 florga
 
 .option method=gear
 .control
+set num_threads=1
 save xdut.vref
 tran 0.5n 3u 0 1n
 
