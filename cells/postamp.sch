@@ -9,7 +9,7 @@ T {PAIR} -40 -290 0 0 0.3 0.3 {}
 T {DEGENERATION} 360 -290 0 0 0.3 0.3 {}
 T {SPLIT TAILS} -40 -80 0 0 0.3 0.3 {}
 T {WIRING} 660 -500 0 0 0.3 0.3 {}
-T {RL for about +4 dB, opens the eye with 10 mV offset at fast_cold} 60 -420 0 0 0.15 0.15 {}
+T {RL for about +3 dB, lowered from 4 um to pay for the drawn blocks' wiring} 60 -420 0 0 0.15 0.15 {}
 T {l=0.15u, Vgs low enough for the tail} 60 -230 0 0 0.15 0.15 {}
 T {narrow, light load on the stage before} 60 -210 0 0 0.15 0.15 {}
 T {Rs 100 ohm sets the low-frequency gain} 440 -160 0 0 0.15 0.15 {}
@@ -23,10 +23,10 @@ C {iopin.sym} -400 -180 0 0 {name=p4 lab=outn}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=nbias}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=R1 w=2e-6 l=4.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=R1 w=2e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -430 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -370 0 1 {name=l2 lab=outn}
-C {sg13g2_pr/rppd.sym} 200 -400 0 0 {name=R2 w=2e-6 l=4.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -400 0 0 {name=R2 w=2e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -430 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 200 -370 0 1 {name=l4 lab=outp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1 l=0.15u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}

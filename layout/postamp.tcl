@@ -72,7 +72,7 @@ set upper_last [channel $upper_nets $upper_first $pitch {outn outp}]
 set load_y [expr {$upper_last + 1.3}]
 set x [expr {$middle - (4 * 1.0 + 3 * 3.0) / 2.0}]
 foreach name {load_na load_pa load_pb load_nb} {
-    rppd $name $x $load_y 1 4.0
+    rppd $name $x $load_y 1 3.6
     set x [expr {$x + 4.0}]
 }
 
