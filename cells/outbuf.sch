@@ -11,6 +11,7 @@ T {WIRING} 460 -500 0 0 0.3 0.3 {}
 T {113 ohm, output CM near 1 V for the comparator} 60 -420 0 0 0.15 0.15 {}
 T {pole 2.7 GHz into 400 fF plus comparator} 60 -390 0 0 0.15 0.15 {}
 T {wide for tail margin, gain above 0 dB} 60 -230 0 0 0.15 0.15 {}
+T {4 um fingers, fewer and wider, to shorten the pair's wiring} 60 -210 0 0 0.15 0.15 {}
 T {2.6 mA nbias copy, saves tail headroom} 160 -10 0 0 0.15 0.15 {}
 T {lines to the comparator} 460 -480 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=inp}
@@ -26,12 +27,12 @@ C {lab_pin.sym} 0 -370 0 1 {name=l2 lab=outn}
 C {sg13g2_pr/rppd.sym} 200 -400 0 0 {name=R2 w=8e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -430 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 200 -370 0 1 {name=l4 lab=outp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1 l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l5 lab=outn}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 20 -170 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 20 -200 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M2 l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M2 l=0.13u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=l9 lab=outp}
 C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 220 -170 0 1 {name=l11 lab=tail}
