@@ -20,7 +20,7 @@ foreach {name w l} {c4 6.4 6.4 c3 25.7 25.7 c1 32 66.99} {
 set bb [rppd r2 2.0 14.0 50 0.5]
 set bb [rppd r3 [expr {[lindex $bb 2] + 3.0}] 14.0 13.5 1.27]
 rppd r4 [expr {[lindex $bb 2] + 3.0}] 14.0 2 1.24
-rppd_across r1 4.0 20.0 0.5 40
+rppd_across r1 77.0 20.0 0.5 40
 
 # CHANNEL
 set pitch 1.3
