@@ -30,7 +30,6 @@ set nets {
     replica2 0.5 0 {c3.top r3.n r4.p}
     replica  0.5 0 {c4.top c1.bot r4.n}
     out      0.5 1 {c1.top r1.n}
-    in       0.5 1 {r1.p}
     vdd      0.8 1 {r2.p}
 }
 set last [channel $nets 1.5 $pitch]
@@ -41,5 +40,11 @@ plates c3 [expr {[lindex [bbox c3] 1] + 2.0}] right
 plates c1 [expr {[lindex [bbox c1] 1] + 2.0}] right
 
 route $nets
+
+# The input is taken at the resistor's head, on the block's right edge, where
+# vrgc of the core arrives.
+lassign $pickup(r1.p) x y
+label_at in $x $y metal4
+port make
 
 finish
