@@ -211,7 +211,7 @@ layout_png: $(BUILD)/layout/core.gds $(BUILD)/layout/floorplan.gds
 
 # DATASHEET
 # The plots and results tables of doc/datasheet.rst come from one sign-off run.
-# RUN is the folder that holds its florga and core results, and RUN_ID names
+# RUN is the folder that holds its florga, core and blocks results, and RUN_ID names
 # that run in the tables. The plot generators stop on any missing corner,
 # sample or file, and need gnuplot (Debian gnuplot-nox).
 RUN ?= $(BUILD)/signoff
@@ -229,8 +229,11 @@ datasheet_tables:
 	    signoff/florga.limits.toml signoff/florga.toml > $(BUILD)/results_florga.rst
 	tclsh scripts/results_table.tcl "$(RUN_ID)" $(RUN)/core/spec/values.csv \
 	    signoff/core.limits.toml > $(BUILD)/results_core.rst
+	tclsh scripts/results_table.tcl "$(RUN_ID)" $(RUN)/blocks/spec/values.csv \
+	    signoff/blocks.limits.toml > $(BUILD)/results_blocks.rst
 	mv $(BUILD)/results_florga.rst doc/results_florga.rst
 	mv $(BUILD)/results_core.rst doc/results_core.rst
+	mv $(BUILD)/results_blocks.rst doc/results_blocks.rst
 
 # RECORDS
 # Runs too long for CI, through the Verilog-A model, recorded in doc/records.rst.

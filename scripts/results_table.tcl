@@ -3,12 +3,26 @@
 namespace eval results {
     variable corners {tt slow_cold slow_hot fast_cold}
 
-    # Benches that simulate the drawn core in place of its schematic
-    variable extracted {tia_ac tia_noise rgc_dc startup calib_mm whole core_ac supply_ripple}
+    # What each bench simulates. Every drawn block is simulated as its
+    # extracted netlist, so the text names the blocks that a bench holds.
     variable sources {
-        model    {Verilog-A model}
-        sar_tb   {RTL (Icarus)}
-        sar_flow {routed controller}
+        tia_ac        {every block extracted}
+        tia_noise     {every block extracted}
+        supply_ripple {every block extracted}
+        startup       {every block extracted}
+        calib_mm      {every block extracted}
+        whole         {every block extracted}
+        rgc_dc        {extracted core, bias and reference}
+        rgc_loop      {rgc schematic copy, bias and reference extracted}
+        bias_loop     {extracted bias and DAC, rgc schematic}
+        comp_offset   {extracted comparator}
+        core_ac       {extracted core, other blocks schematic}
+        postamp_ac    {extracted blocks, pair schematic}
+        outbuf_ac     {extracted blocks, pair schematic}
+        dac_step      {extracted blocks, pair schematic}
+        model         {Verilog-A model}
+        sar_tb        {RTL (Icarus)}
+        sar_flow      {routed controller}
     }
 
     variable labels {
@@ -25,7 +39,7 @@ namespace eval results {
         supply_rejection            {Supply ripple to output, 1 MHz to 2 GHz}
         booster_headroom            {Booster load saturation margin}
         startup                     {Start-up to 0.25 mV}
-        comparator_offset           {Comparator offset sigma}
+        comparator_offset           {Comparator offset}
         trimmed_offset              {Trimmed output offset}
         dac_range                   {DAC margin over the untrimmed offset}
         calibration                 {Calibration, busy to done}
@@ -35,6 +49,10 @@ namespace eval results {
         power                       {Mean supply power from done}
         model_bandwidth             {Model bandwidth error}
         eye                         {Model eye opening}
+        postamp_peaking             {Peaking of a post-amplifier}
+        outbuf_peaking              {Peaking of the output buffer}
+        dac_largest_step            {Largest output step between DAC codes}
+        reference_settling          {Start-up to 0.25 mV}
         logic_bench                 {Controller testbench failures}
         logic_reset                 {Unknown outputs after reset}
         flow_violations             {Routed controller violations}
@@ -44,7 +62,8 @@ namespace eval results {
 }
 
 # ROWS OF THE LIMITS FILES
-# Each [[spec]] gives its name, figure, bound and stretch flag, in file order.
+# Each [[spec]] gives its name, figure, bound, statistic and stretch flag, in
+# file order.
 proc results::read_rows {paths} {
     set rows {}
     foreach path $paths {
@@ -61,7 +80,7 @@ proc results::read_rows {paths} {
             } elseif {[dict size $row] && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
                 set value [string trim $value \"]
                 switch -- $key {
-                    name - figure - min - max {dict set row $key $value}
+                    name - figure - min - max - statistic {dict set row $key $value}
                     stretch {dict set row stretch [expr {$value eq "true"}]}
                 }
             }
@@ -129,10 +148,8 @@ proc results::number {value} {
 }
 
 proc results::source {figure} {
-    variable extracted
     variable sources
     set bench [lindex [split $figure .] 0]
-    if {$bench in $extracted} {return "extracted core"}
     if {[dict exists $sources $bench]} {return [dict get $sources $bench]}
     return schematic
 }
@@ -156,6 +173,7 @@ proc results::table {run rows values} {
         set limit [expr {$bound eq "max" ? "at most [dict get $row max]" : "at least [dict get $row min]"}]
         if {[dict get $row stretch]} {append limit " (stretch)"}
         set label [expr {[dict exists $labels $name] ? [dict get $labels $name] : $name}]
+        if {[dict exists $row statistic]} {append label " [dict get $row statistic]"}
         set samples 0
         set cells {}
         foreach corner $corners {

@@ -267,7 +267,7 @@ test results-worst-max {the largest sample of a max row, in either order} -body 
     set second [values_file values_b.csv {gain,tt,61,dB,schematic {offset,tt sample 1,4.0,mV,schematic} {offset,tt sample 2,1.5,mV,schematic}}]
     list [cells_of [results::table r $rows [results::read_values [list $first]]] "offset, worst of 2"] \
          [cells_of [results::table r $rows [results::read_values [list $second]]] "offset, worst of 2"]
-} -result {{4.00 {not held} {not held} {not held} {at most 10 (stretch)} mV {extracted core}} {4.00 {not held} {not held} {not held} {at most 10 (stretch)} mV {extracted core}}}
+} -result {{4.00 {not held} {not held} {not held} {at most 10 (stretch)} mV {every block extracted}} {4.00 {not held} {not held} {not held} {at most 10 (stretch)} mV {every block extracted}}}
 
 test results-worst-min {the smallest value of a min row, in either order} -body {
     set rows [results::read_rows [list $limits]]
@@ -276,7 +276,7 @@ test results-worst-min {the smallest value of a min row, in either order} -body 
     list [lindex [cells_of [results::table r $rows [results::read_values [list $first]]] "gain, worst of 2"] 2] \
          [lindex [cells_of [results::table r $rows [results::read_values [list $second]]] "gain, worst of 2"] 2] \
          [lindex [cells_of [results::table r $rows [results::read_values [list $first]]] "gain, worst of 2"] 6]
-} -result {64.0 64.0 {extracted core}}
+} -result {64.0 64.0 {every block extracted}}
 
 test results-missing-row {a row without a figure in the run fails} -body {
     set rows [results::read_rows [list $limits]]
