@@ -348,6 +348,40 @@ The bandwidth column moves with the chain as well as with the layout. The 9e7262
 - The bandwidth misses the plan's 950 MHz at slow_cold and slow_hot. The compact core alone gave 959.7 MHz at slow_cold on the chain of the time (7ddc219), and the three changes that followed, each held by a row, took it back: the post-amplifiers' gain for the model eye, the tail's own bias, and the supply replica behind vref. A 56 um degeneration capacitor in the post-amplifiers, with its zero near 0.35 GHz, then gave 901.7 and 922.0 MHz, but left only 0.05 dB of supply rejection at slow_cold, because its lift also raises the ripple near 770 MHz (38c61e3). 51 um gave 897.1 MHz with 0.22 dB (a hand run on top of 8aab066). Both were reverted to keep the supply row's margin, and the bandwidth stays at 886.5 MHz, listed in signoff/pending.
 - The pair's tail went to 240 um by 0.5 um at the same density as the 480 um by 1 um tail that first fixed its margin, so it fits the core with a quarter of the gate area. Its margin is 132 mV at slow_cold against 129 mV (``signoff sim signoff/florga.toml rgc_dc --corner slow_cold --schematic`` on the schematics of 9e7262a and de2e1eb).
 
+Leaf layouts
+------------
+
+Every leaf is drawn by its own script in layout/, with the procedures of layout/draw.tcl, and is simulated as its extracted netlist in both configurations. The figures below come from ``signoff sim signoff/florga.toml BENCH --corner CORNER`` or ``signoff sim signoff/blocks.toml BENCH --corner CORNER`` on the commit named, and the wiring from ``signoff extract`` and scripts/net_wiring.tcl.
+
+Post-amplifier
+~~~~~~~~~~~~~~
+
+- The first drawing (c77f313) put the 47 um degeneration cap over the whole block, loads and output channel included. outp and outn carried 11.8 and 13.7 fF, sp and sn 41 and 88 fF, and the post-amplifier's own bandwidth fell from 9.1 to 5.5 GHz at slow_cold (postamp_ac, schematic against extracted). The front end fell from 886.5 to 849.3 MHz at slow_cold with this block extracted beside the core. Removing groups of extracted capacitors from a copy of the tia_ac deck showed that the coupling of sp and sn to the inputs and outputs cost 19 MHz, and the inputs' and outputs' wiring to ground the rest.
+- The cap is now three MIMs in an L over the tails and the source tracks, clear of the inputs, outputs and loads (39cd09e). The outputs carry 8.7 and 9.9 fF, the block's bandwidth is 5.9 GHz and the front end gains 10.5 MHz (859.8 MHz). The box grew from 2,783 to 3,923 um2.
+- Magic's cap_cmim PCell stops at 30 um a side unless it is given wmax and lmax, and at 75 um with them, so a long strip came out short (LVS found 1,985 of 2,209 um2). The cap is split, and draw.tcl has cmim_large. The gaps between the MIM top plates broke the TopMetal1 spacing and are filled with TopMetal1.
+- With every drawn block extracted the bandwidth came to 802.8 MHz at slow_cold (5682926). The post-amplifier loads went from 4.0 to 3.6 um (92fea28), which gives 835.8 against 802.8 MHz before the buffer's redraw and costs 1.5 dB of transimpedance (74.8 dBohm at fast_cold, 70.2 dBohm at the fast, hot, low-supply crossing). A shorter buffer load gained less for its gain (2.8 um, 813.8 MHz for 0.5 dB). The model eye with 10 mV then reads 71.96% at fast_cold, against 70%.
+
+Output buffer
+~~~~~~~~~~~~~
+
+- A first drawing with 8 um fingers (3612ba4) changed the schematic too, and on the schematic alone took the front end from 81.09 to 83.0 dBohm and from 886.5 to 860 MHz at slow_cold, because the tail's 8 um fingers copied nbias differently from the 2 um reference devices. It was taken out (32b9e72).
+- With the schematic's 2 um fingers (c9aad21) the pair is 66 um long, and its inputs carried 23.9 and 22.0 fF, its outputs 27.4 and 28.7 fF and its tail 100.6 fF. The front end fell from 859.8 to 808.8 MHz at slow_cold.
+- The pair now has 4 um fingers (8bd0359), which on the schematics moves the front end only from 997.6 to 994.1 MHz at slow_cold (``--schematic``). The tail keeps its 2 um fingers. Half contact coverage over the pair's fingers and a ring contacted on one side cut the drain capacitance further. The inputs carry 10.1 and 8.3 fF, the outputs 16.8 and 17.4 fF and the tail 73.0 fF, the box is 1,957 um2, and the front end gains 20.2 MHz (822.98 MHz with the loads of 4.0 um). In a copy of the tia_ac deck each fF from an input to the other output cost 1.8 MHz, from inp to inn 2.1 MHz, from an input to ground 0.53 MHz and on an output 0.09 MHz, while the tail cost nothing measurable.
+
+Reference low-pass
+~~~~~~~~~~~~~~~~~~
+
+- C2 (88.3 um square) is larger than the kit's largest MIM (5,625 um2), so it is drawn as two 75 by 51.98 um caps, and C1 as 32 by 66.99 um at the area of its 46.3 um square.
+- Drawn, the ladder no longer matched vrgc: supply_rejection gave +2.69 dB at slow_cold against -0.40 dB (1f9fac4 with the drawn reference, run sr_sc0). C1's bottom plate, on the replica node, adds about 29 fF there (23.6 fF to the substrate and 5.2 fF to vss) against about 106 fF of C4. A sweep of C4 at slow_cold gave +1.21, +0.08, -0.77, -0.40 and +0.03 dB at 7.6, 7.0, 6.4, 6.0 and 5.6 um. At 6.4 um (dafa59b) the row gives -0.77, -0.82, -1.96 and -3.38 dB at slow_cold, fast_cold, tt and slow_hot.
+- The input was first taken to a channel track 73 um inside the block. The resistor now lies at the block's right edge with the input labelled on its head (8766990), where vrgc of the core arrives, and in carries 1.5 fF.
+
+Bias cell
+~~~~~~~~~
+
+- Pickups of neighbouring devices clashed at 2.5 um spacing, because the PCell's box starts 0.46 um left of the placement point. 3.0 um, as in the core, clears them.
+- A 0.8 um vss track at 0.9 um pitch left 0.20 um to the next track's via pad (Metal3 spacing). The track is 0.6 um wide.
+- bias_loop broke the loop in a copy of the schematic, so it could not hold the drawn cell. It is now a command bench (benches/bias_loop.tcl) that breaks whatever bias netlist signoff supplies at the gate of the one NMOS with its gate on otao and its drain on pbias, and fails if there is not exactly one. On the same schematic it gives 86.09 deg at slow_hot, as the old deck did, and 83.5 deg on the drawn cell.
+
 Transimpedance chain
 --------------------
 

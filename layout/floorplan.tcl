@@ -5,46 +5,29 @@ foreach stale [glob -nocomplain *.mag] { file delete $stale }
 drc off
 snap internal
 
-# BLOCKS
-# Each drawn block is read from its own GDS and left as it was drawn.
-gds readonly true
-foreach cell {core reflp bias caldac postamp outbuf comp} {
-    gds read ../$cell.gds
-}
-load florga -silent
-
 # PLACEMENT
-# Lower left corner of each block's box, in microns, in the order of the
-# signal: the core with the reference and bias beside it, then pa1, pa2,
-# the buffer and the comparator.
+# Lower left corner of each block's box in microns, and its orientation (0 as
+# drawn, 1 mirrored left to right, 2 turned a quarter clockwise), so that the
+# ports that meet face each other. The
+# core sits beside the reference, whose input meets vrgc, and the chain runs
+# back under them.
 set placement {
-    xcore   core    0 0
-    xreflp  reflp   0 0
-    xbias   bias    0 0
-    xdac    caldac  0 0
-    xpa1    postamp 0 0
-    xpa2    postamp 0 0
-    xbuf    outbuf  0 0
-    xcomp   comp    0 0
+    xreflp  reflp   0.0    78.2  0
+    xcore   core    125.8  78.2  0
+    xpa1    postamp 126.5  38.8  0
+    xpa2    postamp 19.5   38.8  1
+    xbias   bias    0.0    0.0   0
+    xcomp   comp    67.4   0.0   0
+    xbuf    outbuf  110.0  0.0   0
+    xdac    caldac  165.2  0.0   0
 }
 
-foreach {instance cell x y} $placement {
-    box values 0 0 0 0
-    getcell $cell
-    identify $instance
-    move to ${x}um ${y}um
-    select clear
-}
-
-# WIRING
-# Each net between blocks is estimated as the half perimeter of the box
-# around its ports, at 0.1 fF per micron for a 0.5 um Metal3 or Metal4
-# wire with a neighbour on each side.
+# NETS BETWEEN BLOCKS
 set nets {
     vrgc   {xcore/vrgc xreflp/in}
     vref   {xreflp/out xcore/vref}
-    s2dp   {xcore/s2dp xpa1/inp xdac/outp}
-    s2dn   {xcore/s2dn xpa1/inn xdac/outn}
+    s2dp   {xcore/outp xpa1/inp xdac/outp}
+    s2dn   {xcore/outn xpa1/inn xdac/outn}
     pa1p   {xpa1/outp xpa2/inp}
     pa1n   {xpa1/outn xpa2/inn}
     pa2p   {xpa2/outp xbuf/inp}
@@ -53,37 +36,104 @@ set nets {
     outn   {xbuf/outn xcomp/inp}
     nbias  {xbias/nbias xcore/nbias xpa1/nbias xpa2/nbias xbuf/nbias}
     pbias  {xbias/pbias xdac/pbias}
-    pshift {xbias/pshift xcore/pshift}
+    pshift {xbias/pshift xcore/pbias}
 }
 
-proc port_at {pin} {
-    goto $pin
-    lassign [box values] x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+# BLOCKS
+# Each drawn block is read from its own GDS, and the extent of each port's
+# net inside it is taken from its own layout, since a wire between blocks can
+# meet the net anywhere along its track.
+gds readonly true
+foreach {instance cell x y orient} $placement {
+    set cell_of($instance) $cell
+}
+foreach cell [lsort -unique [lmap {instance cell x y orient} $placement {set cell}]] {
+    gds read ../$cell.gds
 }
 
-puts "FLOORPLAN"
-foreach {instance cell x y} $placement {
-    select cell $instance
-    lassign [box values] x1 y1 x2 y2
+foreach {net pins} $nets {
+    foreach pin $pins {
+        lassign [split $pin /] instance port
+        set cell $cell_of($instance)
+        if {[info exists extent($cell/$port)]} continue
+        load $cell
+        select clear
+        if {[catch {goto $port}]} {
+            puts stderr "floorplan: $cell has no port $port"
+            quit -noprompt
+        }
+        select net
+        set extent($cell/$port) [select bbox]
+        select clear
+    }
+}
+foreach {instance cell x y orient} $placement {
+    load $cell
+    select top cell
+    set box($cell) [box values]
+}
+
+load florga -silent
+foreach {instance cell x y orient} $placement {
+    box values 0 0 0 0
+    getcell $cell
+    identify $instance
+    if {$orient == 1} { sideways }
+    if {$orient == 2} { clockwise 90 }
+    move to ${x}um ${y}um
     select clear
-    puts [format "block %-7s %-8s %8.2f %8.2f %8.2f %8.2f" $instance $cell $x1 $y1 $x2 $y2]
+}
+
+# A port's extent in the front end, from its extent in the block
+proc placed {instance port} {
+    global placement extent box
+    foreach {name cell x y orient} $placement {
+        if {$name eq $instance} break
+    }
+    lassign $box($cell) bx1 by1 bx2 by2
+    lassign $extent($cell/$port) px1 py1 px2 py2
+    switch -- $orient {
+        0 { return [list [expr {$x + $px1 - $bx1}] [expr {$y + $py1 - $by1}] \
+                [expr {$x + $px2 - $bx1}] [expr {$y + $py2 - $by1}]] }
+        1 { return [list [expr {$x + $bx2 - $px2}] [expr {$y + $py1 - $by1}] \
+                [expr {$x + $bx2 - $px1}] [expr {$y + $py2 - $by1}]] }
+        2 { return [list [expr {$x + $py1 - $by1}] [expr {$y + $bx2 - $px2}] \
+                [expr {$x + $py2 - $by1}] [expr {$y + $bx2 - $px1}]] }
+    }
+}
+
+# WIRING
+# Each net's length is the half perimeter of the smallest box that touches
+# every port's extent, at 0.1 fF per micron for a 0.5 um Metal3 or Metal4
+# wire with a neighbour on each side.
+puts "FLOORPLAN"
+foreach {instance cell x y orient} $placement {
+    lassign $box($cell) bx1 by1 bx2 by2
+    set width [expr {$bx2 - $bx1}]
+    set height [expr {$by2 - $by1}]
+    if {$orient == 2} { lassign [list $height $width] width height }
+    puts [format "block %-7s %-8s x %7.2f to %7.2f  y %7.2f to %7.2f  %s" $instance $cell \
+        $x [expr {$x + $width}] $y [expr {$y + $height}] [lindex {"" mirrored turned} $orient]]
 }
 foreach {net pins} $nets {
-    set xs {}
-    set ys {}
+    set lefts {}
+    set rights {}
+    set bottoms {}
+    set tops {}
     foreach pin $pins {
-        lassign [port_at $pin] px py
-        lappend xs $px
-        lappend ys $py
+        lassign [placed {*}[split $pin /]] x1 y1 x2 y2
+        lappend lefts $x1
+        lappend bottoms $y1
+        lappend rights $x2
+        lappend tops $y2
     }
-    set length [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs] \
-        + [tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
-    puts [format "net %-7s %8.1f um %6.1f fF" $net $length [expr {0.1 * $length}]]
+    set length [expr {max(0, [tcl::mathfunc::max {*}$lefts] - [tcl::mathfunc::min {*}$rights]) \
+        + max(0, [tcl::mathfunc::max {*}$bottoms] - [tcl::mathfunc::min {*}$tops])}]
+    puts [format "net %-7s %6.1f um %5.1f fF" $net $length [expr {0.1 * $length}]]
 }
 select top cell
 lassign [box values] x1 y1 x2 y2
-puts [format "box %.2f by %.2f um, %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
+puts [format "box %.1f by %.1f um, %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
     [expr {($x2 - $x1) * ($y2 - $y1)}]]
 
 gds write ../floorplan.gds
