@@ -18,6 +18,7 @@ T {wiring} 60 140 0 0 0.15 0.15 {}
 T {wiring} 60 250 0 0 0.15 0.15 {}
 T {about 40 fF, cancels the Cgd kick of M1} 60 360 0 0 0.15 0.15 {}
 T {matched to C7} 60 470 0 0 0.15 0.15 {}
+T {bottom plate on the gate, so that q carries no plate to substrate} 60 380 0 0 0.15 0.15 {}
 T {LATCH} 360 -480 0 0 0.3 0.3 {}
 T {8 um2, divided by a gain above 4} 460 -410 0 0 0.15 0.15 {}
 T {matched to M3} 460 -300 0 0 0.15 0.15 {}
@@ -30,6 +31,8 @@ T {precharge while clk low} 860 -410 0 0 0.15 0.15 {}
 T {SET AND RESET DRIVERS} 1160 -480 0 0 0.3 0.3 {}
 T {low threshold, ignores the common dip} 1260 -410 0 0 0.15 0.15 {}
 T {matched to M11} 1260 -190 0 0 0.15 0.15 {}
+T {0.5 um, the narrowest single finger the kit PCell draws clean} 1260 -300 0 0 0.15 0.15 {}
+T {as M12} 1260 -80 0 0 0.15 0.15 {}
 T {SR LATCH} 1560 -480 0 0 0.3 0.3 {}
 T {NOR, out side} 1660 -410 0 0 0.15 0.15 {}
 T {weak, out powers up low} 1660 -80 0 0 0.15 0.15 {}
@@ -74,11 +77,11 @@ C {sg13g2_pr/cap_cpara.sym} 0 260 0 0 {name=C2 model=cparasitic C=10f spiceprefi
 C {lab_pin.sym} 0 230 0 1 {name=l23 lab=q}
 C {lab_pin.sym} 0 290 0 1 {name=l24 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 370 0 0 {name=C7 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 340 0 1 {name=l25 lab=gatep}
-C {lab_pin.sym} 0 400 0 1 {name=l26 lab=q}
+C {lab_pin.sym} 0 340 0 1 {name=l25 lab=q}
+C {lab_pin.sym} 0 400 0 1 {name=l26 lab=gatep}
 C {sg13g2_pr/cap_cmim.sym} 0 480 0 0 {name=C8 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 450 0 1 {name=l27 lab=gaten}
-C {lab_pin.sym} 0 510 0 1 {name=l28 lab=p}
+C {lab_pin.sym} 0 450 0 1 {name=l27 lab=p}
+C {lab_pin.sym} 0 510 0 1 {name=l28 lab=gaten}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=M3 w=16u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 1 {name=l29 lab=x}
 C {lab_pin.sym} 380 -400 0 0 {name=l30 lab=y}
@@ -130,7 +133,7 @@ C {lab_pin.sym} 1220 -430 0 1 {name=l65 lab=s}
 C {lab_pin.sym} 1180 -400 0 0 {name=l66 lab=x}
 C {lab_pin.sym} 1220 -370 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1220 -400 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -290 0 0 {name=M12 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -290 0 0 {name=M12 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -260 0 1 {name=l69 lab=s}
 C {lab_pin.sym} 1180 -290 0 0 {name=l70 lab=x}
 C {lab_pin.sym} 1220 -320 0 1 {name=l71 lab=vdd}
@@ -140,7 +143,7 @@ C {lab_pin.sym} 1220 -210 0 1 {name=l73 lab=r}
 C {lab_pin.sym} 1180 -180 0 0 {name=l74 lab=y}
 C {lab_pin.sym} 1220 -150 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1220 -180 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -70 0 0 {name=M14 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -70 0 0 {name=M14 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -40 0 1 {name=l77 lab=r}
 C {lab_pin.sym} 1180 -70 0 0 {name=l78 lab=y}
 C {lab_pin.sym} 1220 -100 0 1 {name=l79 lab=vdd}
