@@ -30,24 +30,36 @@ xbuf1 code1 sel1 vdd 0 sg13g2_buf_2
 xbuf0 code0 sel0 vdd 0 sg13g2_buf_2
 xbufh half selh vdd 0 sg13g2_buf_2
 
-* PAIR AND ITS NEXT STAGE
+* PAIR AND THE CHAIN AFTER IT
 * Both inputs sit at the rgc output level, so the pair adds no difference.
 Vin src 0 0.84
 Rinp src inp 500
 Rinr src inr 500
 xs2d inp inr outp outn nbias vdd 0 s2d
 xpa1 outp outn pa1p pa1n nbias vdd 0 postamp
+xpa2 pa1p pa1n pa2p pa2n nbias vdd 0 postamp
+xob pa2p pa2n bufp bufn nbias vdd 0 outbuf
+
+* BUFFER LOAD
+* The comparator's inputs are crossed as in the front end, and its clock is
+* held low through the kit buffer, so it stays in reset.
+Cload bufp bufn 200f
+Vclk clksrc 0 dc 0
+Rclk clksrc clkin 50
+xclk clk clkin vdd 0 sg13g2_buf_4
+xcomp bufn bufp clk cmpraw vdd 0 comp
 
 xdut code5 code4 code3 code2 code1 code0 half outp outn pbias vdddac 0 caldac
 
 .control
 set num_threads=1
-save outp outn vidac#branch
+save outp outn bufp bufn vidac#branch
 tran 0.1n 2.56u
 let vd_t = v(outp) - v(outn)
 let vc_t = (v(outp) + v(outn)) / 2
 let id_t = i(vidac)
-linearize vd_t vc_t id_t
+let vb_t = v(bufp) - v(bufn)
+linearize vd_t vc_t id_t vb_t
 
 * READ EACH CODE
 * Each code is read 2 ns before the next edge, on the 0.1 ns grid of the
@@ -56,6 +68,7 @@ let vdiff = vector(64)
 let vhalf = vector(64)
 let vcm = vector(64)
 let idac = vector(64)
+let vbuf = vector(64)
 let k = 0
 while k < 128
   let index = (k + 1) * 200 - 20
@@ -63,6 +76,7 @@ while k < 128
     let vdiff[k] = vd_t[index]
     let vcm[k] = vc_t[index]
     let idac[k] = id_t[index]
+    let vbuf[k] = vb_t[index]
   else
     let vhalf[k - 64] = vd_t[index]
   end
@@ -86,8 +100,19 @@ while k < 63
   let k = k + 1
 end
 let dnl_worst_lsb = vecmax(abs(dsteps / (step_mv / 1000) - 1))
+
+* LARGEST STEP AT THE BUFFER
+* Half stays low. The steps are read at the buffer's differential output, so
+* the chain's gain and any code at which it limits are included.
+let bsteps = vector(63)
+let k = 0
+while k < 63
+  let bsteps[k] = vbuf[k + 1] - vbuf[k]
+  let k = k + 1
+end
+let max_step_mv = 1000 * vecmax(abs(bsteps))
 let i_dac_ua = 1e6 * mean(idac)
 let vout_cm_v = vcm[32]
-print step_mv range_mv vdiff_31_mv vdiff_32_mv vdiff_31_half_mv half_step_mv half_step_lsb half_spread_lsb cm_shift_mv dnl_worst_lsb i_dac_ua vout_cm_v
+print step_mv range_mv vdiff_31_mv vdiff_32_mv vdiff_31_half_mv half_step_mv half_step_lsb half_spread_lsb cm_shift_mv dnl_worst_lsb i_dac_ua vout_cm_v max_step_mv
 .endc
 .end
