@@ -305,5 +305,4 @@ foreach {pin cap} {m2b.g c8 m1b.g c7} {
 }
 
 check_tracks
-foreach clash $clashes { puts "CLASH $clash" }
 finish
