@@ -25,14 +25,6 @@ proc row {devices y {offset 0.0}} {
     }
 }
 
-# A one-finger PCell also draws a gate contact below the channel, whose
-# Metal1 is under the minimum area, so it is made a little taller.
-proc widen_gate_contact {name y} {
-    global pickup
-    set x0 [lindex $pickup($name.d) 0]
-    rect metal1 $x0 [expr {$y + 0.28}] [expr {$x0 + 0.51}] [expr {$y + 0.47}]
-}
-
 # A second pickup on a terminal's own strap or bar, dx along it, for a
 # vertical that would come too close to another net's at the first place.
 proc shift_pickup {pin dx} {

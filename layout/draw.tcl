@@ -357,3 +357,11 @@ proc cmim_large {name x y w l} {
     magic::gencell sg13g2::cap_cmim $name w $w l $l wmax 75.0 lmax 75.0
     return [bbox $name]
 }
+
+# A one-finger PCell of 0.13 um also draws a gate contact below the channel,
+# whose Metal1 is under the minimum area, so it is made a little taller.
+proc widen_gate_contact {name y} {
+    global pickup
+    set x0 [lindex $pickup($name.d) 0]
+    rect metal1 $x0 [expr {$y + 0.28}] [expr {$x0 + 0.51}] [expr {$y + 0.47}]
+}
