@@ -17,9 +17,9 @@ set placement {
     xpa1    postamp 126.5  38.8  0
     xpa2    postamp 19.5   38.8  1
     xbias   bias    0.0    0.0   0
-    xcomp   comp    67.4   0.0   0
-    xbuf    outbuf  110.0  0.0   0
-    xdac    caldac  165.2  0.0   0
+    xcomp   comp    67.4   0.0   2
+    xbuf    outbuf  116.2  0.0   0
+    xdac    caldac  233.5  0.0   0
 }
 
 # NETS BETWEEN BLOCKS

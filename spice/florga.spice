@@ -30,11 +30,22 @@ xcode1 dcode1 code1 vdd vss sg13g2_buf_2
 xcode0 dcode0 code0 vdd vss sg13g2_buf_2
 xhalf dhalf half vdd vss sg13g2_buf_2
 
-* ESTIMATED WIRING
-xwdacp s2dp vss cparasitic c=15f
-xwdacn s2dn vss cparasitic c=15f
-xwref vref vss cparasitic c=10f
+* WIRING BETWEEN BLOCKS
+* Lengths from the floorplan (layout/floorplan.tcl) at 0.1 fF per micron. The
+* clock comes from the kit buffer, which the floorplan does not place, so its
+* load stays an estimate.
+xwvrgc vrgc vss cparasitic c=0.8f
+xwref vref vss cparasitic c=1.6f
+xwdacp s2dp vss cparasitic c=9.2f
+xwdacn s2dn vss cparasitic c=10.4f
+xwpa1p pa1p vss cparasitic c=3.6f
+xwpa1n pa1n vss cparasitic c=3.6f
+xwpa2p pa2p vss cparasitic c=6.0f
+xwpa2n pa2n vss cparasitic c=6.4f
+xwoutp outp vss cparasitic c=6.8f
+xwoutn outn vss cparasitic c=7.8f
+xwnbias nbias vss cparasitic c=17.8f
+xwpbias pbias vss cparasitic c=30.3f
+xwpshift pshift vss cparasitic c=27.0f
 xwclk clk vss cparasitic c=20f
-xwoutp outp vss cparasitic c=10f
-xwoutn outn vss cparasitic c=10f
 .ends florga
