@@ -4,17 +4,6 @@ begin bias
 set gap 3.0
 set margin [expr {0.85 + 0.65 + 0.46}] ;# track to a bar pickup, and on to the device origin
 
-proc next {bbox} {
-    global gap
-    return [expr {[lindex $bbox 2] + $gap}]
-}
-
-proc bridge {name x low high} {
-    global pickup
-    set pickup($name.low) [list $x $high]
-    set pickup($name.high) [list $x $low]
-}
-
 # LOWER ROW
 # the ibias mirror interdigitated (M0 split in two around M1 and M11), the
 # cascode branch on its left, then the OTA load and M8, with one open column

@@ -3,17 +3,6 @@ begin caldac
 
 set gap 3.0
 
-proc next {bbox} {
-    global gap
-    return [expr {[lindex $bbox 2] + $gap}]
-}
-
-proc bridge {name x low high} {
-    global pickup
-    set pickup($name.low) [list $x $high]
-    set pickup($name.high) [list $x $low]
-}
-
 # Each entry is name and fingers; every device of a row has one type, size
 # and orientation.
 proc row {devices type y w l flip {x 1.5}} {

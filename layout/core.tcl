@@ -4,17 +4,6 @@ begin core
 
 set gap 3.0
 
-proc next {bbox} {
-    global gap
-    return [expr {[lindex $bbox 2] + $gap}]
-}
-
-proc bridge {name x low high} {
-    global pickup
-    set pickup($name.low) [list $x $high]
-    set pickup($name.high) [list $x $low]
-}
-
 # LOWER ROW
 # the pair as ABBA units with a shorted dummy at each end, its loads between
 # dummies, and the tail

@@ -365,3 +365,17 @@ proc widen_gate_contact {name y} {
     set x0 [lindex $pickup($name.d) 0]
     rect metal1 $x0 [expr {$y + 0.28}] [expr {$x0 + 0.51}] [expr {$y + 0.47}]
 }
+
+# PLACEMENT
+# next is the x of the device after a bounding box, a gap further on. A
+# bridge joins the tracks of one net in two channels by a Metal4 vertical at x.
+proc next {bbox} {
+    global gap
+    return [expr {[lindex $bbox 2] + $gap}]
+}
+
+proc bridge {name x low high} {
+    global pickup
+    set pickup($name.low) [list $x $high]
+    set pickup($name.high) [list $x $low]
+}

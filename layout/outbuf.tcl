@@ -3,17 +3,6 @@ begin outbuf
 
 set gap 2.8
 
-proc next {bbox} {
-    global gap
-    return [expr {[lindex $bbox 2] + $gap}]
-}
-
-proc bridge {name x low high} {
-    global pickup
-    set pickup($name.low) [list $x $high]
-    set pickup($name.high) [list $x $low]
-}
-
 # OUTPUT TRACKS
 # The loads sit in a column right of the pair, the lower one with its heads
 # on the vdd track.

@@ -3,17 +3,6 @@ begin postamp
 
 set gap 3.0
 
-proc next {bbox} {
-    global gap
-    return [expr {[lindex $bbox 2] + $gap}]
-}
-
-proc bridge {name x low high} {
-    global pickup
-    set pickup($name.low) [list $x $high]
-    set pickup($name.high) [list $x $low]
-}
-
 # TAIL ROW
 # split tails as ABBA units, the degeneration resistor between the inner two
 set x 0
