@@ -71,12 +71,13 @@ Cib ibsrc 0 0.5p
 * DUT
 xdut ibias nbias pbias pshift vdd 0 gbreak bias_break
 
-* PBIAS LOADS
-xrgc in vrgc nbias pshift vdd 0 rgc
+* LOADS
+* the core on nbias and pshift, with its reference, and the DAC at mid code
+* on pbias into the pair's outputs, as in the front end
+xcore in vrgc vref dacp dacn nbias pshift vdd 0 core
 Cpd in 0 0.4p
+xreflp vrgc vref vdd 0 reflp
 xdac vdd 0 0 0 0 0 0 dacp dacn pbias vdd 0 caldac
-Rdacp vdd dacp 700
-Rdacn vdd dacn 700
 
 * INJECTION
 Vinj xdut.otao gbreak dc 0 ac 1

@@ -1,4 +1,5 @@
 * caldac step, range, mid codes, half step and common mode
+.include ../spice/core.spice
 .param vdd=1.2
 
 * SUPPLY AND BIAS
@@ -30,12 +31,11 @@ xbuf1 code1 sel1 vdd 0 sg13g2_buf_2
 xbuf0 code0 sel0 vdd 0 sg13g2_buf_2
 xbufh half selh vdd 0 sg13g2_buf_2
 
-* PAIR AND THE CHAIN AFTER IT
-* Both inputs sit at the rgc output level, so the pair adds no difference.
-Vin src 0 0.84
-Rinp src inp 500
-Rinr src inr 500
-xs2d inp inr outp outn nbias vdd 0 s2d
+* INPUT STAGE, PAIR AND THE CHAIN AFTER THEM
+* The core in the dark, with its reference from the low-pass.
+Cpd in 0 0.4p
+xcore in vrgc vref outp outn nbias pshift vdd 0 core
+xreflp vrgc vref vdd 0 reflp
 xpa1 outp outn pa1p pa1n nbias vdd 0 postamp
 xpa2 pa1p pa1n pa2p pa2n nbias vdd 0 postamp
 xob pa2p pa2n bufp bufn nbias vdd 0 outbuf

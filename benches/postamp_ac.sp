@@ -1,4 +1,5 @@
 * postamp_ac: post-amplifier gain, bandwidth and peaking, driven by the pair and loaded by the next post-amplifier
+.include ../spice/core.spice
 .param vdd=1.2
 
 * SUPPLY AND BIAS
@@ -9,14 +10,13 @@ Rib ibsrc ibias 1meg
 Cib ibsrc 0 0.5p
 xbias ibias nbias pbias pshift vdd 0 bias
 
-* PAIR FROM THE RGC OUTPUT LEVEL
-* 950 ohm is about RD, and 0.91 V the input stage's output level at tt. The
-* reference side sits at the same level through the same resistance.
-Vsrc src 0 dc 0.91 ac 1
-Vref srcref 0 dc 0.91
-Rsrc src vrgc 950
-Rref srcref vref 950
-xs2d vrgc vref s2dp s2dn nbias vdd 0 s2d
+* INPUT STAGE AND PAIR
+* The core in the dark, its reference from the low-pass, driven by a current
+* at the photodiode node.
+Iin 0 in dc 0 ac 1e-6
+Cpd in 0 0.4p
+xcore in vrgc vref s2dp s2dn nbias pshift vdd 0 core
+xreflp vrgc vref vdd 0 reflp
 xdac vdd 0 0 0 0 0 0 s2dp s2dn pbias vdd 0 caldac
 
 * BLOCK UNDER TEST AND ITS LOADS

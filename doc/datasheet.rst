@@ -17,7 +17,7 @@ Block diagram
          └──────────────┘   └──► reflp ───┘ vref   ▲ caldac (6 bits + half step)  ▼
                                                    └── code[5:0] ◄── cal_ctrl ◄── comp
 
-The input stage and the pair form the core, which is drawn (layout/core.tcl) and simulated as its extracted netlist. The other blocks are xschem schematics (cells/), spice/florga.spice holds the front end, and rtl/cal_ctrl.sv the controller.
+Every block is an xschem schematic (cells/) and is drawn by its own Magic script (layout/). The input stage and the pair form the core (layout/core.tcl). spice/florga.spice holds the front end, with the wire loads between blocks taken from the floorplan (layout/floorplan.tcl), and rtl/cal_ctrl.sv the controller.
 
 Pins
 ----
@@ -103,8 +103,9 @@ Results
 
 The tables below are written by ``make datasheet_tables`` (scripts/results_table.tcl) from the values of the sign-off run named in their first line, ``bash .ci/run`` on a clean clone of 505e319. That run took 45.0 CPU-minutes and 7 min 10 s on a machine with 8 cores (doc/corners.rst, Run time). A sampled row gives the worst of its samples at each corner, and "not held" marks a corner at which the row is not judged. The source column says what was simulated:
 
-- extracted core: the input stage and the pair as extracted from layout/core.tcl by Magic (capacitance only), every other block as its schematic with estimated wire loads,
-- schematic: the bench holds no core, or holds a copy of the rgc schematic that breaks its loop,
+- every block extracted: every drawn block as extracted by Magic (capacitance only), except the DAC, which is simulated as its schematic with estimated wire loads,
+- extracted core, bias and reference, or another list: the blocks that the bench holds, extracted, and the rest as schematics,
+- rgc schematic copy: a copy of the rgc schematic that breaks its loop, with the bias and reference extracted,
 - Verilog-A model: the model fitted at that corner, compared with the transistor chain in the same run,
 - RTL (Icarus) and routed controller: the controller's own bench and its OpenROAD flow.
 
@@ -113,6 +114,10 @@ The tables below are written by ``make datasheet_tables`` (scripts/results_table
 The drawn core is also signed off alone, loaded by the reference low-pass, the first post-amplifier and the DAC:
 
 .. include:: results_core.rst
+
+Each other drawn block is signed off alone, nominal, with its neighbours real (signoff/blocks.toml):
+
+.. include:: results_blocks.rst
 
 Every row is met. The input resistance and the model eye are stretch rows. The model eye counts the whole 10 mV of trimmed offset that the specification allows, at the polarity that closes it more. Besides the leaf blocks that are not drawn yet, signoff/pending holds three budgets of the plan that no row holds, each missed after three recorded attempts: the redrawn core's bandwidth at the slow corners (886.5 and 909.6 MHz against 950 MHz), the wiring on the core's in, g1 and vrgc nets (47.0, 44.3 and 23.8 fF against 20 fF each, doc/design_notes.rst), and the input pole pair (2.52 GHz with Q 0.59 at slow_hot against 3 GHz). The crossing of ss devices with bcs passives at 85 C is listed too, because no row can hold a corner's passives; it gives 70.5 dBohm (``signoff sim crossings/florga_crossings.toml tia_ac --corner slow_bcs_hot`` at 27ec713).
 
@@ -191,7 +196,8 @@ What was not run
 - The eye comes from the Verilog-A model, not from the transistors. The whole-circuit bench on transistors counts bit errors and margins of a 127-bit burst instead. The model's noise is a white input current, and its transient carries none, so the bathtub in doc/records.rst adds Gaussian noise by calculation.
 - The model eye in CI takes the specification's whole 10 mV of trimmed offset, not an offset found by a search. doc/records.rst gives the record with the nominal chain's trimmed offset beside it.
 - Mismatch rows used fixed seeds: 20 samples a corner for the comparator offset and 6 samples a corner for the trimmed offset and the DAC margin, all at the four corners. Every other row is nominal.
-- The comparator, DAC, post-amplifiers, buffer, reference low-pass and bias cell are simulated as schematics with estimated wire loads. Only the core is drawn and extracted, with capacitance only.
+- The wiring between blocks is not drawn. Its loads are estimated from the floorplan's lengths at 0.1 fF per micron, and the clock's load from the kit buffer is an estimate.
+- The drawn DAC is judged alone in the blocks' configuration, but the front end simulates its schematic with estimated wire loads, because its extracted netlist took the bandwidth to 754.3 MHz at slow_cold for a reason not yet found.
 - The booster-loop phase margin is measured on a copy of the rgc schematic, because the loop can't be broken inside the extracted core. The extracted core's stability is shown by its peaking.
 - The controller's layout has no LVS, because the flow's LVS target fails as installed, and its DRC count leaves out the kit's global density rules, which bind the chip after fill. Its routed netlist is not simulated in any bench.
 - The crossings beyond the four corners (doc/crossings.rst) and the long records (doc/records.rst) are run by make targets outside CI. Neither was run again for this design (the rebuilt tail, the supply replica, the post-amplifiers' higher gain and the redrawn core), so both give the earlier design's figures.

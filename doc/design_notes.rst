@@ -382,6 +382,29 @@ Bias cell
 - A 0.8 um vss track at 0.9 um pitch left 0.20 um to the next track's via pad (Metal3 spacing). The track is 0.6 um wide.
 - bias_loop broke the loop in a copy of the schematic, so it could not hold the drawn cell. It is now a command bench (benches/bias_loop.tcl) that breaks whatever bias netlist signoff supplies at the gate of the one NMOS with its gate on otao and its drain on pbias, and fails if there is not exactly one. On the same schematic it gives 86.09 deg at slow_hot, as the old deck did, and 83.5 deg on the drawn cell.
 
+Comparator
+~~~~~~~~~~
+
+- The input resistors first sat under the pair's source bar, which tied gatep to the tail, and LVS refused it. The resistor row moved 0.8 um down.
+- A moved pickup left its old Metal3 and Metal4 stack behind, touching other nets. Erasing a via in Magic also removes the metal below it, which cut the bar under the pickup. The script erases the old stack and paints the bar again.
+- Gate pickups inside a guard ring landed on the ring's Metal1 and tied a pair gate to vss. The two pair rows now sit 0.45 um either side of the axis, which keeps the quad common-centroid and separates the gate columns.
+- Every one-finger device of 0.13 um gets a bottom gate contact whose Metal1 is under the minimum area (M1.d, 20 errors). A small Metal1 patch fixes it (widen_gate_contact in layout/draw.tcl). Below 0.5 um width the same PCell also fails M1.b, so M12 and M14 went from 0.3 to 0.5 um.
+- C7 and C8 have their top plates on q and p, so that one TopMetal1 strap joins each to C5 or C6, and their bottom plates' substrate capacitance stays off p and q.
+- The box is 1,584 um2. p and q carry 29.2 and 29.3 fF and x and y 23.1 and 24.8 fF, device and plate parasitics included. comp_offset without mismatch gives -0.341 mV at tt and slow_cold (``signoff sim signoff/blocks.toml comp_offset`` on f7c0f2c).
+
+Calibration DAC
+~~~~~~~~~~~~~~~
+
+- The unit sources stand in two rows of 2 um by 1 um fingers, the upper row the lower one turned about the array's centre, so that the halves of every bit and of the pref diode are common-centroid. Shorted dummies close both rows, and a dummy row runs below and above. pref runs in the middle channel with the drains.
+- Each device keeps its own guard ring, which with the channels for 20 code, output and bias nets makes the block 115.6 by 96.1 um (11,110 um2). A unit array of shared rings, about 34 by 19 um, was measured in trial cells and not drawn.
+- With the drawn DAC extracted the front end gave 754.3 MHz at slow_cold against 859.1 MHz with the DAC's schematic (tia_ac, hand runs on c685b5f with and without its cell entry). Its outputs carry 13.6 and 12.9 fF, less than the schematic's 20 fF, and LVS matches, so the cause is elsewhere. The sb nodes carry 26 to 40 fF each and couple 8 to 10 fF to their neighbours. We did not find the cause in the time, so the front end's configuration still simulates the DAC's schematic.
+- dac_step now reads the front end's output through pa1, pa2, the buffer and the comparator, and prints max_step_mv (3.93 mV at tt and 4.67 mV at slow_cold on the DAC's schematic, 2a4d989).
+
+Floorplan
+~~~~~~~~~
+
+layout/floorplan.tcl places the drawn blocks in three rows: the reference and the core, whose vrgc meets the reference's input 7.6 um away, then pa2 (mirrored) and pa1 under them, then the bias cell, the comparator (turned), the buffer, and the DAC beside them. Each net between blocks is the half perimeter of the box that touches every port's net inside its block, at 0.1 fF per micron, and spice/florga.spice carries these loads. The box is 349.1 by 186.6 um (65,128 um2, ``make floorplan`` at 013523d), against the plan's 45,000 um2. Without the DAC the blocks' boxes would fit 231.5 by 186.6 um (43,189 um2).
+
 Transimpedance chain
 --------------------
 

@@ -41,11 +41,13 @@ doc/datasheet.rst is the datasheet, with every row at every corner, the pins and
 
 The booster loop is broken inside a copy of the rgc schematic and the comparator and bias cell are not drawn, so those rows have no extracted block. The model rows compare the Verilog-A model, fitted at each corner, with the transistor chain on the extracted core in the same run, and the model eye counts the whole 10 mV of trimmed offset that the specification allows, at the polarity that closes it more. The controller's rows come from its own bench and its OpenROAD flow, described in doc/calibration_controller.rst. Three planted faults (a level shifter left out, a degeneration capacitor left out, the comparator read one edge early) and one in the core's layout (a MIM tab without its via) are each caught.
 
-The core is drawn by layout/core.tcl in three rows, with the input stage side by side in the order of the signal and the MIM caps over the devices. It measures 10,937 um2 (its bounding box), is clean in the kit's DRC and matches its schematic in LVS. doc/core_layout.png shows it, and is written by `make layout_png` (layout/plot.py). The other blocks are not drawn yet, so the front end has no area.
+Every block is drawn by its own Magic script in layout/, with the shared procedures of layout/draw.tcl, and each is clean in the kit's DRC and matches its schematic in LVS. The core (layout/core.tcl) measures 10,937 um2. The other blocks are signed off alone in signoff/blocks.toml. layout/floorplan.tcl places them in the order of the signal, and the front end's area is the floorplan's box, 349.1 by 186.6 um or 65,128 um2 (`make floorplan`). That misses the plan's 45,000 um2, because the DAC is drawn with one guard ring per device (11,110 um2). doc/core_layout.png and doc/floorplan.png show the core and the floorplan, and are written by `make layout_png` (layout/plot.py).
 
 signoff/pending lists what no row holds. Besides the leaf blocks that are not drawn yet, there are three budgets of the plan, each missed after three recorded attempts: the redrawn core's bandwidth at the slow corners (886.5 and 909.6 MHz against 950), the wiring on in, g1 and vrgc (47.0, 44.3 and 23.8 fF against 20 fF each) and the input pole pair (2.52 GHz against 3 GHz at slow_hot). The crossing of ss devices with bcs passives at 85 C is listed too, because no row can hold it.
 
 ![core layout](doc/core_layout.png)
+
+![floorplan](doc/floorplan.png)
 
 ## Use
 
@@ -61,6 +63,6 @@ Outside CI:
 - `make crossings` runs each block's shortest bench at the crossings beyond the four corners.
 - `make records` runs the long records through the model (`record_eye`, `record_calibration`, `record_fault`).
 - `make plots RUN=DIR` and `make datasheet_tables RUN=DIR RUN_ID=NAME` rewrite the datasheet's plots and tables from a sign-off run's build/signoff folder.
-- `make layout` draws the core, `make layout_png` plots it, and `make wiring` prints the wiring on its nets from the extracted netlist.
+- `make layout` draws every block, `make floorplan` places them and prints the box and the lengths between blocks, `make layout_png` plots the core and the floorplan, and `make wiring` prints the wiring on the core's nets from its extracted netlist.
 
 .ci/run installs the Debian packages that the build and tests need (make, tcl, g++, gnuplot-nox for the plot tests, and python3, python3-yaml and time for the OpenROAD flow's makefile), and rsync for the lock copy, and then calls `make test`. xschem, ngspice, Verilator, Icarus Verilog, OpenVAF, Magic, KLayout, OpenROAD-flow-scripts with its Yosys and OpenROAD, `signoff` and the IHP SG13G2 PDK come with the design machine's image and are checked for, not installed.
