@@ -101,8 +101,9 @@ The sign-off corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs pass
 Results
 -------
 
-The tables below are written by ``make datasheet_tables`` (scripts/results_table.tcl) from the values of the sign-off run named in their first line, ``bash .ci/run`` on a clean clone of 505e319. That run took 45.0 CPU-minutes and 7 min 10 s on a machine with 8 cores (doc/corners.rst, Run time). A sampled row gives the worst of its samples at each corner, and "not held" marks a corner at which the row is not judged. The source column says what was simulated:
+The tables below are written by ``make datasheet_tables`` (scripts/results_table.tcl) from the values of the sign-off run named in their first line, ``bash .ci/run`` on a clean clone of 505e319. That run took 45.0 CPU-minutes and 7 min 10 s on a machine with 8 cores (doc/corners.rst, Run time). A sampled row gives the worst of its samples at each corner, and "not held" marks a corner at which the row is not judged. The tables are still those of that run, before the other blocks were drawn. The README gives the figures of the CI run of 874cd82, with every block but the DAC extracted, which ended SIGNOFF FAIL for florga on the comparator's offset sigma and a planted fault. The source column says what was simulated:
 
+- extracted core: the input stage and the pair as extracted from layout/core.tcl by Magic (capacitance only), every other block as its schematic with estimated wire loads (the tables below),
 - every block extracted: every drawn block as extracted by Magic (capacitance only), except the DAC, which is simulated as its schematic with estimated wire loads,
 - extracted core, bias and reference, or another list: the blocks that the bench holds, extracted, and the rest as schematics,
 - rgc schematic copy: a copy of the rgc schematic that breaks its loop, with the bias and reference extracted,
@@ -115,9 +116,7 @@ The drawn core is also signed off alone, loaded by the reference low-pass, the f
 
 .. include:: results_core.rst
 
-Each other drawn block is signed off alone, nominal, with its neighbours real (signoff/blocks.toml):
-
-.. include:: results_blocks.rst
+Each other drawn block is signed off alone in signoff/blocks.toml, nominal, driven and loaded by the drawn core and its neighbours. The README gives its worst figures from the CI run of 874cd82.
 
 Every row is met. The input resistance and the model eye are stretch rows. The model eye counts the whole 10 mV of trimmed offset that the specification allows, at the polarity that closes it more. Besides the leaf blocks that are not drawn yet, signoff/pending holds three budgets of the plan that no row holds, each missed after three recorded attempts: the redrawn core's bandwidth at the slow corners (886.5 and 909.6 MHz against 950 MHz), the wiring on the core's in, g1 and vrgc nets (47.0, 44.3 and 23.8 fF against 20 fF each, doc/design_notes.rst), and the input pole pair (2.52 GHz with Q 0.59 at slow_hot against 3 GHz). The crossing of ss devices with bcs passives at 85 C is listed too, because no row can hold a corner's passives; it gives 70.5 dBohm (``signoff sim crossings/florga_crossings.toml tia_ac --corner slow_bcs_hot`` at 27ec713).
 
@@ -160,7 +159,7 @@ The sensitivity below is worked by hand from the input noise row of the CI run o
 Area and power
 --------------
 
-The drawn core (input stage and pair) measures 10,937 um2, its bounding box in the same run, and is clean in the kit's DRC and matches its schematic in LVS. The controller, routed by the stock flow, holds 24 flip-flops in 3117 um2 of standard cells, 31% of a core area of 10,095 um2 inside a die of 19,163 um2 (the flow's own figures in the same run). The reference low-pass, post-amplifiers, buffer, DAC, comparator and bias cell are not drawn, so the front end has no total area yet.
+The drawn core (input stage and pair) measures 10,937 um2, its bounding box in the same run, and is clean in the kit's DRC and matches its schematic in LVS. The controller, routed by the stock flow, holds 24 flip-flops in 3117 um2 of standard cells, 31% of a core area of 10,095 um2 inside a die of 19,163 um2 (the flow's own figures in the same run). Every other block is drawn too, and the floorplan's box is 349.1 by 186.6 um (65,128 um2, ``make floorplan``), against the plan's 45,000 um2, because the DAC is drawn with one guard ring per device (11,110 um2).
 
 The mean supply power at tt is 7.35 mW, taken by the whole-circuit bench from done to the end of the run, which holds the data burst. About 2.6 mA of it is the output buffer, which drives the 200 fF load and the comparator. The same bench gives 6.40, 6.50 and 8.31 mW at slow_cold, slow_hot and fast_cold, where the power row is not held.
 
@@ -188,6 +187,10 @@ Each plot is written by ``make plots`` from the sign-off run of 505e319, with th
 .. figure:: core_layout.png
 
    The drawn core (layout/plot.py, ``make layout_png``).
+
+.. figure:: floorplan.png
+
+   The floorplan of the drawn blocks (``make layout_png`` from layout/floorplan.tcl), 349.1 by 186.6 um.
 
 What was not run
 ----------------

@@ -403,7 +403,7 @@ Calibration DAC
 Floorplan
 ~~~~~~~~~
 
-layout/floorplan.tcl places the drawn blocks in three rows: the reference and the core, whose vrgc meets the reference's input 7.6 um away, then pa2 (mirrored) and pa1 under them, then the bias cell, the comparator (turned), the buffer, and the DAC beside them. Each net between blocks is the half perimeter of the box that touches every port's net inside its block, at 0.1 fF per micron, and spice/florga.spice carries these loads. The box is 349.1 by 186.6 um (65,128 um2, ``make floorplan`` at 013523d), against the plan's 45,000 um2. Without the DAC the blocks' boxes would fit 231.5 by 186.6 um (43,189 um2).
+layout/floorplan.tcl places the drawn blocks in three rows: the reference and the core, whose vrgc meets the reference's input 7.6 um away, then pa2 (mirrored) and pa1 under them, then the bias cell, the comparator (turned), the buffer, and the DAC beside them. Each net between blocks is the half perimeter of the box that touches every port's net inside its block, at 0.1 fF per micron, and spice/florga.spice carries these loads. The box is 349.1 by 186.6 um (65,128 um2, ``make floorplan`` at 013523d, unchanged at 874cd82), against the plan's 45,000 um2. Without the DAC the blocks' boxes would fit 231.5 by 186.6 um (43,189 um2).
 
 Transimpedance chain
 --------------------

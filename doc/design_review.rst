@@ -154,7 +154,7 @@ After every row was met with the core drawn (clean clone of 59b251f), that run w
      - Only the core is drawn, and the other leaves carry estimated wire loads that the core's extraction showed 3 to 15 times low.
      - serious
      - Every leaf drawn and judged alone in signoff/blocks.toml, the front end simulated with every leaf extracted, inter-block wire loads from a floorplan.
-     - Every leaf is drawn by its own script in layout/ and judged alone in signoff/blocks.toml, and the floorplan (layout/floorplan.tcl) sets the wire loads between blocks. The front end simulates every leaf extracted except the DAC, whose extraction takes the bandwidth below 800 MHz for a reason not yet found, so it stays in signoff/pending with the front end's area and the 900 MHz budget. Run: ``bash .ci/run`` on a clean clone of 013523d.
+     - Every leaf is drawn by its own script in layout/ and judged alone in signoff/blocks.toml, and the floorplan (layout/floorplan.tcl) sets the wire loads between blocks. The front end simulates every leaf extracted except the DAC, whose extraction takes the bandwidth below 800 MHz for a reason not yet found, so it stays in signoff/pending with the front end's area and the 900 MHz budget. Run: ``bash .ci/run`` on a clean clone of 874cd82.
    * - R23
      - At 2.5 Gb/s the eye is closed, overload starts between 300 uA and 600 uA peak to peak, and the datasheet gave no sensitivity or supply rejection.
      - minor now
@@ -179,7 +179,7 @@ After every row was met with the core drawn (clean clone of 59b251f), that run w
      - The locked post-amplifier peaking row would fail if pa1 became the equaliser.
      - serious
      - The equaliser is its own cell.
-     - postamp_peaking holds on the drawn post-amplifier at the four corners in signoff/blocks.toml (``bash .ci/run`` on a clean clone of 013523d). The equaliser itself is left to the 2.5 Gb/s mode.
+     - postamp_peaking holds on the drawn post-amplifier at the four corners in signoff/blocks.toml (``bash .ci/run`` on a clean clone of 874cd82). The equaliser itself is left to the 2.5 Gb/s mode.
    * - R28
      - CI on 2 cores exceeds 120 minutes on the old figures, and mismatch runs in the blocks' configuration would add more.
      - serious
