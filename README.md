@@ -55,7 +55,7 @@ The project needs the `signoff` command, which is installed on the design machin
 - Main job, the whole-circuit bench at typical: `make all && signoff sim signoff/florga.toml whole --corner tt`
 - Tests, as .ci/run calls them: `make test`
 
-CI on a clean clone of 874cd82, run as `HOME=$(mktemp -d) CI=true /usr/bin/time -f '%e s wall, %U s user + %S s system CPU' bash .ci/run` on a machine with 8 cores (nproc), took 1,254 s (20 min 54 s) of wall time and 7,298 s of CPU time (7,245 s user, 54 s system), 121.6 CPU-minutes against a budget of 200, and exited 2 on the florga failures above. On a machine with 2 cores that is about 61 minutes, inside the 120 allowed. The drawn blocks' extraction nearly tripled the CPU time of the run of 0cb1b4e (44.1 CPU-minutes), mostly in whole, calib_mm and comp_offset.
+CI on a clean clone of 82d8599, run as `HOME=$(mktemp -d) CI=true /usr/bin/time -f '%e s wall, %U s user + %S s system CPU' bash .ci/run` on a machine with 8 cores (nproc), passed (exit 0): blocks and core ended SIGNOFF PASS, and florga ended SIGNOFF OPEN on the two pending items above. It took 1,235 s (20 min 35 s) of wall time and 7,188 s of CPU time (7,135 s user, 53 s system), 119.8 CPU-minutes against a budget of 200. On a machine with 2 cores that is about 60 minutes, inside the 120 allowed. The run of 874cd82 (figures above) took 1,254 s and 121.6 CPU-minutes. Extracting the drawn blocks nearly tripled the CPU time of the run of 0cb1b4e (44.1 CPU-minutes), mostly in whole, calib_mm and comp_offset.
 
 Outside CI:
 
