@@ -9,7 +9,7 @@ T {INPUT RESISTORS} -440 -480 0 0 0.3 0.3 {}
 T {about 2 kohm, wide for matching} -340 -410 0 0 0.15 0.15 {}
 T {matched to R1} -340 -300 0 0 0.15 0.15 {}
 T {INPUT PAIR AND TAIL} -40 -480 0 0 0.3 0.3 {}
-T {sets the integration current} 60 -410 0 0 0.15 0.15 {}
+T {sets the integration current; 2 um so that the drawn latch decides 1 mV by 5 ns at slow_hot} 60 -410 0 0 0.15 0.15 {}
 T {32 um2 for 1 mV pair sigma, wide for gm/Id} 60 -300 0 0 0.15 0.15 {}
 T {matched to M1} 60 -190 0 0 0.15 0.15 {}
 T {about 300 fF, keeps the pair integrating} 60 -80 0 0 0.15 0.15 {}
@@ -49,7 +49,7 @@ C {lab_pin.sym} -400 -370 0 1 {name=l2 lab=gatep}
 C {sg13g2_pr/rppd.sym} -400 -290 0 0 {name=R2 w=2e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -320 0 1 {name=l3 lab=inn}
 C {lab_pin.sym} -400 -260 0 1 {name=l4 lab=gaten}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M0 w=1.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M0 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} -20 -400 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} 20 -370 0 1 {name=l7 lab=vss}

@@ -391,6 +391,7 @@ Comparator
 - Every one-finger device of 0.13 um gets a bottom gate contact whose Metal1 is under the minimum area (M1.d, 20 errors). A small Metal1 patch fixes it (widen_gate_contact in layout/draw.tcl). Below 0.5 um width the same PCell also fails M1.b, so M12 and M14 went from 0.3 to 0.5 um.
 - C7 and C8 have their top plates on q and p, so that one TopMetal1 strap joins each to C5 or C6, and their bottom plates' substrate capacitance stays off p and q.
 - The box is 1,584 um2. p and q carry 29.2 and 29.3 fF and x and y 23.1 and 24.8 fF, device and plate parasitics included. comp_offset without mismatch gives -0.341 mV at tt and slow_cold (``signoff sim signoff/blocks.toml comp_offset`` on f7c0f2c).
+- With the drawn comparator in the front end, 3 of 80 mismatch runs gave no decision at slow_hot, each at one of the search's last trials (CI of 874cd82). The losing side of the latch still sat at 0.17 to 0.24 V when the bench read it 8 ns after the edge, against 0.23 V for a low, because the 1.5 um tail drains p, q and their 300 fF caps slowly once the latch has decided, and a 1 mV decision took 5.75 to 5.98 ns. The tail is now 2 um. Over 20 samples at slow_hot every run decides, the low side reads at most 0.078 V, a 1 mV decision takes 4.77 to 4.93 ns, the offset sigma is 0.752 mV and the mean current 80.1 to 80.8 uA (``signoff sim signoff/florga.toml comp_offset --corner slow_hot --samples 20``, drawn comparator, run comp_2um). The wider tail lowers the pair's integration time and so its gain before the latch; the sigma was 0.633 mV over the 17 runs that decided before.
 
 Calibration DAC
 ~~~~~~~~~~~~~~~

@@ -17,7 +17,7 @@ set_driving_cell -lib_cell sg13g2_buf_2 -pin X $inputs
 set_input_delay -clock clk -max [expr {0.2 * $period}] $inputs
 set_input_delay -clock clk -min 0.0 $inputs
 
-# A 1 mV decision of the comparator takes up to 5.24 ns (slow_hot), and its
+# A 1 mV decision of the drawn comparator takes up to 4.93 ns (slow_hot), and its
 # inverter follows, so cmp gets half the period.
 set_input_delay -clock clk -max [expr {0.5 * $period}] [get_ports cmp]
 

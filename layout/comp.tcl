@@ -143,7 +143,7 @@ row {
 row {
     m9 pmos 2.0 0.13 1 1 0
     m3 nmos 4.0 0.5 4 0 2
-    m0 nmos 1.5 0.5 1 1 0
+    m0 nmos 2.0 0.5 1 1 0
     m4 nmos 4.0 0.5 4 0 2
     m10 pmos 2.0 0.13 1 1 0
 } $y_latch 0.5
