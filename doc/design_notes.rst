@@ -359,6 +359,7 @@ Post-amplifier
 - The first drawing (c77f313) put the 47 um degeneration cap over the whole block, loads and output channel included. outp and outn carried 11.8 and 13.7 fF, sp and sn 41 and 88 fF, and the post-amplifier's own bandwidth fell from 9.1 to 5.5 GHz at slow_cold (postamp_ac, schematic against extracted). The front end fell from 886.5 to 849.3 MHz at slow_cold with this block extracted beside the core. Removing groups of extracted capacitors from a copy of the tia_ac deck showed that the coupling of sp and sn to the inputs and outputs cost 19 MHz, and the inputs' and outputs' wiring to ground the rest.
 - The cap is now three MIMs in an L over the tails and the source tracks, clear of the inputs, outputs and loads (39cd09e). The outputs carry 8.7 and 9.9 fF, the block's bandwidth is 5.9 GHz and the front end gains 10.5 MHz (859.8 MHz). The box grew from 2,783 to 3,923 um2.
 - Magic's cap_cmim PCell stops at 30 um a side unless it is given wmax and lmax, and at 75 um with them, so a long strip came out short (LVS found 1,985 of 2,209 um2). The cap is split, and draw.tcl has cmim_large. The gaps between the MIM top plates broke the TopMetal1 spacing and are filled with TopMetal1.
+- The planted fault that leaves out the degeneration cap edited only the schematic. Once the front end simulated the extracted post-amplifier, the bandwidth row no longer saw it (CI of 874cd82). The patch now leaves the three MIMs and their straps out of layout/postamp.tcl too. The faulty block still passes DRC and LVS, at 1,950 um2, and tia_ac gives 588.9 MHz at slow_cold against 800 (a hand run on a clone of 5a14215 with the patch applied and ``make all``).
 - With every drawn block extracted the bandwidth came to 802.8 MHz at slow_cold (5682926). The post-amplifier loads went from 4.0 to 3.6 um (92fea28), which gives 835.8 against 802.8 MHz before the buffer's redraw and costs 1.5 dB of transimpedance (74.8 dBohm at fast_cold, 70.2 dBohm at the fast, hot, low-supply crossing). A shorter buffer load gained less for its gain (2.8 um, 813.8 MHz for 0.5 dB). The model eye with 10 mV then reads 71.96% at fast_cold, against 70%.
 
 Output buffer
