@@ -13,30 +13,37 @@ T {wiring} 60 30 0 0 0.15 0.15 {}
 T {BIT 0} 360 -480 0 0 0.3 0.3 {}
 T {1 unit, fingers of 2u, low Vdsat} 460 -410 0 0 0.15 0.15 {}
 T {code high steers to outp} 460 -300 0 0 0.15 0.15 {}
+T {triode switch, as small as a drop of about 20 mV allows, so that its source node leaves the output above a few hundred MHz} 460 -280 0 0 0.15 0.15 {}
 T {local inverter} 460 -80 0 0 0.15 0.15 {}
 T {BIT 1} 760 -480 0 0 0.3 0.3 {}
 T {2 units, fingers of 2u, low Vdsat} 860 -410 0 0 0.15 0.15 {}
 T {code high steers to outp} 860 -300 0 0 0.15 0.15 {}
+T {triode switch, as small as a drop of about 40 mV allows, so that its source node leaves the output above a few hundred MHz} 860 -280 0 0 0.15 0.15 {}
 T {local inverter} 860 -80 0 0 0.15 0.15 {}
 T {BIT 2} 1160 -480 0 0 0.3 0.3 {}
 T {4 units, fingers of 2u, low Vdsat} 1260 -410 0 0 0.15 0.15 {}
 T {code high steers to outp} 1260 -300 0 0 0.15 0.15 {}
+T {triode switch, as small as a drop of about 45 mV allows, so that its source node leaves the output above a few hundred MHz} 1260 -280 0 0 0.15 0.15 {}
 T {local inverter} 1260 -80 0 0 0.15 0.15 {}
 T {BIT 3} 1560 -480 0 0 0.3 0.3 {}
 T {8 units, fingers of 2u, low Vdsat} 1660 -410 0 0 0.15 0.15 {}
 T {code high steers to outp} 1660 -300 0 0 0.15 0.15 {}
+T {triode switch, as small as a drop of about 60 mV allows, so that its source node leaves the output above a few hundred MHz} 1660 -280 0 0 0.15 0.15 {}
 T {local inverter} 1660 -80 0 0 0.15 0.15 {}
 T {BIT 4} 1960 -480 0 0 0.3 0.3 {}
 T {16 units, fingers of 2u, low Vdsat} 2060 -410 0 0 0.15 0.15 {}
 T {code high steers to outp} 2060 -300 0 0 0.15 0.15 {}
+T {triode switch, as small as a drop of about 60 mV allows, so that its source node leaves the output above a few hundred MHz} 2060 -280 0 0 0.15 0.15 {}
 T {local inverter} 2060 -80 0 0 0.15 0.15 {}
 T {BIT 5} 2360 -480 0 0 0.3 0.3 {}
 T {32 units, fingers of 2u, low Vdsat} 2460 -410 0 0 0.15 0.15 {}
 T {code high steers to outp} 2460 -300 0 0 0.15 0.15 {}
+T {triode switch, as small as a drop of about 60 mV allows, so that its source node leaves the output above a few hundred MHz} 2460 -280 0 0 0.15 0.15 {}
 T {local inverter} 2460 -80 0 0 0.15 0.15 {}
 T {HALF STEP} 2760 -480 0 0 0.3 0.3 {}
 T {1 unit, matches bit 0} 2860 -410 0 0 0.15 0.15 {}
 T {half high steers to outp} 2860 -300 0 0 0.15 0.15 {}
+T {sized as bit 0} 2860 -280 0 0 0.15 0.15 {}
 T {dump to vss while searching} 2860 -190 0 0 0.15 0.15 {}
 T {keeps the source saturated} 2860 -170 0 0 0.15 0.15 {}
 T {local inverter} 2860 -80 0 0 0.15 0.15 {}
@@ -82,12 +89,12 @@ C {lab_pin.sym} 420 -370 0 1 {name=l27 lab=sb0}
 C {lab_pin.sym} 380 -400 0 0 {name=l28 lab=pref}
 C {lab_pin.sym} 420 -430 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 420 -400 0 1 {name=l30 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -290 0 0 {name=MP0 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -290 0 0 {name=MP0 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -260 0 1 {name=l31 lab=outp}
 C {lab_pin.sym} 380 -290 0 0 {name=l32 lab=codeb0}
 C {lab_pin.sym} 420 -320 0 1 {name=l33 lab=sb0}
 C {lab_pin.sym} 420 -290 0 1 {name=l34 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -180 0 0 {name=MN0 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -180 0 0 {name=MN0 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -150 0 1 {name=l35 lab=outn}
 C {lab_pin.sym} 380 -180 0 0 {name=l36 lab=code[0]}
 C {lab_pin.sym} 420 -210 0 1 {name=l37 lab=sb0}
@@ -107,12 +114,12 @@ C {lab_pin.sym} 820 -370 0 1 {name=l47 lab=sb1}
 C {lab_pin.sym} 780 -400 0 0 {name=l48 lab=pref}
 C {lab_pin.sym} 820 -430 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 820 -400 0 1 {name=l50 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -290 0 0 {name=MP1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -290 0 0 {name=MP1 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -260 0 1 {name=l51 lab=outp}
 C {lab_pin.sym} 780 -290 0 0 {name=l52 lab=codeb1}
 C {lab_pin.sym} 820 -320 0 1 {name=l53 lab=sb1}
 C {lab_pin.sym} 820 -290 0 1 {name=l54 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -180 0 0 {name=MN1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -180 0 0 {name=MN1 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -150 0 1 {name=l55 lab=outn}
 C {lab_pin.sym} 780 -180 0 0 {name=l56 lab=code[1]}
 C {lab_pin.sym} 820 -210 0 1 {name=l57 lab=sb1}
@@ -132,12 +139,12 @@ C {lab_pin.sym} 1220 -370 0 1 {name=l67 lab=sb2}
 C {lab_pin.sym} 1180 -400 0 0 {name=l68 lab=pref}
 C {lab_pin.sym} 1220 -430 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 1220 -400 0 1 {name=l70 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -290 0 0 {name=MP2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -290 0 0 {name=MP2 w=0.5u l=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -260 0 1 {name=l71 lab=outp}
 C {lab_pin.sym} 1180 -290 0 0 {name=l72 lab=codeb2}
 C {lab_pin.sym} 1220 -320 0 1 {name=l73 lab=sb2}
 C {lab_pin.sym} 1220 -290 0 1 {name=l74 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -180 0 0 {name=MN2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -180 0 0 {name=MN2 w=0.5u l=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -150 0 1 {name=l75 lab=outn}
 C {lab_pin.sym} 1180 -180 0 0 {name=l76 lab=code[2]}
 C {lab_pin.sym} 1220 -210 0 1 {name=l77 lab=sb2}
@@ -157,12 +164,12 @@ C {lab_pin.sym} 1620 -370 0 1 {name=l87 lab=sb3}
 C {lab_pin.sym} 1580 -400 0 0 {name=l88 lab=pref}
 C {lab_pin.sym} 1620 -430 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 1620 -400 0 1 {name=l90 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -290 0 0 {name=MP3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -290 0 0 {name=MP3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -260 0 1 {name=l91 lab=outp}
 C {lab_pin.sym} 1580 -290 0 0 {name=l92 lab=codeb3}
 C {lab_pin.sym} 1620 -320 0 1 {name=l93 lab=sb3}
 C {lab_pin.sym} 1620 -290 0 1 {name=l94 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -180 0 0 {name=MN3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -180 0 0 {name=MN3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -150 0 1 {name=l95 lab=outn}
 C {lab_pin.sym} 1580 -180 0 0 {name=l96 lab=code[3]}
 C {lab_pin.sym} 1620 -210 0 1 {name=l97 lab=sb3}
@@ -182,12 +189,12 @@ C {lab_pin.sym} 2020 -370 0 1 {name=l107 lab=sb4}
 C {lab_pin.sym} 1980 -400 0 0 {name=l108 lab=pref}
 C {lab_pin.sym} 2020 -430 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 2020 -400 0 1 {name=l110 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -290 0 0 {name=MP4 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -290 0 0 {name=MP4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -260 0 1 {name=l111 lab=outp}
 C {lab_pin.sym} 1980 -290 0 0 {name=l112 lab=codeb4}
 C {lab_pin.sym} 2020 -320 0 1 {name=l113 lab=sb4}
 C {lab_pin.sym} 2020 -290 0 1 {name=l114 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -180 0 0 {name=MN4 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -180 0 0 {name=MN4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -150 0 1 {name=l115 lab=outn}
 C {lab_pin.sym} 1980 -180 0 0 {name=l116 lab=code[4]}
 C {lab_pin.sym} 2020 -210 0 1 {name=l117 lab=sb4}
@@ -207,12 +214,12 @@ C {lab_pin.sym} 2420 -370 0 1 {name=l127 lab=sb5}
 C {lab_pin.sym} 2380 -400 0 0 {name=l128 lab=pref}
 C {lab_pin.sym} 2420 -430 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 2420 -400 0 1 {name=l130 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -290 0 0 {name=MP5 w=4u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -290 0 0 {name=MP5 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -260 0 1 {name=l131 lab=outp}
 C {lab_pin.sym} 2380 -290 0 0 {name=l132 lab=codeb5}
 C {lab_pin.sym} 2420 -320 0 1 {name=l133 lab=sb5}
 C {lab_pin.sym} 2420 -290 0 1 {name=l134 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -180 0 0 {name=MN5 w=4u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -180 0 0 {name=MN5 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -150 0 1 {name=l135 lab=outn}
 C {lab_pin.sym} 2380 -180 0 0 {name=l136 lab=code[5]}
 C {lab_pin.sym} 2420 -210 0 1 {name=l137 lab=sb5}
@@ -232,12 +239,12 @@ C {lab_pin.sym} 2820 -370 0 1 {name=l151 lab=sbh}
 C {lab_pin.sym} 2780 -400 0 0 {name=l152 lab=pref}
 C {lab_pin.sym} 2820 -430 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 2820 -400 0 1 {name=l154 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -290 0 0 {name=MPH w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -290 0 0 {name=MPH w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -260 0 1 {name=l155 lab=outp}
 C {lab_pin.sym} 2780 -290 0 0 {name=l156 lab=halfb}
 C {lab_pin.sym} 2820 -320 0 1 {name=l157 lab=sbh}
 C {lab_pin.sym} 2820 -290 0 1 {name=l158 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -180 0 0 {name=MDH w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -180 0 0 {name=MDH w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -150 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 2780 -180 0 0 {name=l160 lab=half}
 C {lab_pin.sym} 2820 -210 0 1 {name=l161 lab=sbh}

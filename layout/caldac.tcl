@@ -25,7 +25,7 @@ set lower_array {d_ll 2 ms5a 16 ms4a 8 ms3a 4 ms2a 2 ms1a 1 ms0 1 m3a 4 d_lr 2}
 set upper_array {d_ul 2 m3b 4 msh 1 ms1b 1 ms2b 2 ms3b 4 ms4b 8 ms5b 16 d_ur 2}
 set row_pitch 6.0
 set upper_x 2.0
-set top_x 3.7
+set top_x 4.2
 set pitch 1.3
 
 row {dummy_low 72} pmos 0 2.0 1.0 0
@@ -44,15 +44,21 @@ set dh [expr {$ch2 + 2.6}]
 row {dummy_high 72} pmos $dh 2.0 1.0 1
 
 # STEERING
-# Each bit's pair, then the half-step unit and its dump, sources down to the
-# bit's own track and drains up to the outputs.
+# Each bit's pair, and the half-step unit with its dump, sources down to the
+# bit's own track and drains up to the outputs. The switches are in triode,
+# so every sb node loads an output, and each pair stands over the span of its
+# bit's drains in the array, where its bridge drops to the array's track.
 set ch2b_first [expr {$dh + 6.3}]
 set ch2b_nets {sb0/b sb1/b sb2/b sb3/b sb4/b sb5/b sbh/b}
 set steer [expr {$ch2b_first + [llength $ch2b_nets] * $pitch + 1.2}]
 set x 1.5
-foreach {name fingers} {mp0 1 mn0 1 mp1 1 mn1 1 mp2 1 mn2 1 mp3 1 mn3 1 mp4 1 mn4 1 mp5 2 mn5 2 mph 1 mdh 1} {
-    set bb [mos $name pmos $x $steer 2.0 0.13 $fingers 0]
-    if {$fingers == 1} { widen_gate_contact $name $steer }
+foreach {name w l} {
+    mph 0.5 0.5  mdh 0.5 0.5  mp5 2.0 0.13  mn5 2.0 0.13  mp1 0.5 0.5  mn1 0.5 0.5
+    mp4 1.0 0.13  mn4 1.0 0.13  mp3 0.5 0.13  mn3 0.5 0.13  mp2 0.5 0.25  mn2 0.5 0.25
+    mp0 0.5 0.5  mn0 0.5 0.5
+} {
+    set bb [mos $name pmos $x $steer $w $l 1 0]
+    if {$l < 0.2} { widen_gate_contact $name $steer }
     set x [next $bb]
 }
 
@@ -62,7 +68,7 @@ set ch3_first [expr {$steer + 6.0}]
 set ch3_count 20
 set top_row [expr {$ch3_first + $ch3_count * $pitch + 2.0 + 1.2}]
 set x $top_x
-foreach bit {0 1 2 3 4 5 h} {
+foreach bit {h 5 1 4 3 2 0} {
     set bb [mos mi$bit pmos $x $top_row 1.0 0.13 1 1]
     widen_gate_contact mi$bit $top_row
     set x [next $bb]
@@ -78,12 +84,15 @@ set right [lindex [box values] 2]
 select clear
 set ch4 [expr {$top_row + 6.0}]
 
-# BRIDGES
-# at the right end, beyond every row
-set x [expr {$right + 2.0}]
-foreach name {vdd1 vdd2 vss pref sb0 sb1 sb2 sb3 sb4 sb5 sbh} {
-    set bridge_x($name) $x
-    set x [expr {$x + 1.0}]
+# A bridge over rows: a Metal5 vertical at x from the track at low to the
+# track at high, where each track's net lands through a Metal4 pad.
+proc bridge_over {name x low high} {
+    global pickup
+    set pickup($name.low) [list $x $low]
+    set pickup($name.high) [list $x $high]
+    rect metal5 [expr {$x - 0.3}] [expr {$low - 0.3}] [expr {$x + 0.3}] [expr {$high + 0.3}]
+    stack $x $low metal4 metal5
+    stack $x $high metal4 metal5
 }
 
 # CHANNELS
@@ -146,17 +155,36 @@ set ch4_nets [list \
 channel $ch4_nets $ch4 $pitch
 
 # BRIDGES
-# at the right end, beyond every row
+# Supplies and pref at the right end, beyond every row. Each sb bridge is a
+# Metal5 vertical at its pair's source pickup, over the upper rows, so that
+# the node stays short.
 set x [expr {$right + 2.0}]
-foreach {name low high} {vdd1 vdd/a vdd/b vdd2 vdd/b vdd/c vss vss/a vss/b pref pref/a pref/b
-                         sb0 sb0/a sb0/b sb1 sb1/a sb1/b sb2 sb2/a sb2/b sb3 sb3/a sb3/b
-                         sb4 sb4/a sb4/b sb5 sb5/a sb5/b sbh sbh/a sbh/b} {
+foreach {name low high} {vdd1 vdd/a vdd/b vdd2 vdd/b vdd/c vss vss/a vss/b pref pref/a pref/b} {
     bridge bridge_$name $x $track($low) $track($high)
     set x [expr {$x + 1.0}]
+}
+foreach {name switch} {sb0 mp0 sb1 mp1 sb2 mp2 sb3 mp3 sb4 mp4 sb5 mp5 sbh mph} {
+    bridge_over bridge_$name [lindex $pickup($switch.s) 0] $track($name/a) $track($name/b)
+}
+
+# Via pads of one track closer than a vertical's spacing are filled to the
+# pads' height, which leaves no notch in the track.
+proc fill_pads {nets} {
+    global pickup track
+    foreach {name wire port pins} $nets {
+        set y $track($name)
+        set xs [lsort -real [lmap pin $pins {lindex $pickup($pin) 0}]]
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a > 0.01 && $b - $a < 0.85} {
+                rect metal3 [expr {$a - 0.3}] [expr {$y - 0.3}] [expr {$b + 0.3}] [expr {$y + 0.3}]
+            }
+        }
+    }
 }
 
 foreach nets [list $ch0_nets $ch1_nets $ch2_nets $ch2b_nets $ch3_nets $ch4_nets] {
     route $nets
+    fill_pads $nets
 }
 
 finish
