@@ -148,7 +148,7 @@ Both run from ``tclsh tb/sar_tb.tcl`` in the sign-off run folder. tests/faults/c
 Physical flow
 -------------
 
-flow/sar_flow.tcl runs the controller, with a settle count of 50, through the stock OpenROAD flow for ihp-sg13g2 in $FLOW_HOME, with flow/config.mk and flow/cal_ctrl.sdc. The flow repairs at the slow and fast Liberty corners with a 5% early and late derate and a hold margin of 0.1 ns. The clock tree uses clusters of 8 because of Liberty's fanout limit, tracks are set on the cells' grid, and the fill after routing takes fillers only. Inputs are given 20% of the period, except cmp, which gets half because a 1 mV decision of the comparator takes up to 4.93 ns at slow_hot with the drawn comparator (comp_offset over 20 samples, run comp_2um in the design notes).
+flow/sar_flow.tcl runs the controller, with a settle count of 50, through the stock OpenROAD flow for ihp-sg13g2 in $FLOW_HOME, with flow/config.mk and flow/cal_ctrl.sdc. The flow repairs at the slow and fast Liberty corners with a 5% early and late derate and a hold margin of 0.1 ns. The clock tree uses clusters of 8 because of Liberty's fanout limit, tracks are set on the cells' grid, and the fill after routing takes fillers only. Inputs are given 20% of the period, except cmp, which gets half because a 1 mV decision of the comparator takes up to 4.93 ns at slow_hot with the drawn comparator (comp_offset over 20 samples on 5a14215).
 
 The script then counts:
 

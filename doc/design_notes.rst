@@ -392,14 +392,18 @@ Comparator
 - Every one-finger device of 0.13 um gets a bottom gate contact whose Metal1 is under the minimum area (M1.d, 20 errors). A small Metal1 patch fixes it (widen_gate_contact in layout/draw.tcl). Below 0.5 um width the same PCell also fails M1.b, so M12 and M14 went from 0.3 to 0.5 um.
 - C7 and C8 have their top plates on q and p, so that one TopMetal1 strap joins each to C5 or C6, and their bottom plates' substrate capacitance stays off p and q.
 - The box is 1,584 um2. p and q carry 29.2 and 29.3 fF and x and y 23.1 and 24.8 fF, device and plate parasitics included. comp_offset without mismatch gives -0.341 mV at tt and slow_cold (``signoff sim signoff/blocks.toml comp_offset`` on f7c0f2c).
-- With the drawn comparator in the front end, 3 of 80 mismatch runs gave no decision at slow_hot, each at one of the search's last trials (CI of 874cd82). The losing side of the latch still sat at 0.17 to 0.24 V when the bench read it 8 ns after the edge, against 0.23 V for a low, because the 1.5 um tail drains p, q and their 300 fF caps slowly once the latch has decided, and a 1 mV decision took 5.75 to 5.98 ns. The tail is now 2 um. Over 20 samples at slow_hot every run decides, the low side reads at most 0.078 V, a 1 mV decision takes 4.77 to 4.93 ns, the offset sigma is 0.752 mV and the mean current 80.1 to 80.8 uA (``signoff sim signoff/florga.toml comp_offset --corner slow_hot --samples 20``, drawn comparator, run comp_2um). The wider tail lowers the pair's integration time and so its gain before the latch; the sigma was 0.633 mV over the 17 runs that decided before.
+- With the drawn comparator in the front end, 3 of 80 mismatch runs gave no decision at slow_hot, each at one of the search's last trials (CI of 874cd82). The losing side of the latch still sat at 0.17 to 0.24 V when the bench read it 8 ns after the edge, against 0.23 V for a low, because the 1.5 um tail drains p, q and their 300 fF caps slowly once the latch has decided, and a 1 mV decision took 5.75 to 5.98 ns. The tail is now 2 um. Over 20 samples at slow_hot every run decides, the low side reads at most 0.078 V, a 1 mV decision takes 4.77 to 4.93 ns, the offset sigma is 0.752 mV and the mean current 80.1 to 80.8 uA (``signoff sim signoff/florga.toml comp_offset --corner slow_hot --samples 20``, drawn comparator, on 5a14215). The wider tail lowers the pair's integration time and so its gain before the latch; the sigma was 0.633 mV over the 17 runs that decided before.
 
 Calibration DAC
 ~~~~~~~~~~~~~~~
 
 - The unit sources stand in two rows of 2 um by 1 um fingers, the upper row the lower one turned about the array's centre, so that the halves of every bit and of the pref diode are common-centroid. Shorted dummies close both rows, and a dummy row runs below and above. pref runs in the middle channel with the drains.
 - Each device keeps its own guard ring, which with the channels for 20 code, output and bias nets makes the block 115.6 by 96.1 um (11,110 um2). A unit array of shared rings, about 34 by 19 um, was measured in trial cells and not drawn.
-- With the drawn DAC extracted the front end gave 754.3 MHz at slow_cold against 859.1 MHz with the DAC's schematic (tia_ac, hand runs on c685b5f with and without its cell entry). Its outputs carry 13.6 and 12.9 fF, less than the schematic's 20 fF, and LVS matches, so the cause is elsewhere. The sb nodes carry 26 to 40 fF each and couple 8 to 10 fF to their neighbours. We did not find the cause in the time, so the front end's configuration still simulates the DAC's schematic.
+- With the drawn DAC extracted the front end gave 754.3 MHz at slow_cold against 859.1 MHz with the DAC's schematic (tia_ac, hand runs on c685b5f with and without its cell entry). Its outputs carry 13.6 and 12.9 fF, less than the schematic's 20 fF, and LVS matches, so the cause is elsewhere. The sb nodes carry 26 to 40 fF each and couple 8 to 10 fF to their neighbours.
+- The cause is the steering switches. Their gates swing to 0 V, so they sit in triode with 2 to 30 mV across them (0.873 V at the pair's outputs and 0.875 to 0.904 V on the sb nodes at slow_cold), and every sb node's capacitance loads an output through a few hundred ohms. In a copy of the tia_ac deck (hand run on 5a14215 with the DAC's cell entry, slow_cold, 751.5 MHz) removing all of the DAC's extracted capacitors gave 893.4 MHz, those of the sb nodes alone 876.9 MHz, and those of the outputs 771.5 MHz. A cascode switch would isolate the sb nodes, but the unit sources keep only about 0.25 V, which leaves no room for one.
+- Each sb node ran in two long tracks, one under the array and one under the steering row, joined by a bridge at the block's right end. Each bit's bridge is now a Metal5 vertical at its own switch pair, over the upper rows, and the steering pairs stand in the order of their bits' drains in the array. The sb nodes fell from 221 to 104 fF in all, and tia_ac rose to 795.4 MHz. Tracks at 2 um pitch in place of 1.3 um gave 109 fF, since the bridges grew longer, and were not kept.
+- The switches are now as small as a drop of about 60 mV allows: 0.5 by 0.5 um for bits 0 and 1 and the half-step unit (about 20 kohm), 0.5 by 0.25 um for bit 2, 0.5 by 0.13 um for bit 3, 1 um for bit 4 and 2 um for bit 5. The low bits' sb nodes then leave the outputs above a few hundred MHz, and the smaller switches carry less junction. The largest drop is 58 mV at slow_cold, and the sb nodes sit at most at 0.931 V, which leaves the unit sources 0.21 V. In the same deck the sizes gave 830.7 MHz, and with the redrawn steering row extracted 835.2 MHz. The sb nodes carry 97.4 fF and the outputs 11.3 and 10.9 fF, and the box is 108.6 by 96.1 um (10,438 um2).
+- The front end's configuration now simulates the drawn DAC. With the floorplan's loads of this layout tia_ac gives 834.5 MHz at slow_cold (``signoff sim signoff/florga.toml tia_ac --corner slow_cold`` on bb6f4fd).
 - dac_step now reads the front end's output through pa1, pa2, the buffer and the comparator, and prints max_step_mv (3.93 mV at tt and 4.67 mV at slow_cold on the DAC's schematic, 2a4d989).
 
 Floorplan
