@@ -113,6 +113,16 @@ end
 let max_step_mv = 1000 * vecmax(abs(bsteps))
 let i_dac_ua = 1e6 * mean(idac)
 let vout_cm_v = vcm[32]
-print step_mv range_mv vdiff_31_mv vdiff_32_mv vdiff_31_half_mv half_step_mv half_step_lsb half_spread_lsb cm_shift_mv dnl_worst_lsb i_dac_ua vout_cm_v max_step_mv
+print step_mv range_mv vdiff_31_mv vdiff_32_mv vdiff_31_half_mv half_step_mv half_step_lsb half_spread_lsb cm_shift_mv dnl_worst_lsb i_dac_ua vout_cm_v
+
+* A dead DAC or a dead chain would pass the largest step on zero steps alone,
+* so it is printed only when the mean step at the buffer is at least 1 mV,
+* less than half of the step that two 1 uA units give through the chain.
+let mean_bstep_mv = 1000 * abs(vbuf[63] - vbuf[0]) / 63
+if mean_bstep_mv ge 1
+  print max_step_mv
+else
+  echo dac_step: mean step at the buffer $&mean_bstep_mv mV, a dead DAC or chain
+end
 .endc
 .end
