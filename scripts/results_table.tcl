@@ -14,12 +14,12 @@ namespace eval results {
         whole         {every block extracted}
         rgc_dc        {extracted core, bias and reference}
         rgc_loop      {rgc schematic copy, bias and reference extracted}
-        bias_loop     {extracted bias and DAC, rgc schematic}
+        bias_loop     {extracted bias, core, reference and DAC}
         comp_offset   {extracted comparator}
         core_ac       {extracted core, other blocks schematic}
-        postamp_ac    {extracted blocks, pair schematic}
-        outbuf_ac     {extracted blocks, pair schematic}
-        dac_step      {extracted blocks, pair schematic}
+        postamp_ac    {extracted blocks, driven from the extracted core}
+        outbuf_ac     {extracted blocks, driven from the extracted core}
+        dac_step      {extracted blocks, driven from the extracted core}
         model         {Verilog-A model}
         sar_tb        {RTL (Icarus)}
         sar_flow      {routed controller}
