@@ -8,18 +8,19 @@ snap internal
 # PLACEMENT
 # Lower left corner of each block's box in microns, and its orientation (0 as
 # drawn, 1 mirrored left to right, 2 turned a quarter clockwise), so that the
-# ports that meet face each other. The
-# core sits beside the reference, whose input meets vrgc, and the chain runs
-# back under them.
+# ports that meet face each other. The core sits beside the reference, whose
+# input meets vrgc, and the chain runs back under them. The DAC stands under
+# pa1, whose inputs it shares with the core's outputs, and the buffer and the
+# comparator stand under pa2, beside the bias cell.
 set placement {
-    xreflp  reflp   0.0    78.2  0
-    xcore   core    125.8  78.2  0
-    xpa1    postamp 126.5  38.8  0
-    xpa2    postamp 19.5   38.8  1
+    xreflp  reflp   0.0    137.7 0
+    xcore   core    125.8  137.7 0
+    xpa1    postamp 126.5  98.3  0
+    xpa2    postamp 19.5   98.3  1
     xbias   bias    0.0    0.0   0
     xcomp   comp    67.4   0.0   2
-    xbuf    outbuf  116.2  0.0   0
-    xdac    caldac  233.5  0.0   0
+    xbuf    outbuf  55.2   38.6  0
+    xdac    caldac  122.9  0.0   0
 }
 
 # NETS BETWEEN BLOCKS

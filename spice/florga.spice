@@ -36,16 +36,16 @@ xhalf dhalf half vdd vss sg13g2_buf_2
 * load stays an estimate.
 xwvrgc vrgc vss cparasitic c=0.8f
 xwref vref vss cparasitic c=1.6f
-xwdacp s2dp vss cparasitic c=9.2f
-xwdacn s2dn vss cparasitic c=11.5f
+xwdacp s2dp vss cparasitic c=7.9f
+xwdacn s2dn vss cparasitic c=7.7f
 xwpa1p pa1p vss cparasitic c=3.6f
 xwpa1n pa1n vss cparasitic c=3.6f
-xwpa2p pa2p vss cparasitic c=6.0f
-xwpa2n pa2n vss cparasitic c=6.4f
-xwoutp outp vss cparasitic c=6.8f
-xwoutn outn vss cparasitic c=7.8f
-xwnbias nbias vss cparasitic c=17.8f
-xwpbias pbias vss cparasitic c=30.4f
-xwpshift pshift vss cparasitic c=27.0f
+xwpa2p pa2p vss cparasitic c=6.4f
+xwpa2n pa2n vss cparasitic c=6.9f
+xwoutp outp vss cparasitic c=4.6f
+xwoutn outn vss cparasitic c=0.8f
+xwnbias nbias vss cparasitic c=24.3f
+xwpbias pbias vss cparasitic c=19.3f
+xwpshift pshift vss cparasitic c=32.9f
 xwclk clk vss cparasitic c=20f
 .ends florga
