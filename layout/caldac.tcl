@@ -25,7 +25,7 @@ set lower_array {d_ll 2 ms5a 16 ms4a 8 ms3a 4 ms2a 2 ms1a 1 ms0 1 m3a 4 d_lr 2}
 set upper_array {d_ul 2 m3b 4 msh 1 ms1b 1 ms2b 2 ms3b 4 ms4b 8 ms5b 16 d_ur 2}
 set row_pitch 6.0
 set upper_x 2.0
-set top_x 4.2
+set inv_offset 1.0
 set pitch 1.3
 
 row {dummy_low 72} pmos 0 2.0 1.0 0
@@ -57,18 +57,25 @@ foreach {name w l} {
     mp4 1.0 0.13  mn4 1.0 0.13  mp3 0.5 0.13  mn3 0.5 0.13  mp2 0.5 0.25  mn2 0.5 0.25
     mp0 0.5 0.5  mn0 0.5 0.5
 } {
+    if {[string match mp* $name]} {
+        set pair_x([string range $name 2 end]) $x
+    }
     set bb [mos $name pmos $x $steer $w $l 1 0]
     if {$l < 0.2} { widen_gate_contact $name $steer }
     set x [next $bb]
 }
 
 # INVERTERS AND PREF MIRROR
-# set off from the steering row, so that their gate verticals pass beside
+# Each bit's inverter stands over its own switch pair, set off by inv_offset
+# so that its verticals pass beside the switches' gate verticals. The code
+# and codeb nets of all bits then share two tracks of the channel, each bit
+# on its own stretch.
 set ch3_first [expr {$steer + 6.0}]
-set ch3_count 20
+set ch3_count 8
 set top_row [expr {$ch3_first + $ch3_count * $pitch + 2.0 + 1.2}]
-set x $top_x
+set x 0
 foreach bit {h 5 1 4 3 2 0} {
+    set x [expr {max($x, $pair_x($bit) + $inv_offset)}]
     set bb [mos mi$bit pmos $x $top_row 1.0 0.13 1 1]
     widen_gate_contact mi$bit $top_row
     set x [next $bb]
@@ -147,7 +154,15 @@ foreach bit {0 1 2 3 4 5} {
 }
 lappend ch3_nets half 0.5 1 {mdh.g mih.g mjh.g} halfb 0.5 0 {mph.g mih.d mjh.d}
 lappend ch3_nets nref 0.5 0 {m0.d m1.d m1.g m2.g} pbias 0.5 1 {m0.g} pref/b 0.5 0 {m2.d bridge_pref.high}
-channel $ch3_nets $ch3_first $pitch {outp outn}
+set ch3_levels {outp 0 0 {} outn 0 0 {} vss/a 0 0 {} codes 0 0 {} codebs 0 0 {}
+    nref 0 0 {} pbias 0 0 {} pref/b 0 0 {}}
+channel $ch3_levels $ch3_first $pitch {outp outn}
+foreach bit {0 1 2 3 4 5} {
+    set track(code\[$bit\]) $track(codes)
+    set track(codeb$bit) $track(codebs)
+}
+set track(half) $track(codes)
+set track(halfb) $track(codebs)
 
 set ch4_nets [list \
     vdd/c 0.8 1 [concat [pins {mi0 mi1 mi2 mi3 mi4 mi5 mih m0} {s b}] bridge_vdd2.high] \
@@ -185,6 +200,15 @@ proc fill_pads {nets} {
 foreach nets [list $ch0_nets $ch1_nets $ch2_nets $ch2b_nets $ch3_nets $ch4_nets] {
     route $nets
     fill_pads $nets
+}
+
+# Tracks of different nets that share a height must keep apart.
+foreach {a alow ahigh ay} $tracks {
+    foreach {b blow bhigh by} $tracks {
+        if {$a ne $b && abs($ay - $by) < 0.01 && $alow < $bhigh + 0.5 && $blow < $ahigh + 0.5} {
+            lappend clashes "tracks $a and $b overlap at y $ay"
+        }
+    }
 }
 
 finish

@@ -13,10 +13,10 @@ snap internal
 # pa1, whose inputs it shares with the core's outputs, and the buffer and the
 # comparator stand under pa2, beside the bias cell.
 set placement {
-    xreflp  reflp   0.0    137.7 0
-    xcore   core    125.8  137.7 0
-    xpa1    postamp 126.5  98.3  0
-    xpa2    postamp 19.5   98.3  1
+    xreflp  reflp   0.0    122.1 0
+    xcore   core    125.8  122.1 0
+    xpa1    postamp 126.5  82.7  0
+    xpa2    postamp 19.5   82.7  1
     xbias   bias    0.0    0.0   0
     xcomp   comp    67.4   0.0   2
     xbuf    outbuf  55.2   38.6  0

@@ -36,16 +36,16 @@ xhalf dhalf half vdd vss sg13g2_buf_2
 * load stays an estimate.
 xwvrgc vrgc vss cparasitic c=0.8f
 xwref vref vss cparasitic c=1.6f
-xwdacp s2dp vss cparasitic c=7.9f
-xwdacn s2dn vss cparasitic c=7.7f
+xwdacp s2dp vss cparasitic c=6.4f
+xwdacn s2dn vss cparasitic c=6.2f
 xwpa1p pa1p vss cparasitic c=3.6f
 xwpa1n pa1n vss cparasitic c=3.6f
-xwpa2p pa2p vss cparasitic c=6.4f
-xwpa2n pa2n vss cparasitic c=6.9f
+xwpa2p pa2p vss cparasitic c=4.9f
+xwpa2n pa2n vss cparasitic c=5.3f
 xwoutp outp vss cparasitic c=4.6f
 xwoutn outn vss cparasitic c=0.8f
-xwnbias nbias vss cparasitic c=24.3f
-xwpbias pbias vss cparasitic c=19.3f
-xwpshift pshift vss cparasitic c=32.9f
+xwnbias nbias vss cparasitic c=22.8f
+xwpbias pbias vss cparasitic c=17.8f
+xwpshift pshift vss cparasitic c=31.4f
 xwclk clk vss cparasitic c=20f
 .ends florga
