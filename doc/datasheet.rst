@@ -104,7 +104,7 @@ Results
 The tables below are written by ``make datasheet_tables`` (scripts/results_table.tcl) from the values of the sign-off run named in their first line, ``bash .ci/run`` on a clean clone of 505e319. That run took 45.0 CPU-minutes and 7 min 10 s on a machine with 8 cores (doc/corners.rst, Run time). A sampled row gives the worst of its samples at each corner, and "not held" marks a corner at which the row is not judged. The tables are still those of that run, before the other blocks were drawn. The README gives the figures of the CI run of 874cd82, with every block but the DAC extracted, which ended SIGNOFF FAIL for florga on the comparator's offset sigma and a planted fault. The source column says what was simulated:
 
 - extracted core: the input stage and the pair as extracted from layout/core.tcl by Magic (capacitance only), every other block as its schematic with estimated wire loads (the tables below),
-- every block extracted: every drawn block as extracted by Magic (capacitance only), except the DAC, which is simulated as its schematic with estimated wire loads,
+- every block extracted: every drawn block as extracted by Magic (capacitance only), with the floorplan's wire loads between blocks,
 - extracted core, bias and reference, or another list: the blocks that the bench holds, extracted, and the rest as schematics,
 - rgc schematic copy: a copy of the rgc schematic that breaks its loop, with the bias and reference extracted,
 - Verilog-A model: the model fitted at that corner, compared with the transistor chain in the same run,
@@ -159,7 +159,7 @@ The sensitivity below is worked by hand from the input noise row of the CI run o
 Area and power
 --------------
 
-The drawn core (input stage and pair) measures 10,937 um2, its bounding box in the same run, and is clean in the kit's DRC and matches its schematic in LVS. The controller, routed by the stock flow, holds 24 flip-flops in 3117 um2 of standard cells, 31% of a core area of 10,095 um2 inside a die of 19,163 um2 (the flow's own figures in the same run). Every other block is drawn too, and the floorplan's box is 349.1 by 186.6 um (65,128 um2, ``make floorplan``), against the plan's 45,000 um2, because the DAC is drawn with one guard ring per device (11,110 um2).
+The drawn core (input stage and pair) measures 10,937 um2, its bounding box in the same run, and is clean in the kit's DRC and matches its schematic in LVS. The controller, routed by the stock flow, holds 24 flip-flops in 3117 um2 of standard cells, 31% of a core area of 10,095 um2 inside a die of 19,163 um2 (the flow's own figures in the same run). Every other block is drawn too, and the floorplan's box is 231.5 by 230.5 um (53,351 um2, ``make floorplan`` at 86664b5), against the plan's 45,000 um2. The blocks' own boxes add up to 46,864 um2, of which the DAC, drawn with one guard ring per device, takes 8,743 um2 and the reference low-pass 13,419 um2.
 
 The mean supply power at tt is 7.35 mW, taken by the whole-circuit bench from done to the end of the run, which holds the data burst. About 2.6 mA of it is the output buffer, which drives the 200 fF load and the comparator. The same bench gives 6.40, 6.50 and 8.31 mW at slow_cold, slow_hot and fast_cold, where the power row is not held.
 
@@ -190,7 +190,7 @@ Each plot is written by ``make plots`` from the sign-off run of 505e319, with th
 
 .. figure:: floorplan.png
 
-   The floorplan of the drawn blocks (``make layout_png`` from layout/floorplan.tcl), 349.1 by 186.6 um.
+   The floorplan of the drawn blocks (``make layout_png`` from layout/floorplan.tcl at 86664b5), 231.5 by 230.5 um.
 
 What was not run
 ----------------
@@ -200,7 +200,6 @@ What was not run
 - The model eye in CI takes the specification's whole 10 mV of trimmed offset, not an offset found by a search. doc/records.rst gives the record with the nominal chain's trimmed offset beside it.
 - Mismatch rows used fixed seeds: 20 samples a corner for the comparator offset and 6 samples a corner for the trimmed offset and the DAC margin, all at the four corners. Every other row is nominal.
 - The wiring between blocks is not drawn. Its loads are estimated from the floorplan's lengths at 0.1 fF per micron, and the clock's load from the kit buffer is an estimate.
-- The drawn DAC is judged alone in the blocks' configuration, but the front end simulates its schematic with estimated wire loads, because its extracted netlist took the bandwidth to 754.3 MHz at slow_cold for a reason not yet found.
 - The booster-loop phase margin is measured on a copy of the rgc schematic, because the loop can't be broken inside the extracted core. The extracted core's stability is shown by its peaking.
 - The controller's layout has no LVS, because the flow's LVS target fails as installed, and its DRC count leaves out the kit's global density rules, which bind the chip after fill. Its routed netlist is not simulated in any bench.
 - The crossings beyond the four corners (doc/crossings.rst) and the long records (doc/records.rst) are run by make targets outside CI. Neither was run again for this design (the rebuilt tail, the supply replica, the post-amplifiers' higher gain and the redrawn core), so both give the earlier design's figures.
