@@ -124,13 +124,22 @@ Cdiode in 0 0.25p
 Cpad in 0 150f
 Cload outp outn 200f
 
-* ESTIMATED WIRING
-xwdacp s2dp 0 cparasitic c=15f
-xwdacn s2dn 0 cparasitic c=15f
-xwref vref 0 cparasitic c=10f
+* WIRING BETWEEN BLOCKS
+* The floorplan's loads, as in spice/florga.spice; the clock's is an estimate.
+xwvrgc vrgc 0 cparasitic c=0.8f
+xwref vref 0 cparasitic c=1.6f
+xwdacp s2dp 0 cparasitic c=6.4f
+xwdacn s2dn 0 cparasitic c=6.2f
+xwpa1p pa1p 0 cparasitic c=3.6f
+xwpa1n pa1n 0 cparasitic c=3.6f
+xwpa2p pa2p 0 cparasitic c=4.9f
+xwpa2n pa2n 0 cparasitic c=5.3f
+xwoutp outp 0 cparasitic c=4.6f
+xwoutn outn 0 cparasitic c=0.8f
+xwnbias nbias 0 cparasitic c=22.8f
+xwpbias pbias 0 cparasitic c=17.8f
+xwpshift pshift 0 cparasitic c=31.4f
 xwclk clk 0 cparasitic c=20f
-xwoutp outp 0 cparasitic c=10f
-xwoutn outn 0 cparasitic c=10f
 
 .control
 set num_threads=1
@@ -212,7 +221,7 @@ end
 set blocks {
     rgc    {1e7 5e9 1 3}
     reflp  {1e3 1e8 1 1}
-    s2d    {1e7 5e9 0 1}
+    s2d    {1e7 5e9 1 2}
     pa1    {1e7 5e9 1 2}
     pa2    {1e7 5e9 1 2}
     outbuf {1e7 5e9 0 1}
@@ -240,8 +249,11 @@ proc fit_blocks {} {
                 dict set parameters fp_ref [lindex $pole_list 0 1]
             }
             s2d {
+                lassign [fit::pair_of {*}$pole_list] f0 q
                 dict set parameters gain_s2d $gain
-                dict set parameters fp_s2d [lindex $pole_list 0 1]
+                dict set parameters fz_s2d [lindex $zero_list 0 1]
+                dict set parameters f0_s2d $f0
+                dict set parameters q_s2d $q
             }
             pa1 - pa2 {
                 lassign [fit::pair_of {*}$pole_list] f0 q

@@ -46,8 +46,8 @@ row {dummy_high 72} pmos $dh 2.0 1.0 1
 # STEERING
 # Each bit's pair, and the half-step unit with its dump, sources down to the
 # bit's own track and drains up to the outputs. The switches are in triode,
-# so every sb node loads an output, and each pair stands over the span of its
-# bit's drains in the array, where its bridge drops to the array's track.
+# so every sb node loads an output, and each pair stands at or near the span
+# of its bit's drains in the array, where its bridge drops to the array's track.
 set ch2b_first [expr {$dh + 6.3}]
 set ch2b_nets {sb0/b sb1/b sb2/b sb3/b sb4/b sb5/b sbh/b}
 set steer [expr {$ch2b_first + [llength $ch2b_nets] * $pitch + 1.2}]

@@ -5,7 +5,7 @@
 module florga_model(in, outp, outn, code5, code4, code3, code2, code1, code0, half, vdd, vss);
     inout in, outp, outn, code5, code4, code3, code2, code1, code0, half, vdd, vss;
     electrical in, outp, outn, code5, code4, code3, code2, code1, code0, half, vdd, vss;
-    electrical rgc_pole, vrgc, rgc_rate, vref, s2d, pa1_zero, pa1, pa1_rate, pa2_zero, pa2, pa2_rate, outbuf;
+    electrical rgc_pole, vrgc, rgc_rate, vref, s2d_zero, s2d, s2d_rate, pa1_zero, pa1, pa1_rate, pa2_zero, pa2, pa2_rate, outbuf;
 
     // INPUT
     parameter real rin = 1 from (0:inf);            // ohm, sets only how the input is read
@@ -24,7 +24,9 @@ module florga_model(in, outp, outn, code5, code4, code3, code2, code1, code0, ha
 
     // PAIR AND DAC
     parameter real gain_s2d = 2.6;
-    parameter real fp_s2d = 1.5e9 from (0:inf);
+    parameter real fz_s2d = 1e12 exclude 0;         // the DAC's sb nodes leave the outputs
+    parameter real f0_s2d = 1.5e9 from (0:inf);     // output pole pair
+    parameter real q_s2d = 0.3 from (0:inf);
     parameter real rload = 700 from (0:inf);        // ohm, differential load seen by the DAC
     parameter real idac_unit = 1e-6 from (0:inf);   // A, one unit of the DAC
     parameter real vsmooth = 0.02 from (0:inf);     // V, width of the code threshold
@@ -79,8 +81,12 @@ module florga_model(in, outp, outn, code5, code4, code3, code2, code1, code0, ha
         idac = idac_unit * (units_p - units_n);
 
         // PAIR
-        I(s2d) <+ V(s2d) - gain_s2d * (V(vrgc) - V(vref)) - rload * idac;
-        I(s2d) <+ ddt(V(s2d)) / (`M_TWO_PI * fp_s2d);
+        // The DAC's switches hang their sb nodes on the pair's outputs, which
+        // adds a pole and a zero to the outputs' own pole.
+        I(s2d_zero) <+ V(s2d_zero) - gain_s2d * (V(vrgc) - V(vref)) - rload * idac;
+        I(s2d_rate) <+ V(s2d_rate) - ddt(V(s2d)) / (`M_TWO_PI * f0_s2d);
+        I(s2d) <+ V(s2d) + V(s2d_rate) / q_s2d - V(s2d_zero) - ddt(V(s2d_zero)) / (`M_TWO_PI * fz_s2d);
+        I(s2d) <+ ddt(V(s2d_rate)) / (`M_TWO_PI * f0_s2d);
 
         // FIRST POST-AMPLIFIER
         I(pa1_zero) <+ V(pa1_zero) - gain_pa1 * (V(s2d) + ddt(V(s2d)) / (`M_TWO_PI * fz_pa1));
