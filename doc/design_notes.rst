@@ -447,7 +447,7 @@ The figures below come from ``signoff sim signoff/florga.toml model --corner COR
 - The intersymbol interference is mostly baseline wander behind the reference low-pass, not bandwidth. In the fast_cold model, poles ten times higher still left 88% with no offset, and a low-pass corner at half its frequency gave 95%. The low-pass can't be slowed without breaking the start-up row, so we raised the gain instead. The post-amplifier loads went from 3.3 to 4.0 um (about +1.4 dB each), and the degeneration capacitor from 40 to 47 um, which moves the zero from 0.74 to 0.50 GHz at fast_cold and wins back most of the bandwidth.
 - The eye with 10 mV is then 75.6, 82.8, 78.0 and 71.5% with the core extracted, and 76.0, 82.1, 77.5 and 72.4% on the schematic (same bench at a7f5d05). The extracted core there is the drawn one, still without the new tail, which adds 0.7 dB at fast_cold.
 - The gain costs bandwidth and headroom. tia_ac gives 874 and 875 MHz at slow_cold and slow_hot against 886, 0.15 dB of peaking, and 74.7 dBohm at fast_cold, 70.5 dBohm at the fast, hot, low-supply crossing (``signoff sim signoff/florga.toml tia_ac --corner tt,slow_cold,slow_hot,fast_cold`` at a7f5d05). The lower output common mode of the post-amplifiers takes about 30 mV from the pa2 and outbuf tails, which keep 75 to 90 mV of Vds - (Vgs - Vth) at the slow corners, close to pa1's 57 to 88 mV (operating point of the tia_ac deck on the schematic, read from the devices).
-- With the drawn DAC's small switches the model's bandwidth error rose from 1.29% to 11.4 to 12.7% at the four corners, against 10% (CI of 717a640). The sb nodes of the low bits leave the pair's outputs through their switches in the band, which bends the pair's response into a slow droop (-0.3 dB at 300 MHz, -2.1 dB at 1 GHz at tt), and the single pole fitted to it sat at 1.8 GHz with a 1.3 dB error. The pair now has a zero and a pole pair in the model and in the fit, as the post-amplifiers have, and the model bench carries the floorplan's wire loads in place of its own estimates. At fast_cold the error is 0.62% and the eye 72.3% (``signoff sim signoff/florga.toml model --corner fast_cold`` on the commit that follows 717a640).
+- With the drawn DAC's small switches the model's bandwidth error rose from 1.29% to 11.4 to 12.7% at the four corners, against 10% (CI of 717a640). The sb nodes of the low bits leave the pair's outputs through their switches in the band, which bends the pair's response into a slow droop (-0.3 dB at 300 MHz, -2.1 dB at 1 GHz at tt), and the single pole fitted to it sat at 1.8 GHz with a 1.3 dB error. The pair now has a zero and a pole pair in the model and in the fit, as the post-amplifiers have, and the model bench carries the floorplan's wire loads in place of its own estimates. At fast_cold the error is 0.62% and the eye 72.3% (``signoff sim signoff/florga.toml model --corner fast_cold`` on 919dc48).
 
 Calibration controller
 ----------------------
