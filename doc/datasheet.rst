@@ -101,9 +101,9 @@ The sign-off corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs pass
 Results
 -------
 
-The tables below are written by ``make datasheet_tables`` (scripts/results_table.tcl) from the values of the sign-off run named in their first line, ``bash .ci/run`` on a clean clone of 505e319. That run took 45.0 CPU-minutes and 7 min 10 s on a machine with 8 cores (doc/corners.rst, Run time). A sampled row gives the worst of its samples at each corner, and "not held" marks a corner at which the row is not judged. The tables are still those of that run, before the other blocks were drawn. The README gives the figures of the CI run of 874cd82, with every block but the DAC extracted, which ended SIGNOFF FAIL for florga on the comparator's offset sigma and a planted fault. The source column says what was simulated:
+The tables below are written by ``make datasheet_tables`` (scripts/results_table.tcl) from the values of the sign-off run named in their first line, ``bash .ci/run`` on a clean clone of f75b9ca, which ended SIGNOFF PASS for core, blocks and florga. That run took 176.5 CPU-minutes and 30 min 26 s on a machine with 8 cores. A sampled row gives the worst of its samples at each corner, and "not held" marks a corner at which the row is not judged. The source column says what was simulated:
 
-- extracted core: the input stage and the pair as extracted from layout/core.tcl by Magic (capacitance only), every other block as its schematic with estimated wire loads (the tables below),
+- extracted core: the input stage and the pair as extracted from layout/core.tcl by Magic (capacitance only), every other block as its schematic with estimated wire loads (the core's own table),
 - every block extracted: every drawn block as extracted by Magic (capacitance only), with the floorplan's wire loads between blocks,
 - extracted core, bias and reference, or another list: the blocks that the bench holds, extracted, and the rest as schematics,
 - rgc schematic copy: a copy of the rgc schematic that breaks its loop, with the bias and reference extracted,
@@ -116,16 +116,18 @@ The drawn core is also signed off alone, loaded by the reference low-pass, the f
 
 .. include:: results_core.rst
 
-Each other drawn block is signed off alone in signoff/blocks.toml, nominal, driven and loaded by the drawn core and its neighbours. The README gives its worst figures from the CI run of 874cd82.
+Each other drawn block is signed off alone in signoff/blocks.toml, nominal, driven and loaded by the drawn core and its neighbours:
 
-Every row is met. The input resistance and the model eye are stretch rows. The model eye counts the whole 10 mV of trimmed offset that the specification allows, at the polarity that closes it more. Besides the leaf blocks that are not drawn yet, signoff/pending holds three budgets of the plan that no row holds, each missed after three recorded attempts: the redrawn core's bandwidth at the slow corners (886.5 and 909.6 MHz against 950 MHz), the wiring on the core's in, g1 and vrgc nets (47.0, 44.3 and 23.8 fF against 20 fF each, doc/design_notes.rst), and the input pole pair (2.52 GHz with Q 0.59 at slow_hot against 3 GHz). The crossing of ss devices with bcs passives at 85 C is listed too, because no row can hold a corner's passives; it gives 70.5 dBohm (``signoff sim crossings/florga_crossings.toml tia_ac --corner slow_bcs_hot`` at 27ec713).
+.. include:: results_blocks.rst
+
+Every row is met. The input resistance and the model eye are stretch rows. The model eye counts the whole 10 mV of trimmed offset that the specification allows, at the polarity that closes it more. signoff/pending holds five budgets of the plan that no row holds, each missed after three recorded attempts (doc/design_notes.rst): the front end's area (53,351 against 45,000 um2), the bandwidth with every block extracted (842.1 and 870.5 MHz at slow_cold and slow_hot against 900 MHz), the redrawn core's bandwidth at the slow corners (886.5 and 909.6 MHz against 950 MHz, CI of 505e319), the wiring on the core's in, g1 and vrgc nets (47.0, 44.3 and 23.8 fF against 20 fF each), and the input pole pair (2.52 GHz with Q 0.59 at slow_hot against 3 GHz). The crossing of ss devices with bcs passives at 85 C is listed too, because no row can hold a corner's passives; it gave 70.5 dBohm with the core alone extracted (``signoff sim crossings/florga_crossings.toml tia_ac --corner slow_bcs_hot`` at 27ec713).
 
 Supply rejection and sensitivity
 --------------------------------
 
-In the CI run of 505e319, ripple on vdd reaches the differential output with at most -0.40 dB between 1 MHz and 2 GHz, at slow_cold, and with -1.88, -2.82 and -0.46 dB at tt, slow_hot and fast_cold (supply_ripple, input dark, DAC at mid code). The level shifter takes its current from ibias, and the reference low-pass returns its capacitor to an RC copy of the ripple on vrgc, so the pair sees little of either. The pair's tail keeps at least 110 mV of saturation margin, at slow_cold.
+In the CI run of f75b9ca, with every block extracted, ripple on vdd reaches the differential output with at most -1.69 dB between 1 MHz and 2 GHz, at slow_cold, and with -2.85, -4.30 and -2.04 dB at tt, slow_hot and fast_cold (supply_ripple, input dark, DAC at mid code). The level shifter takes its current from ibias, and the reference low-pass returns its capacitor to an RC copy of the ripple on vrgc, so the pair sees little of either. The pair's tail keeps at least 110 mV of saturation margin, at slow_cold.
 
-The sensitivity below is worked by hand from the input noise row of the CI run of 505e319. The input current is taken as Gaussian over 800 MHz, and a bit error ratio of 1e-12 needs a peak-to-peak signal of 2Q times its rms value, with Q = 7.03. The optical modulation amplitude assumes 0.8 A/W. These figures leave out the offset and the intersymbol interference, which take part of the eye, and the noise of the decision circuit that follows the front end.
+The sensitivity below is worked from the input noise row of the CI run of f75b9ca. The input current is taken as Gaussian over 800 MHz, and a bit error ratio of 1e-12 needs a peak-to-peak signal of 2Q times its rms value, with Q = 7.03. The optical modulation amplitude assumes 0.8 A/W. These figures leave out the offset and the intersymbol interference, which take part of the eye, and the noise of the decision circuit that follows the front end.
 
 .. list-table::
    :header-rows: 1
@@ -136,41 +138,41 @@ The sensitivity below is worked by hand from the input noise row of the CI run o
      - Peak to peak at 1e-12 (uA)
      - Modulation amplitude (dBm)
    * - tt
-     - 11.7
-     - 332
-     - 4.67
-     - -22.3
+     - 11.5
+     - 327
+     - 4.59
+     - -22.4
    * - slow_cold
-     - 10.5
-     - 296
-     - 4.16
-     - -22.8
+     - 10.3
+     - 291
+     - 4.09
+     - -22.9
    * - slow_hot
+     - 11.7
+     - 331
+     - 4.66
+     - -22.4
+   * - fast_cold
      - 11.9
      - 336
-     - 4.73
+     - 4.72
      - -22.3
-   * - fast_cold
-     - 12.0
-     - 341
-     - 4.79
-     - -22.2
 
 Area and power
 --------------
 
 The drawn core (input stage and pair) measures 10,937 um2, its bounding box in the same run, and is clean in the kit's DRC and matches its schematic in LVS. The controller, routed by the stock flow, holds 24 flip-flops in 3117 um2 of standard cells, 31% of a core area of 10,095 um2 inside a die of 19,163 um2 (the flow's own figures in the same run). Every other block is drawn too, and the floorplan's box is 231.5 by 230.5 um (53,351 um2, ``make floorplan`` at 86664b5), against the plan's 45,000 um2. The blocks' own boxes add up to 46,864 um2, of which the DAC, drawn with one guard ring per device, takes 8,743 um2 and the reference low-pass 13,419 um2.
 
-The mean supply power at tt is 7.35 mW, taken by the whole-circuit bench from done to the end of the run, which holds the data burst. About 2.6 mA of it is the output buffer, which drives the 200 fF load and the comparator. The same bench gives 6.40, 6.50 and 8.31 mW at slow_cold, slow_hot and fast_cold, where the power row is not held.
+The mean supply power at tt is 7.40 mW, taken by the whole-circuit bench from done to the end of the run, which holds the data burst (CI of f75b9ca). About 2.6 mA of it is the output buffer, which drives the 200 fF load and the comparator. The same bench gives 6.45, 6.56 and 8.36 mW at slow_cold, slow_hot and fast_cold, where the power row is not held.
 
 Curves
 ------
 
-Each plot is written by ``make plots`` from the sign-off run of 505e319, with the generator named below it.
+Each plot is written by ``make plots`` from the sign-off run of f75b9ca (``bash .ci/run`` on a clean clone), with the generator named below it.
 
 .. figure:: transimpedance.png
 
-   Differential transimpedance against frequency at the four corners, extracted core, comparator clock low (scripts/plot_zt.tcl).
+   Differential transimpedance against frequency at the four corners, every block extracted, comparator clock low (scripts/plot_zt.tcl).
 
 .. figure:: input_noise.png
 
@@ -202,5 +204,5 @@ What was not run
 - The wiring between blocks is not drawn. Its loads are estimated from the floorplan's lengths at 0.1 fF per micron, and the clock's load from the kit buffer is an estimate.
 - The booster-loop phase margin is measured on a copy of the rgc schematic, because the loop can't be broken inside the extracted core. The extracted core's stability is shown by its peaking.
 - The controller's layout has no LVS, because the flow's LVS target fails as installed, and its DRC count leaves out the kit's global density rules, which bind the chip after fill. Its routed netlist is not simulated in any bench.
-- The crossings beyond the four corners (doc/crossings.rst) and the long records (doc/records.rst) are run by make targets outside CI. Neither was run again for this design (the rebuilt tail, the supply replica, the post-amplifiers' higher gain and the redrawn core), so both give the earlier design's figures.
+- The crossings beyond the four corners (doc/crossings.rst) and the long records (doc/records.rst) are run by make targets outside CI. Neither was run again for this design (the rebuilt tail, the supply replica, the post-amplifiers' higher gain, the redrawn core, the drawn leaves and the DAC's smaller switches), so both give the earlier design's figures.
 - Supply ripple is judged by an AC run with the input dark and the DAC at mid code. Its effect on the calibration search and on the comparator's decisions is not simulated.

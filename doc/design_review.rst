@@ -154,7 +154,7 @@ After every row was met with the core drawn (clean clone of 59b251f), that run w
      - Only the core is drawn, and the other leaves carry estimated wire loads that the core's extraction showed 3 to 15 times low.
      - serious
      - Every leaf drawn and judged alone in signoff/blocks.toml, the front end simulated with every leaf extracted, inter-block wire loads from a floorplan.
-     - Every leaf is drawn by its own script in layout/ and judged alone in signoff/blocks.toml, and the floorplan (layout/floorplan.tcl) sets the wire loads between blocks. The front end simulates every leaf extracted except the DAC, whose extraction takes the bandwidth below 800 MHz for a reason not yet found, so it stays in signoff/pending with the front end's area and the 900 MHz budget. Run: ``bash .ci/run`` on a clean clone of 874cd82.
+     - Every leaf is drawn by its own script in layout/, clean in DRC and matched in LVS, and judged alone in signoff/blocks.toml, and the floorplan (layout/floorplan.tcl) sets the wire loads between blocks. The front end simulates every leaf extracted, the DAC included, and every row holds: the bandwidth is 842.1 MHz at slow_cold against 800. The front end's area (53,351 against 45,000 um2) and the 900 MHz budget stay in signoff/pending after three recorded attempts each. Run: ``bash .ci/run`` on a clean clone of f75b9ca.
    * - R23
      - At 2.5 Gb/s the eye is closed, overload starts between 300 uA and 600 uA peak to peak, and the datasheet gave no sensitivity or supply rejection.
      - minor now
@@ -179,9 +179,9 @@ After every row was met with the core drawn (clean clone of 59b251f), that run w
      - The locked post-amplifier peaking row would fail if pa1 became the equaliser.
      - serious
      - The equaliser is its own cell.
-     - postamp_peaking holds on the drawn post-amplifier at the four corners in signoff/blocks.toml (``bash .ci/run`` on a clean clone of 874cd82). The equaliser itself is left to the 2.5 Gb/s mode.
+     - postamp_peaking holds on the drawn post-amplifier at the four corners in signoff/blocks.toml, at most 0.95 dB (``bash .ci/run`` on a clean clone of f75b9ca). The equaliser itself is left to the 2.5 Gb/s mode.
    * - R28
      - CI on 2 cores exceeds 120 minutes on the old figures, and mismatch runs in the blocks' configuration would add more.
      - serious
      - Nominal rows for the drawn blocks, calib_mm ending after done, and a CPU budget of 200 CPU-minutes in the README.
-     - The CI run of 505e319 took 45.0 CPU-minutes, about 23 minutes on 2 cores. calib_mm does not end early (R21). The blocks' configuration is left to the next piece of work.
+     - The blocks' configuration holds nominal rows at the four corners. The CI run of f75b9ca, with every block extracted and the blocks' configuration, took 176.5 CPU-minutes, about 88 minutes on 2 cores, against the README's budget of 200. calib_mm does not end early (R21).
