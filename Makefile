@@ -190,7 +190,7 @@ crossings: all
 # FLOORPLAN
 # layout/floorplan.tcl places the drawn blocks' boxes and prints each box, the
 # front end's box and the length of each net between blocks, from which the
-# wire loads of spice/florga.spice are set. Not run by CI.
+# wire loads of spice/wiring.spice are set. Not run by CI.
 .PHONY: floorplan
 floorplan: $(BUILD)/layout/floorplan.gds
 

@@ -125,21 +125,9 @@ Cpad in 0 150f
 Cload outp outn 200f
 
 * WIRING BETWEEN BLOCKS
-* The floorplan's loads, as in spice/florga.spice; the clock's is an estimate.
-xwvrgc vrgc 0 cparasitic c=0.8f
-xwref vref 0 cparasitic c=1.6f
-xwdacp s2dp 0 cparasitic c=6.4f
-xwdacn s2dn 0 cparasitic c=6.2f
-xwpa1p pa1p 0 cparasitic c=3.6f
-xwpa1n pa1n 0 cparasitic c=3.6f
-xwpa2p pa2p 0 cparasitic c=4.9f
-xwpa2n pa2n 0 cparasitic c=5.3f
-xwoutp outp 0 cparasitic c=4.6f
-xwoutn outn 0 cparasitic c=0.8f
-xwnbias nbias 0 cparasitic c=22.8f
-xwpbias pbias 0 cparasitic c=17.8f
-xwpshift pshift 0 cparasitic c=31.4f
-xwclk clk 0 cparasitic c=20f
+* The floorplan's loads, from the same file as the front end's.
+.include WIRELOADS
+xwiring vrgc vref s2dp s2dn pa1p pa1n pa2p pa2n outp outn nbias pbias pshift clk 0 wiring
 
 .control
 set num_threads=1
@@ -212,7 +200,7 @@ end
     }
     set text [string map [list TRIALS [string trimright $trials] FIGURES $::chain_figures] $text]
     return [string map [list OSDI [osdi_lines $::psp] HEADER $::header NETLIST $::netlist \
-        VDD $::vdd VMID [expr {$::vdd / 2}]] $text]
+        WIRELOADS [file join $::root spice wiring.spice] VDD $::vdd VMID [expr {$::vdd / 2}]] $text]
 }
 
 # FITS

@@ -17,7 +17,7 @@ Block diagram
          └──────────────┘   └──► reflp ───┘ vref   ▲ caldac (6 bits + half step)  ▼
                                                    └── code[5:0] ◄── cal_ctrl ◄── comp
 
-Every block is an xschem schematic (cells/) and is drawn by its own Magic script (layout/). The input stage and the pair form the core (layout/core.tcl). spice/florga.spice holds the front end, with the wire loads between blocks taken from the floorplan (layout/floorplan.tcl), and rtl/cal_ctrl.sv the controller.
+Every block is an xschem schematic (cells/) and is drawn by its own Magic script (layout/). The input stage and the pair form the core (layout/core.tcl). spice/florga.spice holds the front end, spice/wiring.spice its wire loads between blocks, taken from the floorplan (layout/floorplan.tcl), and rtl/cal_ctrl.sv the controller.
 
 Pins
 ----

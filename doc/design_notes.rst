@@ -409,7 +409,7 @@ Calibration DAC
 Floorplan
 ~~~~~~~~~
 
-layout/floorplan.tcl places the drawn blocks' boxes and gives each net between blocks the half perimeter of the box that touches every port's net inside its block, at 0.1 fF per micron; spice/florga.spice carries these loads. The plan asks for 45,000 um2, and the blocks' own boxes add up to 48,559 um2 with the DAC of bb6f4fd and 46,864 um2 with that of 86664b5, so no placement of them can meet it.
+layout/floorplan.tcl places the drawn blocks' boxes and gives each net between blocks the half perimeter of the box that touches every port's net inside its block, at 0.1 fF per micron; spice/wiring.spice carries these loads, for the front end of spice/florga.spice and for the model bench. The plan asks for 45,000 um2, and the blocks' own boxes add up to 48,559 um2 with the DAC of bb6f4fd and 46,864 um2 with that of 86664b5, so no placement of them can meet it.
 
 - The first placement put the blocks in three rows, the reference and the core, then pa2 (mirrored) and pa1, then the bias cell, the comparator (turned) and the buffer, with the DAC to their right. The box was 349.1 by 186.6 um (65,128 um2, ``make floorplan`` at 013523d), and 342.1 by 186.6 um (63,822 um2) with the DAC of bb6f4fd.
 - The DAC now stands under pa1, which shares its inputs with the core's outputs, and the buffer stands on the bias cell's row under pa2, above the comparator. The box is 231.5 by 246.1 um (56,963 um2), s2dp and s2dn fall from 9.2 and 11.5 fF to 7.9 and 7.7 fF, pbias from 30.4 to 19.3 fF, and nbias and pshift rise from 17.8 and 27.0 to 24.3 and 32.9 fF. tia_ac gives 838.3 MHz at slow_cold against 834.5 before (``make floorplan`` and ``signoff sim signoff/florga.toml tia_ac --corner slow_cold``, on 7f32de1).
