@@ -55,7 +55,7 @@ The project needs the `signoff` command, which is installed on the design machin
 - Main job, the whole-circuit bench at typical: `make all && signoff sim signoff/florga.toml whole --corner tt`
 - Tests, as .ci/run calls them: `make test`
 
-CI on a clean clone of f75b9ca, run as `HOME=$(mktemp -d) CI=true /usr/bin/time -f '%e s wall, %U s user + %S s system CPU' bash .ci/run` on a machine with 8 cores (nproc), passed (exit 0), with core, blocks and florga all ending SIGNOFF PASS. It took 1,826 s (30 min 26 s) of wall time and 10,592 s of CPU time (10,524 s user, 68 s system), 176.5 CPU-minutes against a budget of 200. On a machine with 2 cores that is about 88 minutes, inside the 120 allowed. The run of 82d8599, with every block but the DAC extracted, took 119.8 CPU-minutes, and the run of 717a640, the first with the DAC extracted, 153.6. The runs were not timed bench by bench.
+CI on a clean clone of ba62160, run as `HOME=$(mktemp -d) CI=true /usr/bin/time -f '%e s wall, %U s user + %S s system CPU' bash .ci/run` on a machine with 8 cores (nproc), passed (exit 0), with core, blocks and florga all ending SIGNOFF PASS. It took 1,879 s (31 min 19 s) of wall time and 10,542 s of CPU time (10,472 s user, 70 s system), 175.7 CPU-minutes against a budget of 200. On a machine with 2 cores that is about 88 minutes, inside the 120 allowed. Its values are the same as those of the run of f75b9ca, which the figures above and the datasheet's tables give (1,826 s and 176.5 CPU-minutes). The run of 82d8599, with every block but the DAC extracted, took 119.8 CPU-minutes, and the run of 717a640, the first with the DAC extracted, 153.6. The runs were not timed bench by bench.
 
 Outside CI:
 
