@@ -6,39 +6,39 @@ S {}
 E {}
 
 T {LOCAL REFERENCE} -40 -480 0 0 0.3 0.3 {}
-T {8 uA copy of pbias} 60 -410 0 0 0.15 0.15 {}
+T {about 14 uA copy of pbias, a unit of about 1.8 uA so that the range covers the untrimmed offset in both modes} 60 -410 0 0 0.15 0.15 {}
 T {1:1 mirror} 60 -190 0 0 0.15 0.15 {}
-T {eight units, 1 uA each} 60 -80 0 0 0.15 0.15 {}
+T {eight units} 60 -80 0 0 0.15 0.15 {}
 T {wiring} 60 30 0 0 0.15 0.15 {}
 T {BIT 0} 360 -480 0 0 0.3 0.3 {}
 T {1 unit, fingers of 2u, low Vdsat} 460 -410 0 0 0.15 0.15 {}
 T {code high steers to outp} 460 -300 0 0 0.15 0.15 {}
-T {triode switch, as small as a drop of about 20 mV allows, so that its source node leaves the output above a few hundred MHz} 460 -280 0 0 0.15 0.15 {}
+T {triode switch, as small as a drop of about 30 mV allows, so that its source node leaves the output above a few hundred MHz} 460 -280 0 0 0.15 0.15 {}
 T {local inverter} 460 -80 0 0 0.15 0.15 {}
 T {BIT 1} 760 -480 0 0 0.3 0.3 {}
 T {2 units, fingers of 2u, low Vdsat} 860 -410 0 0 0.15 0.15 {}
 T {code high steers to outp} 860 -300 0 0 0.15 0.15 {}
-T {triode switch, as small as a drop of about 40 mV allows, so that its source node leaves the output above a few hundred MHz} 860 -280 0 0 0.15 0.15 {}
+T {triode switch, as small as a drop of about 60 mV allows, so that its source node leaves the output above a few hundred MHz} 860 -280 0 0 0.15 0.15 {}
 T {local inverter} 860 -80 0 0 0.15 0.15 {}
 T {BIT 2} 1160 -480 0 0 0.3 0.3 {}
 T {4 units, fingers of 2u, low Vdsat} 1260 -410 0 0 0.15 0.15 {}
 T {code high steers to outp} 1260 -300 0 0 0.15 0.15 {}
-T {triode switch, as small as a drop of about 45 mV allows, so that its source node leaves the output above a few hundred MHz} 1260 -280 0 0 0.15 0.15 {}
+T {triode switch, as small as a drop of about 70 mV allows, so that its source node leaves the output above a few hundred MHz} 1260 -280 0 0 0.15 0.15 {}
 T {local inverter} 1260 -80 0 0 0.15 0.15 {}
 T {BIT 3} 1560 -480 0 0 0.3 0.3 {}
 T {8 units, fingers of 2u, low Vdsat} 1660 -410 0 0 0.15 0.15 {}
 T {code high steers to outp} 1660 -300 0 0 0.15 0.15 {}
-T {triode switch, as small as a drop of about 60 mV allows, so that its source node leaves the output above a few hundred MHz} 1660 -280 0 0 0.15 0.15 {}
+T {triode switch, as small as a drop of about 85 mV allows, so that its source node leaves the output above a few hundred MHz} 1660 -280 0 0 0.15 0.15 {}
 T {local inverter} 1660 -80 0 0 0.15 0.15 {}
 T {BIT 4} 1960 -480 0 0 0.3 0.3 {}
 T {16 units, fingers of 2u, low Vdsat} 2060 -410 0 0 0.15 0.15 {}
 T {code high steers to outp} 2060 -300 0 0 0.15 0.15 {}
-T {triode switch, as small as a drop of about 60 mV allows, so that its source node leaves the output above a few hundred MHz} 2060 -280 0 0 0.15 0.15 {}
+T {triode switch, as small as a drop of about 85 mV allows, so that its source node leaves the output above a few hundred MHz} 2060 -280 0 0 0.15 0.15 {}
 T {local inverter} 2060 -80 0 0 0.15 0.15 {}
 T {BIT 5} 2360 -480 0 0 0.3 0.3 {}
 T {32 units, fingers of 2u, low Vdsat} 2460 -410 0 0 0.15 0.15 {}
 T {code high steers to outp} 2460 -300 0 0 0.15 0.15 {}
-T {triode switch, as small as a drop of about 60 mV allows, so that its source node leaves the output above a few hundred MHz} 2460 -280 0 0 0.15 0.15 {}
+T {triode switch, as small as a drop of about 85 mV allows, so that its source node leaves the output above a few hundred MHz} 2460 -280 0 0 0.15 0.15 {}
 T {local inverter} 2460 -80 0 0 0.15 0.15 {}
 T {HALF STEP} 2760 -480 0 0 0.3 0.3 {}
 T {1 unit, matches bit 0} 2860 -410 0 0 0.15 0.15 {}
@@ -61,7 +61,7 @@ C {iopin.sym} -400 -80 0 0 {name=p9 lab=outn}
 C {iopin.sym} -400 -40 0 0 {name=p10 lab=pbias}
 C {iopin.sym} -400 0 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M0 w=1.28u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M0 w=2.56u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=l1 lab=nref}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 20 -430 0 1 {name=l3 lab=vdd}

@@ -83,7 +83,7 @@ foreach bit {h 5 1 4 3 2 0} {
     widen_gate_contact mj$bit $top_row
     set x [next $bb]
 }
-set x [next [mos m0 pmos $x $top_row 1.28 0.5 1 1]]
+set x [next [mos m0 pmos $x $top_row 2.56 0.5 1 1]]
 set x [next [mos m1 nmos $x $top_row 2.0 2.0 1 1]]
 mos m2 nmos $x $top_row 2.0 2.0 1 1
 select top cell
