@@ -42,13 +42,15 @@ let failures = 0
 * sit at opposite rails and agree, and the latch was low before the edge.
 * The range is a little wider above zero, so that no trial lands exactly on
 * zero, where a run without mismatch is balanced and never decides.
+* A step of 100 ps in place of 10 ps gave the same trip points to one trial
+* step (0.03 mV) over 20 samples at slow_hot, and runs five times faster.
 let lo = -0.032
 let hi = 0.0321
 let n = 0
 while n lt 11
   let mid = (lo + hi) / 2
   alter vdiff dc = mid
-  tran 10p 30n
+  tran 100p 30n
   meas tran vsupply find v(vdd) at=30n
   meas tran vbefore find v(out) at=21n
   meas tran vx find v(xdut.x) at=30n
@@ -97,7 +99,7 @@ while direction lt 2
     alter vdiff dc = trip - 0.001
     alter @vpre[pulse] = [ 0.02 0 8n 100p 100p 1u 2u ]
   end
-  tran 10p 30n
+  tran 100p 30n
   meas tran vsupply find v(vdd) at=30n
   let half = 0.5 * vsupply
   meas tran tclk when v(clk)=$&half rise=2
@@ -130,7 +132,7 @@ end
 * decisions alternate at plus and minus 10 mV, so the SR latch flips every cycle
 alter vdiff dc = 0.01
 alter @vpre[pulse] = [ 0 -0.02 12n 100p 100p 19.8n 40n ]
-tran 10p 82n
+tran 100p 82n
 meas tran iavg avg i(vicomp) from=2n to=82n
 let i_comp_ua = 1e6 * iavg
 print i_comp_ua

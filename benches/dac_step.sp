@@ -11,18 +11,19 @@ Rib ibsrc ibias 1meg
 Cib ibsrc 0 0.5p
 xbias ibias nbias pbias pshift vdd 0 bias
 
-* CODE COUNTER AND HALF THROUGH THE KIT BUFFERS
-* The codes are stepped in one transient, one code every 20 ns, and half rises
-* after the first count. A fresh operating point for each code needs gmin
-* stepping at slow_hot once the buffers are in, and some end far from any
-* physical state.
-Vsel0 sel0 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
-Vsel1 sel1 0 pulse(0 {vdd} 40n 100p 100p 39.9n 80n)
-Vsel2 sel2 0 pulse(0 {vdd} 80n 100p 100p 79.9n 160n)
-Vsel3 sel3 0 pulse(0 {vdd} 160n 100p 100p 159.9n 320n)
-Vsel4 sel4 0 pulse(0 {vdd} 320n 100p 100p 319.9n 640n)
-Vsel5 sel5 0 pulse(0 {vdd} 640n 100p 100p 639.9n 1280n)
-Vselh selh 0 pulse(0 {vdd} 1280n 100p 100p 2560n 5120n)
+* CODE COUNT THROUGH THE KIT BUFFERS
+* One DC sweep of count steps the codes 0 to 63 with half low (count 0 to 63)
+* and again with half high (64 to 127). Each point starts from the last, which
+* a fresh operating point for each code does not: with the kit buffers in, those
+* needed gmin stepping at slow_hot and some ended far from any physical state.
+Vcount count 0 0
+Bsel0 sel0 0 v = {vdd}*(floor(v(count)) - 2*floor(v(count)/2))
+Bsel1 sel1 0 v = {vdd}*(floor(v(count)/2) - 2*floor(v(count)/4))
+Bsel2 sel2 0 v = {vdd}*(floor(v(count)/4) - 2*floor(v(count)/8))
+Bsel3 sel3 0 v = {vdd}*(floor(v(count)/8) - 2*floor(v(count)/16))
+Bsel4 sel4 0 v = {vdd}*(floor(v(count)/16) - 2*floor(v(count)/32))
+Bsel5 sel5 0 v = {vdd}*(floor(v(count)/32) - 2*floor(v(count)/64))
+Bselh selh 0 v = {vdd}*floor(v(count)/64)
 xbuf5 code5 sel5 vdd 0 sg13g2_buf_2
 xbuf4 code4 sel4 vdd 0 sg13g2_buf_2
 xbuf3 code3 sel3 vdd 0 sg13g2_buf_2
@@ -54,16 +55,14 @@ xdut code5 code4 code3 code2 code1 code0 half outp outn pbias vdddac 0 caldac
 .control
 set num_threads=1
 save outp outn bufp bufn vidac#branch
-tran 0.1n 2.56u
+dc vcount 0.5 127.5 1
 let vd_t = v(outp) - v(outn)
 let vc_t = (v(outp) + v(outn)) / 2
 let id_t = i(vidac)
 let vb_t = v(bufp) - v(bufn)
-linearize vd_t vc_t id_t vb_t
 
 * READ EACH CODE
-* Each code is read 2 ns before the next edge, on the 0.1 ns grid of the
-* linearized plot. Codes 0 to 63 come with half low and again with half high.
+* Codes 0 to 63 come with half low and again with half high.
 let vdiff = vector(64)
 let vhalf = vector(64)
 let vcm = vector(64)
@@ -71,7 +70,7 @@ let idac = vector(64)
 let vbuf = vector(64)
 let k = 0
 while k < 128
-  let index = (k + 1) * 200 - 20
+  let index = k
   if k < 64
     let vdiff[k] = vd_t[index]
     let vcm[k] = vc_t[index]
