@@ -70,26 +70,44 @@ proc eye::count {times values first period count offset {phases 32}} {
     return [concat [lindex $best 0] [lrange $best 2 end]]
 }
 
+# A burst after the first is given as NAME FIRST BIT BITS OFFSET, and its
+# figures carry the name before their unit.
+proc eye::report {times values first period count offset name} {
+    foreach value [list $first $period $count $offset] {
+        if {![string is double -strict $value]} {
+            error "eye_count: '$value' is not a number"
+        }
+    }
+    if {$name ne "" && ![regexp {^[a-z0-9]+$} $name]} {
+        error "eye_count: '$name' is not a burst name"
+    }
+    lassign [count $times $values $first $period $count $offset] errors zero one phase
+    set tag [expr {$name eq "" ? "" : "_$name"}]
+    return [list \
+        "bit_errors$tag = $errors" \
+        [format "zero_margin${tag}_mv = %.4f" [expr {$zero * 1e3}]] \
+        [format "one_margin${tag}_mv = %.4f" [expr {$one * 1e3}]] \
+        [format "sample_phase${tag}_ps = %.1f" [expr {$phase * 1e12}]]]
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "eye_count.tcl"} {
-    if {[llength $argv] != 5} {
-        puts stderr "usage: eye_count.tcl FILE FIRST_BIT BIT BITS OFFSET"
+    if {[llength $argv] < 5 || ([llength $argv] - 5) % 5 != 0} {
+        puts stderr "usage: eye_count.tcl FILE FIRST_BIT BIT BITS OFFSET \[NAME FIRST_BIT BIT BITS OFFSET\]..."
         exit 2
     }
-    lassign $argv path first period count offset
+    set bursts [list [concat [lrange $argv 1 4] {""}]]
+    foreach {name first period count offset} [lrange $argv 5 end] {
+        lappend bursts [list $first $period $count $offset $name]
+    }
     if {[catch {
-        foreach value [list $first $period $count $offset] {
-            if {![string is double -strict $value]} {
-                error "eye_count: '$value' is not a number"
-            }
+        lassign [eye::read_trace [lindex $argv 0]] times values
+        set lines {}
+        foreach burst $bursts {
+            lappend lines {*}[eye::report $times $values {*}$burst]
         }
-        lassign [eye::read_trace $path] times values
-        lassign [eye::count $times $values $first $period $count $offset] errors zero one phase
     } message]} {
         puts stderr $message
         exit 1
     }
-    puts "bit_errors = $errors"
-    puts [format "zero_margin_mv = %.4f" [expr {$zero * 1e3}]]
-    puts [format "one_margin_mv = %.4f" [expr {$one * 1e3}]]
-    puts [format "sample_phase_ps = %.1f" [expr {$phase * 1e12}]]
+    puts [join $lines \n]
 }

@@ -93,6 +93,59 @@ test eye-command {the command exits non-zero on a missing file} -body {
     exec tclsh [file join $root scripts eye_count.tcl] /nonexistent 0 8e-10 127 0
 } -returnCodes error -match glob -result {*no trace file*}
 
+# TWO BURSTS
+# 127 bits at 800 ps, then the sequence runs on at 400 ps for 254 bits, as in
+# the whole-circuit bench. The second burst is judged on its second period.
+proc two_burst_trace {delay high low {flip -1}} {
+    set bits [prbs7::sequence 381]
+    set times {0.0}
+    set values [list [expr {-$low}]]
+    set time $delay
+    set index 0
+    foreach bit $bits {
+        set period [expr {$index < 127 ? 800e-12 : 400e-12}]
+        if {$index == $flip} {set bit [expr {!$bit}]}
+        set level [expr {$bit ? $high : -$low}]
+        lappend times [expr {$time + 1e-12}] [expr {$time + $period}]
+        lappend values $level $level
+        set time [expr {$time + $period}]
+        incr index
+    }
+    lappend times [expr {$time + 10e-9}]
+    lappend values [expr {-$low}]
+    return [list $times $values]
+}
+
+test prbs7-segments {a second segment runs the sequence on at its own bit and edge} -body {
+    set points [prbs7::segments_pwl 0.0 {{800e-12 127 100e-12} {400e-12 20 80e-12}} 0 1]
+    set edges {}
+    foreach {time value} $points {
+        if {$time > 127 * 800e-12 && [llength $edges] < 4} {lappend edges [format %.1f [expr {$time * 1e12}]]}
+    }
+    list $edges [format %.4g [lindex $points end-1]]
+} -result {{101680.0 104000.0 104080.0 104400.0} 1.096e-07}
+
+test eye-second-burst {a wrong bit in the second burst is counted there alone} -body {
+    lassign [two_burst_trace 300e-12 0.030 0.030 300] times values
+    set first [eye::report $times $values 0.0 800e-12 127 0 ""]
+    set second [eye::report $times $values [expr {127 * 800e-12 + 127 * 400e-12}] 400e-12 127 254 2g5]
+    list [lindex $first 0] [lindex $second 0] [lindex $second 1]
+} -result {{bit_errors = 0} {bit_errors_2g5 = 1} {zero_margin_2g5_mv = 30.0000}}
+
+test eye-second-burst-clean {a clean second burst reads no error} -body {
+    lassign [two_burst_trace 300e-12 0.030 0.012] times values
+    lrange [eye::report $times $values [expr {127 * 800e-12 + 127 * 400e-12}] 400e-12 127 254 2g5] 0 2
+} -result {{bit_errors_2g5 = 0} {zero_margin_2g5_mv = 12.0000} {one_margin_2g5_mv = 30.0000}}
+
+test eye-burst-garbled {a burst with a value that is not a number fails} -body {
+    set path [makeFile "0 0\n1e-6 0\n" two_point_trace.txt]
+    exec tclsh [file join $root scripts eye_count.tcl] $path 0 8e-10 127 0 2g5 x 4e-10 127 254
+} -returnCodes error -match glob -result {*'x' is not a number*}
+
+test eye-burst-short {a burst given without all five fields fails} -body {
+    exec tclsh [file join $root scripts eye_count.tcl] /nonexistent 0 8e-10 127 0 2g5 0 4e-10 127
+} -returnCodes error -match glob -result {*usage*}
+
 # SETTLING
 # A first-order step from zero to 0.85 V with tau = 80 ns reaches 0.25 mV of its
 # final value after tau*ln(0.85/0.25e-3) = 650.5 ns, 32.53 cycles of 20 ns.
