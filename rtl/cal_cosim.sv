@@ -4,23 +4,27 @@
 `endif
 
 module cal_cosim (
-    input  logic [2:0] stimulus,  // clk, rst_n, cmp
-    output logic [8:0] response   // code[5:0], half, busy, done
+    input  logic [3:0]  stimulus,  // clk, rst_n, cmp, rate
+    output logic [10:0] response   // code[5:0], half, busy, done, eq_rate, cmpen
 );
 
-    // The host inputs are tied inactive, so the controller calibrates once after reset.
+    // The host inputs other than rate are tied inactive, so the controller
+    // calibrates once after reset.
     cal_ctrl #(.SETTLE_CYCLES(`SETTLE_CYCLES)) controller (
-        .clk      (stimulus[2]),
-        .rst_n    (stimulus[1]),
-        .cmp      (stimulus[0]),
+        .clk      (stimulus[3]),
+        .rst_n    (stimulus[2]),
+        .cmp      (stimulus[1]),
+        .rate     (stimulus[0]),
         .start    (1'b0),
         .hold     (1'b0),
         .manual   (1'b0),
         .code_in  (6'd0),
-        .code     (response[8:3]),
-        .half     (response[2]),
-        .busy     (response[1]),
-        .done     (response[0]),
+        .code     (response[10:5]),
+        .half     (response[4]),
+        .busy     (response[3]),
+        .done     (response[2]),
+        .eq_rate  (response[1]),
+        .cmpen    (response[0]),
         .code_read()
     );
 
