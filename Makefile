@@ -125,12 +125,14 @@ $(BUILD)/model/florga.osdi: model/florga.va
 	openvaf $< -o $@
 
 # STIMULUS
-# Light starts after calibration: four PRBS7 periods, then the 127 counted bits.
+# Light starts after both calibrations: four PRBS7 periods at 1.25 Gb/s, then
+# the 127 counted bits, and the sequence runs on at 2.5 Gb/s with 80 ps edges
+# for one period and 127 more counted bits.
 stim: $(BUILD)/stim/whole_prbs7.spice
 
 $(BUILD)/stim/whole_prbs7.spice: scripts/prbs7.tcl
 	@mkdir -p $(@D)
-	tclsh $< Iphoto vdd in 1.5e-6 800e-12 635 0 20e-6 100e-12 > $@
+	tclsh $< Iphoto vdd in 1.8e-6 800e-12 635 0 20e-6 100e-12 400e-12 254 80e-12 > $@
 
 # DRAWN BLOCKS
 # Each block with a script in layout/ is drawn by it, with the procedures of
