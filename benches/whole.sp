@@ -38,7 +38,10 @@ about [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dhalf dbusy ddone drateq dcmpen
 
 .control
 save outp outn vdd vsup vsup#branch busy done rate xdut.vref
-tran 100p 2.42u
+
+* A largest step of 1 ns between edges gave the figures of the 100 ps step to
+* four digits at tt.
+tran 100p 2.42u 0 1n
 let last = length(time) - 1
 let vmid = v(vdd)[last]/2
 meas tran tbusy when v(busy)=$&vmid rise=1
