@@ -20,7 +20,7 @@ Cdiode in 0 0.25p
 Cpad in 0 150f
 Cload outp outn 200f
 
-xdut in outp outn ibias clkin clk code5 code4 code3 code2 code1 code0 half cmp vdd 0 florga
+xdut in outp outn ibias clkin clk code5 code4 code3 code2 code1 code0 half cmp vdd 0 vdd 0 florga
 
 * CONTROLLER WITH A SHORT SETTLE COUNT
 abin [clk rst cmp] [dclk drst dcmp] bridge_in

@@ -1,4 +1,4 @@
-* offset_range: untrimmed output offset over the DAC's half range, dark, operating point
+* offset_range: untrimmed output offset over the DAC's half range, dark, operating point, at both rates
 
 .include ../spice/florga.spice
 
@@ -11,9 +11,13 @@ Ibias 0 ibias 50u
 Ribias ibias 0 1meg
 Cibias ibias 0 0.5p
 
-* CLOCK HELD LOW
+* CLOCK AND COMPARATOR STOPPED
 Vclk clksrc 0 dc 0
 Rclk clksrc clkin 50
+
+* RATE
+.param rate=0
+Vrate rate 0 dc {rate*vdd}
 
 * DARK PHOTODIODE AND LOAD
 Cdiode in 0 0.25p
@@ -22,19 +26,41 @@ Cload outp outn 200f
 
 * CODE
 Vc5 c5 0 {vdd}
-xdut in outp outn ibias clkin clk c5 0 0 0 0 0 0 cmp vdd 0 florga
+xdut in outp outn ibias clkin clk c5 0 0 0 0 0 0 cmp 0 rate vdd 0 florga
 
 .control
 set num_threads=1
-op
-let vd32 = v(outp) - v(outn)
-alter vc5 dc = 0
-op
-let vd0 = v(outp) - v(outn)
-let unit_mv = (op1.vd32 - vd0)*1e3/64
-let offset_untrim_mv = op1.vd32*1e3 - unit_mv
+let code32 = vector(2)
+let code0 = vector(2)
+let state = 0
+
+* rate low first, then rate high, on the same mismatch sample; reset restores
+* the code to 32
+while state < 2
+  if state = 1
+    alterparam rate=1
+    reset
+  end
+  op
+  let code32[state] = v(outp) - v(outn)
+  alter vc5 dc = 0
+  op
+  let code0[state] = v(outp) - v(outn)
+  destroy all
+  let state = state + 1
+end
+
+* FIGURES
+* The half step is off, so code 32 leaves the output one unit from balance.
+let unit_mv = (code32[0] - code0[0])*1e3/64
+let offset_untrim_mv = code32[0]*1e3 - unit_mv
 let dac_half_range_mv = abs(unit_mv)*63
 let offset_over_range = offset_untrim_mv/dac_half_range_mv
 print unit_mv offset_untrim_mv dac_half_range_mv offset_over_range
+let unit_2g5_mv = (code32[1] - code0[1])*1e3/64
+let offset_untrim_2g5_mv = code32[1]*1e3 - unit_2g5_mv
+let dac_half_range_2g5_mv = abs(unit_2g5_mv)*63
+let offset_over_range_2g5 = offset_untrim_2g5_mv/dac_half_range_2g5_mv
+print unit_2g5_mv offset_untrim_2g5_mv dac_half_range_2g5_mv offset_over_range_2g5
 .endc
 .end

@@ -1,4 +1,4 @@
-* tia_ac: transimpedance, bandwidth, peaking and input resistance, photodiode to loaded output
+* tia_ac: transimpedance, bandwidth, peaking and input resistance, photodiode to loaded output, at both rates
 
 .include ../spice/florga.spice
 .include ../build/netlist/rd_replica.spice
@@ -12,10 +12,14 @@ Ibias 0 ibias 50u
 Ribias ibias 0 1meg
 Cibias ibias 0 0.5p
 
-* CLOCK HELD STILL
-.param clock=0
-Vclk clksrc 0 dc {clock*vdd}
+* CLOCK AND COMPARATOR STOPPED
+* clkin and cmpen are held low, as while data is received.
+Vclk clksrc 0 dc 0
 Rclk clksrc clkin 50
+
+* RATE
+.param rate=0
+Vrate rate 0 dc {rate*vdd}
 
 * RD COPY
 Irep 0 rdrep dc 1m ac 1
@@ -27,30 +31,37 @@ Cpad in 0 150f
 Cload outp outn 200f
 
 * DAC at mid code with the half step off, one unit from balance
-xdut in outp outn ibias clkin clk vdd 0 0 0 0 0 0 cmp vdd 0 florga
+xdut in outp outn ibias clkin clk vdd 0 0 0 0 0 0 cmp 0 rate vdd 0 florga
 
 .control
+set num_threads=1
 save in outp outn xdut.vrgc rdrep
-let zt_worst = 1e9
-let bw_worst = 1e20
-let peak_worst = -1e9
-let rin_worst = 0
-let share_worst = 1e9
-let good = 0
+let good = vector(2)
+let zt_rate = vector(2)
+let bw_rate = vector(2)
+let peak_rate = vector(2)
+let rin_low = 0
+let share_low = 0
 let state = 0
 
-* The comparator's input capacitance differs between reset and evaluation,
-* so both clock levels are run and the worse figure of each is kept. With the
-* clock high the operating point leaves the latch balanced (no .nodeset holds
-* through gmin stepping), but its input pair conducts as in evaluation.
+* rate low first, then rate high
 while state < 2
   if state = 1
-    alterparam clock=1
+    alterparam rate=1
     reset
   end
   op
   ac dec 100 1e6 2e10
   let zt = db(v(outp) - v(outn))
+
+  * A failed meas keeps its old value, so each starts from a mark.
+  let zt_100m = -1e30
+  let zt_max = -1e30
+  let bw_hz = -1
+  let vin_re = -1e30
+  let vin_im = -1e30
+  let vrgc_mag = -1
+  let rd = -1
   meas ac zt_100m find zt at=100e6
   meas ac zt_max max zt
   let zt_3db = zt_100m - 3
@@ -63,48 +74,48 @@ while state < 2
   meas ac vrgc_mag find vrgc_abs at=100e6
   let rd_abs = mag(v(rdrep))
   meas ac rd find rd_abs at=100e6
-  if zt_100m > 0 and bw_hz > 100e6 and vrgc_mag > 0 and rd > 0
-    * input impedance of the stage alone: the photodiode's admittance is taken out
-    let wc = 2*pi*100e6*0.4e-12
-    let den_re = 1 + wc*vin_im
-    let den_im = -wc*vin_re
-    let rin = sqrt((vin_re^2 + vin_im^2)/(den_re^2 + den_im^2))
-    let share = 100*vrgc_mag/rd
-    if zt_100m < zt_worst
-      let zt_worst = zt_100m
+
+  if zt_100m > 0 and zt_max > -1e29 and bw_hz > 100e6 and vin_re > -1e29 and vin_im > -1e29 and vrgc_mag > 0 and rd > 0
+    let zt_rate[state] = zt_100m
+    let bw_rate[state] = bw_hz
+    let peak_rate[state] = zt_max - zt_100m
+    if state = 0
+      * input impedance of the stage alone: the photodiode's admittance is taken out
+      let wc = 2*pi*100e6*0.4e-12
+      let den_re = 1 + wc*vin_im
+      let den_im = -wc*vin_re
+      let rin_low = sqrt((vin_re^2 + vin_im^2)/(den_re^2 + den_im^2))
+      let share_low = 100*vrgc_mag/rd
     end
-    if bw_hz < bw_worst
-      let bw_worst = bw_hz
-    end
-    if zt_max - zt_100m > peak_worst
-      let peak_worst = zt_max - zt_100m
-    end
-    if rin > rin_worst
-      let rin_worst = rin
-    end
-    if share < share_worst
-      let share_worst = share
-    end
-    let good = good + 1
-    echo clock $&state: zt $&zt_100m dBohm, bw $&bw_hz Hz, rin $&rin ohm, RD share $&share %
+    let good[state] = 1
+    echo rate $&state: zt $&zt_100m dBohm, bw $&bw_hz Hz
   else
-    echo tia_ac: ac measurement failed with the clock at level $&state
+    echo tia_ac: ac measurement failed at rate $&state
   end
   if state = 0
     wrdata tia_ac_zt.txt zt
+  else
+    wrdata tia_ac_zt_2g5.txt zt
   end
   destroy all
   let state = state + 1
 end
 
-* figures only when both clock levels gave a measurement
-if good = 2
-  let zt_100m_dbohm = zt_worst
-  let bw_mhz = bw_worst/1e6
-  let peaking_db = peak_worst
-  let rin_100m_ohm = rin_worst
-  let rd_share_pct = share_worst
+* FIGURES
+* Each rate prints only when its own measurements succeeded.
+if good[0] = 1
+  let zt_100m_dbohm = zt_rate[0]
+  let bw_mhz = bw_rate[0]/1e6
+  let peaking_db = peak_rate[0]
+  let rin_100m_ohm = rin_low
+  let rd_share_pct = share_low
   print zt_100m_dbohm bw_mhz peaking_db rin_100m_ohm rd_share_pct
+end
+if good[1] = 1
+  let zt_100m_2g5_dbohm = zt_rate[1]
+  let bw_2g5_mhz = bw_rate[1]/1e6
+  let peaking_2g5_db = peak_rate[1]
+  print zt_100m_2g5_dbohm bw_2g5_mhz peaking_2g5_db
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-* tia_noise: input-referred noise of the whole chain from .noise, photodiode to loaded output
+* tia_noise: input-referred noise of the whole chain from .noise, photodiode to loaded output, at both rates
 
 .include ../spice/florga.spice
 
@@ -11,9 +11,13 @@ Ibias 0 ibias 50u
 Ribias ibias 0 1meg
 Cibias ibias 0 0.5p
 
-* CLOCK HELD LOW
+* CLOCK AND COMPARATOR STOPPED
 Vclk clksrc 0 dc 0
 Rclk clksrc clkin 50
+
+* RATE
+.param rate=0
+Vrate rate 0 dc {rate*vdd}
 
 * PHOTODIODE AND LOAD
 Iin 0 in dc 0 ac 1
@@ -22,9 +26,11 @@ Cpad in 0 150f
 Cload outp outn 200f
 
 * DAC at mid code
-xdut in outp outn ibias clkin clk vdd 0 0 0 0 0 0 cmp vdd 0 florga
+xdut in outp outn ibias clkin clk vdd 0 0 0 0 0 0 cmp 0 rate vdd 0 florga
 
 .control
+set num_threads=1
+let zt_2g5 = vector(2)
 op
 
 * MID-BAND TRANSIMPEDANCE
@@ -32,9 +38,10 @@ ac lin 1 100e6 100e6
 let zt_mid = mag(v(outp) - v(outn))
 
 * OUTPUT NOISE TO 800 MHZ
-* The comparator is idle in reset here; ngspice has no periodic noise
-* analysis, so its sampling noise is not part of this figure. The last
-* argument, above the point count, adds each device's integrated noise.
+* The comparator's clock is stopped here, as while data is received; ngspice
+* has no periodic noise analysis, so its sampling noise is not part of this
+* figure. The last argument, above the point count, adds each device's
+* integrated noise.
 noise v(outp, outn) iin dec 40 1e6 800e6 1000
 setplot noise2
 let vn_out = onoise_total
@@ -60,5 +67,23 @@ noise v(outp, outn) iin dec 40 1e6 800e6
 setplot noise3
 let in_density = onoise_spectrum/ac1.zt_mid
 wrdata tia_noise_density.txt in_density
+
+* RATE HIGH, NOISE TO 1.6 GHZ
+* Plot numbers restart unevenly after reset, so the transimpedance is kept in
+* a constant vector and the noise read from the current plot.
+alterparam rate=1
+reset
+op
+ac lin 1 100e6 100e6
+let zt_2g5[0] = mag(v(outp) - v(outn))
+noise v(outp, outn) iin dec 40 1e6 1.6e9
+let vn_2g5 = onoise_total
+if zt_2g5[0] > 0 and vn_2g5 > 0
+  let in_2g5_pa_rthz = 1e12*vn_2g5/(zt_2g5[0]*sqrt(1.6e9))
+  let vn_out_2g5_uv = 1e6*vn_2g5
+  print in_2g5_pa_rthz vn_out_2g5_uv
+else
+  echo tia_noise: noise or transimpedance measurement failed at rate high
+end
 .endc
 .end

@@ -20,3 +20,15 @@ xwpbias pbias vss cparasitic c=17.8f
 xwpshift pshift vss cparasitic c=31.4f
 xwclk clk vss cparasitic c=20f
 .ends wiring
+
+* Estimates until the floorplan places eq and the clock gate, at the same
+* 0.1 fF per micron for a plausible length: eq's outputs about 50 um to pa1,
+* rate about 150 um from its buffer to eq, and cmpen about 50 um to the clock
+* gate beside the clock buffer, whose gated clock runs as far as clk does.
+.subckt eq_wiring eqp eqn gclk rate cmpen vss
+xweqp eqp vss cparasitic c=5f
+xweqn eqn vss cparasitic c=5f
+xwgclk gclk vss cparasitic c=20f
+xwrate rate vss cparasitic c=15f
+xwcmpen cmpen vss cparasitic c=5f
+.ends eq_wiring
