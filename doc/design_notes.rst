@@ -453,3 +453,128 @@ Calibration controller
 ----------------------
 
 - The kit's KLayout deck gives 15 errors on the routed controller, every one a global density or fill-coverage rule. The block alone is far below those densities, which bind the chip after its fill, so the flow's DRC count leaves out the density rules and says so (doc/calibration_controller.rst).
+
+Equaliser
+---------
+
+eq sits between the pair and pa1 and serves the 2.5 Gb/s mode. It is a source-degenerated NMOS pair of pa1's size (20 um by 0.15 um) with rppd loads of about 670 ohm and split tails copied from nbias, about 0.39 mA a side at tt. Three branches join its sources:
+
+- an rppd of about 1.3 kohm in two halves and a fixed cap_cmim of about 90 fF (C1), in use at both rates
+- a cap_cmim of about 75 fF (C2) between two 16 um NMOS switches, which rate turns on
+- an rppd of about 1.4 kohm with a 4 um switch in its middle, which a local inverter turns on at rate low
+
+At rate low eq gives about 0 dB at 100 MHz, and C1 lifts 1.6 GHz by 0.1 to 0.5 dB, which offsets its own output pole. At rate high the parallel rppd is off and C2 is in, which gives about -3 dB at 100 MHz and a zero near 0.6 GHz. The switches' on-resistance and junction capacitance are in the schematic. The wire loads in the cell, and those of its outputs, rate, cmpen and the gated clock in spice/wiring.spice, are estimates until eq is drawn and placed.
+
+The figures below come from ``signoff sim signoff/florga.toml BENCH --corner CORNER`` at b989f81, with every other block extracted and eq as its schematic. The fast, hot, low-supply crossing (ff devices, bcs passives, 1.14 V, 85 C) is the at point that tia_ac runs at fast_cold, and eq_ac was run there with ``--at temp=85 --at vdd=1.14``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - Crossing
+   * - Transimpedance at 100 MHz, rate low (dBohm)
+     - 75.72
+     - 79.81
+     - 75.82
+     - 74.57
+     - 69.30
+   * - Same, rate high (dBohm)
+     - 72.90
+     - 77.02
+     - 73.25
+     - 71.70
+     - 66.64
+   * - Bandwidth, rate low (MHz)
+     - 986.8
+     - 907.7
+     - 933.8
+     - 1051.8
+     - 1057.1
+   * - Same, rate high (MHz)
+     - 1492.5
+     - 1409.4
+     - 1365.4
+     - 1583.2
+     - 1487.6
+   * - Peaking, rate low (dB)
+     - 0.02
+     - 0.08
+     - 0.06
+     - 0.00
+     - 0.00
+   * - Same, rate high (dB)
+     - 1.07
+     - 1.26
+     - 1.24
+     - 0.74
+     - 0.75
+   * - Input noise to 800 MHz, rate low (pA/rtHz)
+     - 12.23
+     - 10.87
+     - 12.52
+     - 12.49
+     -
+   * - Input noise to 1.6 GHz, rate high (pA/rtHz)
+     - 13.68
+     - 12.15
+     - 14.12
+     - 13.57
+     -
+   * - Worst output per volt of vdd, rate low (dB)
+     - -2.49
+     - -0.78
+     - -3.68
+     - -1.96
+     -
+   * - Same, rate high (dB)
+     - -0.55
+     - 1.24
+     - -1.75
+     - -0.17
+     -
+   * - eq gain at 100 MHz, rate low (dB)
+     - -0.35
+     - 0.18
+     - -0.25
+     - -0.46
+     - -1.10
+   * - Same, rate high (dB)
+     - -3.18
+     - -2.60
+     - -2.81
+     - -3.33
+     - -3.76
+   * - eq lift at 1.6 GHz, rate high (dB)
+     - 4.79
+     - 5.19
+     - 4.86
+     - 4.25
+     - 4.11
+   * - eq input and output common mode (V)
+     - 0.915, 0.934
+     - 0.886, 0.870
+     - 0.859, 0.863
+     - 0.967, 1.006
+     - 0.858, 0.888
+   * - eq supply current (mA)
+     - 0.787
+     - 0.732
+     - 0.744
+     - 0.833
+     - 0.817
+
+The rate-low bandwidth was 846.9, 874.0 and 931.0 MHz at slow_cold, slow_hot and tt before eq, read with the comparator's clock low as now (tia_ac at 37a3694). With eq, whole gives 8.37 mW at tt, 13 calibration cycles and no bit error at the four corners, and calib_mm leaves at most 3.80 mV after calibration with at least 101.5 mV of DAC margin. offset_range over 40 samples at slow_cold (``--samples 40``) gives a mean of -0.016 and a sigma of 0.194 for the untrimmed offset over the half range at rate low, and 0.001 and 0.203 at rate high, so the mean plus and minus 3 sigma stays within 0.61 in both modes.
+
+The trials below were hand runs of the tia_ac and supply_ripple decks as signoff wrote them at 37a3694, with eq, the new pins and the clock gate added in copies outside the tree, an AC sweep of 50 points a decade and the comparator's clock stopped. They were not committed. Peaking was held to 1.4 dB at the worst of the four corners unless said otherwise.
+
+- The first cut had about 1.6 kohm and 210 fF between the sources at rate high, and its lift of about 5 dB levelled off near 1.4 GHz. It gave 2.2 to 2.4 dB of peaking at tt, slow_cold and slow_hot and only 1.40 GHz at slow_hot. The chain falls by about 13 dB per octave near 1.6 GHz at slow_hot, and the input stage takes 5.8 of the 11.8 dB that it loses at 1.66 GHz (the pair 3.2 dB, pa2 1.7 dB and the buffer 1.5 dB, while pa1 gains 0.4 dB). A degenerated pair's lift rises by at most 6 dB per octave and stops at gm·RL over its gain at 100 MHz. A zero low enough for 8.5 dB at 1.6 GHz lifts 0.5 to 0.8 GHz by 2 to 4 dB, where the chain has barely fallen. The zero now sits where the worst corner peaks by about 1.25 dB.
+- The bandwidth at rate high misses 1.6 GHz after three attempts. With one section, pair widths of 14 to 56 um and 1.4 to 2 kohm of degeneration, the best was 1395 MHz at slow_hot (30 um). Wider pairs loaded the pair's outputs more than their gm gained (1350 MHz at 56 um). Two RC sections in series, with zeros from 0.4 to 1.2 GHz in ratios of 1 to 3, gave at best 1393 MHz. Neutralising caps of 6 to 20 fF from each input to the opposite output, and loads of 700 or 860 ohm with the tail current to match, stayed within 15 MHz of one section. An ideal shelf fitted to the chain's response, moving with the rppd and MIM corners, reaches 1.6 GHz at slow_hot within 1.5 dB of peaking only with about 13 dB from 100 MHz to the top and two zeros, or 18 dB and one zero. At -3.8 dB at 100 MHz that asks for gm·RL near 3 with the output pole at 5 GHz, while a 40 um pair at 0.8 mA gave at most about +8 dB at 1.6 GHz with its sources shorted by 3 pF. The design keeps 1365.4 MHz at slow_hot.
+- With 780 ohm loads eq's outputs sat at 0.82 to 0.83 V at the slow corners against 0.86 to 0.89 V at the pair's outputs, which took 48 mV from pa1's tail Vds at slow_cold (0.191 against 0.239 V). The loads went to about 670 ohm and the pair to 0.15 um, which lifted the outputs to 0.863 and 0.870 V and eq's own sources by about 20 mV.
+- With C1 out, rate low fell to 811 MHz at slow_cold, because nothing offset eq's output pole. C1 of 75 fF gave 883 MHz with -1.14 dB of supply rejection there, and 90 fF gives 907.7 MHz with -0.78 dB, which keeps 0.5 dB of margin.
+- Cap switches of 4 and 8 um cost about 57 and 24 MHz at slow_hot at rate high, because their on-resistance in series with C2 cut the lift at 1.6 GHz. They are 16 um.
+- The supply rejection at rate high is +1.24 dB at slow_cold near 1.74 GHz against 0 dB. The ripple reaches the pair as the difference of vrgc and vref, which rises from -28.3 dB per volt of vdd at 100 MHz to -15.8 dB at 2 GHz at slow_cold (hand run without eq), and eq lifts it as it lifts the signal. At rate low the worst point is already at 1.66 GHz. eq cannot tell the ripple from the signal, so only the reference's supply replica above 1 GHz can recover this.
+- startup was not run through the configuration, because its deck still carries the old pin list. A hand run of its deck at slow_hot with cmpen and rate tied low gave 45.77 cycles to 0.25 mV (settle_count.tcl on its trace, at b989f81).

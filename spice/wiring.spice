@@ -22,9 +22,9 @@ xwclk clk vss cparasitic c=20f
 .ends wiring
 
 * Estimates until the floorplan places eq and the clock gate, at the same
-* 0.1 fF per micron for a plausible length: eq's outputs about 50 um to pa1,
-* rate about 150 um from its buffer to eq, and cmpen about 50 um to the clock
-* gate beside the clock buffer, whose gated clock runs as far as clk does.
+* 0.1 fF per micron of a plausible length. eq's outputs run about 50 um to pa1,
+* rate about 150 um from its buffer, cmpen about 50 um to the clock gate beside
+* the clock buffer, and the gated clock as far as clk.
 .subckt eq_wiring eqp eqn gclk rate cmpen vss
 xweqp eqp vss cparasitic c=5f
 xweqn eqn vss cparasitic c=5f
