@@ -567,7 +567,7 @@ The figures below come from ``signoff sim signoff/florga.toml BENCH --corner COR
      - 0.833
      - 0.817
 
-The rate-low bandwidth was 846.9, 874.0 and 931.0 MHz at slow_cold, slow_hot and tt before eq, read with the comparator's clock low as now (tia_ac at 37a3694). With eq, whole gives 8.37 mW at tt, 13 calibration cycles and no bit error at the four corners, and calib_mm leaves at most 3.80 mV after calibration with at least 101.5 mV of DAC margin. offset_range over 40 samples at slow_cold (``--samples 40``) gives a mean of -0.016 and a sigma of 0.194 for the untrimmed offset over the half range at rate low, and 0.001 and 0.203 at rate high, so the mean plus and minus 3 sigma stays within 0.61 in both modes.
+The rate-low bandwidth was 846.9, 874.0 and 931.0 MHz at slow_cold, slow_hot and tt before eq, read with the comparator's clock low as now (tia_ac at 37a3694). With eq, whole gives 8.37 mW at tt, 13 calibration cycles and no bit error at the four corners, and calib_mm leaves at most 3.80 mV after calibration with at least 101.5 mV of DAC margin. offset_range over 40 samples at slow_cold (``--samples 40``) gives a mean of -0.016 and a sigma of 0.194 for the untrimmed offset over the half range at rate low, and 0.001 and 0.203 at rate high, so the mean plus and minus 3 sigma stays within 0.61 in both modes. The same bench at fast_cold and slow_hot (40 samples each, at 704cc1b) stays within 0.54 and 0.58.
 
 The trials below were hand runs of the tia_ac and supply_ripple decks as signoff wrote them at 37a3694, with eq, the new pins and the clock gate added in copies outside the tree, an AC sweep of 50 points a decade and the comparator's clock stopped. They were not committed. Peaking was held to 1.4 dB at the worst of the four corners unless said otherwise.
 
