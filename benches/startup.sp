@@ -20,8 +20,9 @@ Cdiode in 0 0.25p
 Cpad in 0 150f
 Cload outp outn 200f
 
-* DAC at mid code, its inputs rising with the supply
-xdut in outp outn ibias clkin clk vdd 0 0 0 0 0 0 cmp vdd 0 florga
+* DAC at mid code, its inputs rising with the supply. The controller holds
+* cmpen and rate low while the reference settles.
+xdut in outp outn ibias clkin clk vdd 0 0 0 0 0 0 cmp 0 0 vdd 0 florga
 
 .option method=gear
 .control
