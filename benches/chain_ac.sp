@@ -1,4 +1,4 @@
-* chain_ac: s2d, reflp, pa1, pa2 and outbuf from a source at the rgc output level into the comparator load
+* chain_ac: s2d, reflp, eq at rate low, pa1, pa2 and outbuf from a source at the rgc output level into the comparator load
 .param vdd=1.2
 
 * SUPPLY AND BIAS
@@ -19,7 +19,9 @@ Rsrc src vrgc 950
 * CHAIN
 xlp vrgc vref vdd 0 reflp
 xs2d vrgc vref s2dp s2dn nbias vddc 0 s2d
-xpa1 s2dp s2dn pa1p pa1n nbias vddc 0 postamp
+Vrate rate 0 0
+xeq s2dp s2dn eqp eqn rate nbias vddc 0 eq
+xpa1 eqp eqn pa1p pa1n nbias vddc 0 postamp
 xpa2 pa1p pa1n pa2p pa2n nbias vddc 0 postamp
 xob pa2p pa2n outp outn nbias vddc 0 outbuf
 
@@ -41,11 +43,13 @@ save all
 
 op
 let vcm_s2d = (v(s2dp) + v(s2dn)) / 2
+let vcm_eq = (v(eqp) + v(eqn)) / 2
 let vcm_pa1 = (v(pa1p) + v(pa1n)) / 2
 let vcm_pa2 = (v(pa2p) + v(pa2n)) / 2
 let vcm_out = (v(outp) + v(outn)) / 2
 let i_chain = i(vchain) * 1000
 echo vcm_s2d_v = $&vcm_s2d
+echo vcm_eq_v = $&vcm_eq
 echo vcm_pa1_v = $&vcm_pa1
 echo vcm_pa2_v = $&vcm_pa2
 echo vcm_out_v = $&vcm_out
@@ -63,11 +67,13 @@ ac dec 100 1e6 2e10
 let gain = db(v(outp) - v(outn))
 let g_s2d = db((v(s2dp) - v(s2dn)) / v(vrgc))
 let g_in = db(v(vrgc))
-let g_pa1 = db((v(pa1p) - v(pa1n)) / (v(s2dp) - v(s2dn)))
+let g_eq = db((v(eqp) - v(eqn)) / (v(s2dp) - v(s2dn)))
+let g_pa1 = db((v(pa1p) - v(pa1n)) / (v(eqp) - v(eqn)))
 let g_pa2 = db((v(pa2p) - v(pa2n)) / (v(pa1p) - v(pa1n)))
 let g_ob = db((v(outp) - v(outn)) / (v(pa2p) - v(pa2n)))
 meas ac gain_db find gain at=100e6
 meas ac g_s2d_db find g_s2d at=100e6
+meas ac g_eq_db find g_eq at=100e6
 meas ac g_pa1_db find g_pa1 at=100e6
 meas ac g_pa2_db find g_pa2 at=100e6
 meas ac g_ob_db find g_ob at=100e6
@@ -81,6 +87,7 @@ if gain_db > -1000 and bw_hz > 0
   echo bw_mhz = $&bw_mhz
   echo peaking_db = $&peaking
   echo g_s2d_db = $&g_s2d_db
+  echo g_eq_db = $&g_eq_db
   echo g_pa1_db = $&g_pa1_db
   echo g_pa2_db = $&g_pa2_db
   echo g_ob_db = $&g_ob_db
@@ -90,24 +97,28 @@ end
 
 * stage bandwidths for the model
 let g_s2d_3db = g_s2d_db - 3
+let g_eq_3db = g_eq_db - 3
 let g_pa1_3db = g_pa1_db - 3
 let g_pa2_3db = g_pa2_db - 3
 let g_ob_3db = g_ob_db - 3
 meas ac bw_s2d_hz when g_s2d=g_s2d_3db fall=last
 meas ac bw_in_hz when g_in=-3 fall=last
+meas ac bw_eq_hz when g_eq=g_eq_3db fall=last
 meas ac bw_pa1_hz when g_pa1=g_pa1_3db fall=last
 meas ac bw_pa2_hz when g_pa2=g_pa2_3db fall=last
 meas ac bw_ob_hz when g_ob=g_ob_3db fall=last
 meas ac g_pa1_max max g_pa1 from=100e6 to=2e10
-if bw_in_hz > 0 and bw_s2d_hz > 0 and bw_pa1_hz > 0 and bw_pa2_hz > 0 and bw_ob_hz > 0
+if bw_in_hz > 0 and bw_s2d_hz > 0 and bw_eq_hz > 0 and bw_pa1_hz > 0 and bw_pa2_hz > 0 and bw_ob_hz > 0
   let bw_in_mhz = bw_in_hz / 1e6
   let bw_s2d_mhz = bw_s2d_hz / 1e6
+  let bw_eq_mhz = bw_eq_hz / 1e6
   let bw_pa1_mhz = bw_pa1_hz / 1e6
   let bw_pa2_mhz = bw_pa2_hz / 1e6
   let bw_ob_mhz = bw_ob_hz / 1e6
   let peaking_pa1 = g_pa1_max - g_pa1_db
   echo bw_in_mhz = $&bw_in_mhz
   echo bw_s2d_mhz = $&bw_s2d_mhz
+  echo bw_eq_mhz = $&bw_eq_mhz
   echo bw_pa1_mhz = $&bw_pa1_mhz
   echo bw_pa2_mhz = $&bw_pa2_mhz
   echo bw_ob_mhz = $&bw_ob_mhz

@@ -37,7 +37,10 @@ xbufh half selh vdd 0 sg13g2_buf_2
 Cpd in 0 0.4p
 xcore in vrgc vref outp outn nbias pshift vdd 0 core
 xreflp vrgc vref vdd 0 reflp
-xpa1 outp outn pa1p pa1n nbias vdd 0 postamp
+* eq at rate low, where its gain and so the step at the buffer are larger
+Vrate rate 0 0
+xeq outp outn eqp eqn rate nbias vdd 0 eq
+xpa1 eqp eqn pa1p pa1n nbias vdd 0 postamp
 xpa2 pa1p pa1n pa2p pa2n nbias vdd 0 postamp
 xob pa2p pa2n bufp bufn nbias vdd 0 outbuf
 
