@@ -10,8 +10,9 @@ snap internal
 # drawn, 1 mirrored left to right, 2 turned a quarter clockwise), so that the
 # ports that meet face each other. The core sits beside the reference, whose
 # input meets vrgc, and the chain runs back under them. The DAC stands under
-# pa1, whose inputs it shares with the core's outputs, and the buffer and the
-# comparator stand under pa2, beside the bias cell.
+# pa1 and shares the core's outputs with the equaliser, which stands beside
+# the DAC under pa1's inputs, mirrored so that its pair faces them. The
+# buffer (mirrored) and the comparator stand under pa2, beside the bias cell.
 set placement {
     xreflp  reflp   0.0    122.1 0
     xcore   core    125.8  122.1 0
@@ -19,7 +20,8 @@ set placement {
     xpa2    postamp 19.5   82.7  1
     xbias   bias    0.0    0.0   0
     xcomp   comp    67.4   0.0   2
-    xbuf    outbuf  55.2   38.6  0
+    xbuf    outbuf  9.89   38.6  1
+    xeq     eq      65.08  39.0  1
     xdac    caldac  122.9  0.0   0
 }
 
@@ -27,15 +29,17 @@ set placement {
 set nets {
     vrgc   {xcore/vrgc xreflp/in}
     vref   {xreflp/out xcore/vref}
-    s2dp   {xcore/outp xpa1/inp xdac/outp}
-    s2dn   {xcore/outn xpa1/inn xdac/outn}
+    s2dp   {xcore/outp xeq/inp xdac/outp}
+    s2dn   {xcore/outn xeq/inn xdac/outn}
+    eqp    {xeq/outp xpa1/inp}
+    eqn    {xeq/outn xpa1/inn}
     pa1p   {xpa1/outp xpa2/inp}
     pa1n   {xpa1/outn xpa2/inn}
     pa2p   {xpa2/outp xbuf/inp}
     pa2n   {xpa2/outn xbuf/inn}
     outp   {xbuf/outp xcomp/inn}
     outn   {xbuf/outn xcomp/inp}
-    nbias  {xbias/nbias xcore/nbias xpa1/nbias xpa2/nbias xbuf/nbias}
+    nbias  {xbias/nbias xcore/nbias xeq/nbias xpa1/nbias xpa2/nbias xbuf/nbias}
     pbias  {xbias/pbias xdac/pbias}
     pshift {xbias/pshift xcore/pbias}
 }
