@@ -406,6 +406,65 @@ Calibration DAC
 - The front end's configuration now simulates the drawn DAC. With the floorplan's loads of this layout tia_ac gives 834.5 MHz at slow_cold (``signoff sim signoff/florga.toml tia_ac --corner slow_cold`` on bb6f4fd).
 - dac_step now reads the front end's output through pa1, pa2, the buffer and the comparator, and prints max_step_mv (3.93 mV at tt and 4.67 mV at slow_cold on the DAC's schematic, 2a4d989).
 
+Equaliser
+~~~~~~~~~
+
+layout/eq.tcl draws eq in rows from the bottom: the split tails as ABBA units of 8 and 9 fingers, a switch row, the channel with the source tracks, the pair as ABBA units with a shorted dummy at each end, and the output channel. The switch row holds M5 and M6 at its ends and the degeneration rppd across in two columns, R3 over R5 on the sp side and R4 over R6 on the sn side, with M7 between them on the centre line and the local inverter at the right end. C2 stands over the tails and C1 over the switch row, both on the centre line and clear of the inputs. The loads are four segments across beside the pair, ABBA from the bottom. The tails' drains rise past the switch row to the source tracks, and the switch gates take the lowest tracks of the channel, so that none of their verticals runs beside the pair's sources. The box is 55.8 by 41.6 um (2,324 um2).
+
+- The first drawing (eb74915) is clean in the kit's DRC and matches its schematic in LVS, with 17 devices and 8 ports (``signoff run signoff/blocks.toml --only drc,lvs`` on 33521e5). Its inputs carry 8.8 and 7.3 fF, its outputs 9.8 and 10.1 fF, and sp and sn 30.7 and 33.5 fF, against 9.1, 7.3, 8.7, 9.9, 53.8 and 78.2 fF on the post-amplifier (``signoff extract signoff/blocks.toml eq postamp`` and scripts/net_wiring.tcl on 33521e5).
+- Most of the source nodes' capacitance lies inside the tails and the switches, not in the tracks. A 9-finger tail unit alone puts 3.4 fF between its drain and its source, gate and body (Magic, capacitance only, in a trial cell drawn with the procedures of layout/draw.tcl and not committed).
+- With eq extracted and the floorplan's loads, the front end gives the figures below (``signoff sim signoff/florga.toml tia_ac --corner CORNER`` on 33521e5, the crossing being the at point that tia_ac runs at fast_cold). The same commands at ebb5653, with eq's schematic, give again the figures of the Equaliser section below. At rate low the bandwidth falls by 1.5 to 2.8 MHz. At rate high it falls by 1.2 and 2.1 MHz at slow_cold and slow_hot and rises at the other corners, and the crossing keeps 66.61 dBohm against 66.64.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, eq drawn
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - Crossing
+   * - Transimpedance at 100 MHz, rate low (dBohm)
+     - 75.68
+     - 79.76
+     - 75.77
+     - 74.52
+     - 69.26
+   * - Same, rate high (dBohm)
+     - 72.87
+     - 76.99
+     - 73.21
+     - 71.66
+     - 66.61
+   * - Bandwidth, rate low (MHz)
+     - 985.1
+     - 905.9
+     - 931.9
+     - 1049.0
+     - 1055.6
+   * - Same, rate high (MHz)
+     - 1496.3
+     - 1408.2
+     - 1363.3
+     - 1594.9
+     - 1497.5
+   * - Peaking, rate low (dB)
+     - 0.02
+     - 0.07
+     - 0.06
+     - 0.00
+     - 0.00
+   * - Same, rate high (dB)
+     - 1.23
+     - 1.41
+     - 1.38
+     - 0.90
+     - 0.92
+
+- Removing groups of eq's extracted capacitors from copies of the tia_ac deck at slow_cold shows two effects that nearly cancel (hand runs of the deck that signoff wrote at 33521e5). Without the inputs' capacitors the bandwidth at rate low is 919.4 MHz and without the outputs' 920.9 MHz, against 905.9 MHz. Those of sp and sn act as more degeneration capacitance and add lift: without them it is 889.6 MHz, and without those of the switch nets 899.0 MHz. With none of eq's capacitors it is 906.0 MHz.
+- The same lift raises the peaking at rate high to 1.41 dB at slow_cold, 0.09 dB inside the 1.5 dB budget, where the plan keeps 10% of margin. Without the capacitors of sp and sn it is 1.24 dB. They belong mostly to the devices, and taking them away would also take the rate-low bandwidth below 900 MHz, so the layout stays as drawn. In one copy of the deck a C2 of 6.7 um in place of 7 um gave 1.31 dB and 1396.7 MHz at rate high. The schematic was not changed, and the margin is open for the equaliser's sizing.
+- eq_ac at slow_hot gives -0.29 and -2.84 dB at 100 MHz and a lift of 0.79 and 5.12 dB at 1.6 GHz, at rate low and rate high, against -0.25, -2.81, 0.49 and 4.86 dB with eq's schematic. supply_ripple at slow_cold gives -0.81 dB at rate low and +1.17 dB at rate high, against -0.78 and +1.24 dB (``signoff sim signoff/florga.toml eq_ac --corner slow_hot`` and ``signoff sim signoff/florga.toml supply_ripple --corner slow_cold`` on 33521e5 and ebb5653).
+
 Floorplan
 ~~~~~~~~~
 
@@ -415,6 +474,7 @@ layout/floorplan.tcl places the drawn blocks' boxes and gives each net between b
 - The DAC now stands under pa1, which shares its inputs with the core's outputs, and the buffer stands on the bias cell's row under pa2, above the comparator. The box is 231.5 by 246.1 um (56,963 um2), s2dp and s2dn fall from 9.2 and 11.5 fF to 7.9 and 7.7 fF, pbias from 30.4 to 19.3 fF, and nbias and pshift rise from 17.8 and 27.0 to 24.3 and 32.9 fF. tia_ac gives 838.3 MHz at slow_cold against 834.5 before (``make floorplan`` and ``signoff sim signoff/florga.toml tia_ac --corner slow_cold``, on 7f32de1).
 - Each DAC inverter now stands over its own switch pair, so the code and codeb nets of all bits share two tracks, each bit on its own stretch, and the channel between the steering row and the inverters holds 8 tracks in place of 20. The DAC is 108.6 by 80.5 um (8,743 um2), the rows close up, and the box is 231.5 by 230.5 um (53,351 um2). s2dp and s2dn carry 6.4 and 6.2 fF, and tia_ac gives 842.1 MHz at slow_cold (``make floorplan`` and ``signoff sim signoff/florga.toml tia_ac --corner slow_cold`` on 86664b5).
 - Only a smaller DAC can bring the box to the plan's area. A unit array of shared guard rings, about 34 by 19 um, was measured in trial cells and not drawn.
+- eq (55.8 by 41.6 um) stands mirrored beside the DAC under pa1's inputs, where the buffer stood, so that its pair faces the DAC and pa1. The buffer moved left over the bias cell and is mirrored too. The box stays 231.5 by 230.5 um (53,351 um2), and the blocks' own boxes now add up to 49,188 um2. s2dp and s2dn carry 9.3 and 9.8 fF against 6.4 and 6.2 fF, eqp and eqn 5.5 and 5.9 fF, and the buffer's inputs 8.2 and 8.6 fF against 4.9 and 5.3 fF (``make floorplan`` on 33521e5). tia_ac gives 905.9 MHz at slow_cold, against 916.6 MHz with the old lengths and eq's estimated 5 fF on each output (``signoff sim signoff/florga.toml tia_ac --corner slow_cold`` on 33521e5 and 097fcff).
 
 Transimpedance chain
 --------------------
