@@ -463,7 +463,7 @@ layout/eq.tcl draws eq in rows from the bottom: the split tails as ABBA units of
 
 - Removing groups of eq's extracted capacitors from copies of the tia_ac deck at slow_cold shows two effects that nearly cancel (hand runs of the deck that signoff wrote at 33521e5). Without the inputs' capacitors the bandwidth at rate low is 919.4 MHz and without the outputs' 920.9 MHz, against 905.9 MHz. Those of sp and sn act as more degeneration capacitance and add lift: without them it is 889.6 MHz, and without those of the switch nets 899.0 MHz. With none of eq's capacitors it is 906.0 MHz.
 - The same lift raises the peaking at rate high to 1.41 dB at slow_cold, 0.09 dB inside the 1.5 dB budget, where the plan keeps 10% of margin. Without the capacitors of sp and sn it is 1.24 dB. They belong mostly to the devices, and taking them away would also take the rate-low bandwidth below 900 MHz, so the layout stays as drawn. In one copy of the deck a C2 of 6.7 um in place of 7 um gave 1.31 dB and 1396.7 MHz at rate high.
-- C2 is now 6.7 um square (about 70 fF) in the schematic and the layout. The peaking at rate high is 1.31, 1.28, 1.13 and 0.81 dB at slow_cold, slow_hot, tt and fast_cold, and the bandwidth at rate high 1396.6, 1353.9, 1484.2 and 1580.2 MHz, with the rate-low figures unchanged within 0.2 MHz and the crossing at 66.60 dBohm (``signoff sim signoff/florga.toml tia_ac --corner CORNER`` on the commit that made the change). The 12 MHz of rate-high bandwidth it costs falls on a row that is open anyway.
+- C2 is now 6.7 um square (about 70 fF) in the schematic and the layout. The peaking at rate high is 1.31, 1.28, 1.13 and 0.81 dB at slow_cold, slow_hot, tt and fast_cold, and the bandwidth at rate high 1396.6, 1353.9, 1484.2 and 1580.2 MHz, with the rate-low figures unchanged within 0.2 MHz and the crossing at 66.60 dBohm (``signoff sim signoff/florga.toml tia_ac --corner CORNER`` on 14ef7f8). The 12 MHz of rate-high bandwidth it costs falls on a row that is open anyway.
 - eq_ac at slow_hot gives -0.29 and -2.84 dB at 100 MHz and a lift of 0.79 and 5.12 dB at 1.6 GHz, at rate low and rate high, against -0.25, -2.81, 0.49 and 4.86 dB with eq's schematic. supply_ripple at slow_cold gives -0.81 dB at rate low and +1.17 dB at rate high, against -0.78 and +1.24 dB (``signoff sim signoff/florga.toml eq_ac --corner slow_hot`` and ``signoff sim signoff/florga.toml supply_ripple --corner slow_cold`` on 33521e5 and ebb5653).
 
 Floorplan
