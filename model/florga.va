@@ -2,14 +2,16 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module florga_model(in, outp, outn, code5, code4, code3, code2, code1, code0, half, vdd, vss);
-    inout in, outp, outn, code5, code4, code3, code2, code1, code0, half, vdd, vss;
-    electrical in, outp, outn, code5, code4, code3, code2, code1, code0, half, vdd, vss;
-    electrical rgc_pole, vrgc, rgc_rate, vref, s2d_zero, s2d, s2d_rate, pa1_zero, pa1, pa1_rate, pa2_zero, pa2, pa2_rate, outbuf;
+module florga_model(in, outp, outn, code5, code4, code3, code2, code1, code0, half, rate, vdd, vss);
+    inout in, outp, outn, code5, code4, code3, code2, code1, code0, half, rate, vdd, vss;
+    electrical in, outp, outn, code5, code4, code3, code2, code1, code0, half, rate, vdd, vss;
+    electrical rgc_pole, vrgc, rgc_slope, vref, s2d_zero, s2d, s2d_slope, eq_zero, eq, eq_slope;
+    electrical pa1_zero, pa1, pa1_slope, pa2_zero, pa2, pa2_slope, outbuf;
 
     // INPUT
     parameter real rin = 1 from (0:inf);            // ohm, sets only how the input is read
-    parameter real in_noise = 10e-12 from [0:inf);  // A/rtHz, input-referred
+    parameter real in_noise = 10e-12 from [0:inf);  // A/rtHz, input-referred, rate low
+    parameter real in_noise_2g5 = 10e-12 from [0:inf);
 
     // INPUT STAGE
     parameter real zt_rgc = 750 from (0:inf);       // ohm
@@ -29,7 +31,17 @@ module florga_model(in, outp, outn, code5, code4, code3, code2, code1, code0, ha
     parameter real q_s2d = 0.3 from (0:inf);
     parameter real rload = 700 from (0:inf);        // ohm, differential load seen by the DAC
     parameter real idac_unit = 1e-6 from (0:inf);   // A, one unit of the DAC
-    parameter real vsmooth = 0.02 from (0:inf);     // V, width of the code threshold
+    parameter real vsmooth = 0.02 from (0:inf);     // V, width of the code and rate thresholds
+
+    // EQUALISER, RATE LOW AND RATE HIGH
+    parameter real gain_eq = 1.0;
+    parameter real fz_eq = 3e9 exclude 0;
+    parameter real f0_eq = 5e9 from (0:inf);
+    parameter real q_eq = 0.5 from (0:inf);
+    parameter real gain_eq_2g5 = 0.7;
+    parameter real fz_eq_2g5 = 6e8 exclude 0;
+    parameter real f0_eq_2g5 = 2.5e9 from (0:inf);
+    parameter real q_eq_2g5 = 0.4 from (0:inf);
 
     // POST-AMPLIFIERS
     parameter real gain_pa1 = 1.3;
@@ -47,20 +59,25 @@ module florga_model(in, outp, outn, code5, code4, code3, code2, code1, code0, ha
     parameter real voffset = 0;                     // V, differential, with the DAC balanced
     parameter real vcm = 1.05;                      // V
 
-    real iin, vmid, units_p, units_n, idac;
+    real iin, vmid, high, noise, units_p, units_n, idac, eq_gain, eq_tz, eq_t0, eq_damping;
 
     analog begin
+        // RATE
+        vmid = V(vdd, vss) / 2;
+        high = (1 + tanh((V(rate, vss) - vmid) / vsmooth)) / 2;
+
         // PHOTOCURRENT AND INPUT NOISE
         iin = V(in, vss) / rin;
+        noise = (1 - high) * in_noise + high * in_noise_2g5;
         I(in, vss) <+ iin;
-        I(in, vss) <+ white_noise(in_noise * in_noise, "input");
+        I(in, vss) <+ white_noise(noise * noise, "input");
 
         // INPUT STAGE
         I(rgc_pole) <+ V(rgc_pole) - zt_rgc * (iin + ddt(iin) / (`M_TWO_PI * fz_rgc));
         I(rgc_pole) <+ ddt(V(rgc_pole)) / (`M_TWO_PI * fp_rgc);
-        I(rgc_rate) <+ V(rgc_rate) - ddt(V(vrgc)) / (`M_TWO_PI * f0_in);
-        I(vrgc) <+ V(vrgc) + V(rgc_rate) / q_in - V(rgc_pole);
-        I(vrgc) <+ ddt(V(rgc_rate)) / (`M_TWO_PI * f0_in);
+        I(rgc_slope) <+ V(rgc_slope) - ddt(V(vrgc)) / (`M_TWO_PI * f0_in);
+        I(vrgc) <+ V(vrgc) + V(rgc_slope) / q_in - V(rgc_pole);
+        I(vrgc) <+ ddt(V(rgc_slope)) / (`M_TWO_PI * f0_in);
 
         // REFERENCE LOW-PASS
         I(vref) <+ V(vref) - V(vrgc) - ddt(V(vrgc)) / (`M_TWO_PI * fz_ref);
@@ -69,7 +86,6 @@ module florga_model(in, outp, outn, code5, code4, code3, code2, code1, code0, ha
         // DAC
         // The bits are switched by tanh about half the supply, so the model
         // stays continuous when a controller drives the code.
-        vmid = V(vdd, vss) / 2;
         units_p = 32 * (1 + tanh((V(code5, vss) - vmid) / vsmooth)) / 2
                 + 16 * (1 + tanh((V(code4, vss) - vmid) / vsmooth)) / 2
                 + 8 * (1 + tanh((V(code3, vss) - vmid) / vsmooth)) / 2
@@ -84,21 +100,33 @@ module florga_model(in, outp, outn, code5, code4, code3, code2, code1, code0, ha
         // The DAC's switches hang their sb nodes on the pair's outputs, which
         // adds a pole and a zero to the outputs' own pole.
         I(s2d_zero) <+ V(s2d_zero) - gain_s2d * (V(vrgc) - V(vref)) - rload * idac;
-        I(s2d_rate) <+ V(s2d_rate) - ddt(V(s2d)) / (`M_TWO_PI * f0_s2d);
-        I(s2d) <+ V(s2d) + V(s2d_rate) / q_s2d - V(s2d_zero) - ddt(V(s2d_zero)) / (`M_TWO_PI * fz_s2d);
-        I(s2d) <+ ddt(V(s2d_rate)) / (`M_TWO_PI * f0_s2d);
+        I(s2d_slope) <+ V(s2d_slope) - ddt(V(s2d)) / (`M_TWO_PI * f0_s2d);
+        I(s2d) <+ V(s2d) + V(s2d_slope) / q_s2d - V(s2d_zero) - ddt(V(s2d_zero)) / (`M_TWO_PI * fz_s2d);
+        I(s2d) <+ ddt(V(s2d_slope)) / (`M_TWO_PI * f0_s2d);
+
+        // EQUALISER
+        // rate blends the time constants of the two sets, not their
+        // frequencies, so that a zero may change half-plane between them.
+        eq_gain = (1 - high) * gain_eq + high * gain_eq_2g5;
+        eq_tz = (1 - high) / (`M_TWO_PI * fz_eq) + high / (`M_TWO_PI * fz_eq_2g5);
+        eq_t0 = (1 - high) / (`M_TWO_PI * f0_eq) + high / (`M_TWO_PI * f0_eq_2g5);
+        eq_damping = (1 - high) / q_eq + high / q_eq_2g5;
+        I(eq_zero) <+ V(eq_zero) - eq_gain * (V(s2d) + eq_tz * ddt(V(s2d)));
+        I(eq_slope) <+ V(eq_slope) - eq_t0 * ddt(V(eq));
+        I(eq) <+ V(eq) + eq_damping * V(eq_slope) - V(eq_zero);
+        I(eq) <+ eq_t0 * ddt(V(eq_slope));
 
         // FIRST POST-AMPLIFIER
-        I(pa1_zero) <+ V(pa1_zero) - gain_pa1 * (V(s2d) + ddt(V(s2d)) / (`M_TWO_PI * fz_pa1));
-        I(pa1_rate) <+ V(pa1_rate) - ddt(V(pa1)) / (`M_TWO_PI * f0_pa1);
-        I(pa1) <+ V(pa1) + V(pa1_rate) / q_pa1 - V(pa1_zero);
-        I(pa1) <+ ddt(V(pa1_rate)) / (`M_TWO_PI * f0_pa1);
+        I(pa1_zero) <+ V(pa1_zero) - gain_pa1 * (V(eq) + ddt(V(eq)) / (`M_TWO_PI * fz_pa1));
+        I(pa1_slope) <+ V(pa1_slope) - ddt(V(pa1)) / (`M_TWO_PI * f0_pa1);
+        I(pa1) <+ V(pa1) + V(pa1_slope) / q_pa1 - V(pa1_zero);
+        I(pa1) <+ ddt(V(pa1_slope)) / (`M_TWO_PI * f0_pa1);
 
         // SECOND POST-AMPLIFIER
         I(pa2_zero) <+ V(pa2_zero) - gain_pa2 * (V(pa1) + ddt(V(pa1)) / (`M_TWO_PI * fz_pa2));
-        I(pa2_rate) <+ V(pa2_rate) - ddt(V(pa2)) / (`M_TWO_PI * f0_pa2);
-        I(pa2) <+ V(pa2) + V(pa2_rate) / q_pa2 - V(pa2_zero);
-        I(pa2) <+ ddt(V(pa2_rate)) / (`M_TWO_PI * f0_pa2);
+        I(pa2_slope) <+ V(pa2_slope) - ddt(V(pa2)) / (`M_TWO_PI * f0_pa2);
+        I(pa2) <+ V(pa2) + V(pa2_slope) / q_pa2 - V(pa2_zero);
+        I(pa2) <+ ddt(V(pa2_slope)) / (`M_TWO_PI * f0_pa2);
 
         // BUFFER
         I(outbuf) <+ V(outbuf) - gain_buf * V(pa2);

@@ -301,10 +301,14 @@ proc fit::block {data zeros poles} {
     list $gain [factors [roots $numerator]] [factors [roots $denominator]]
 }
 
-# Two poles as one pair; real ones give Q below 0.5
-proc fit::pair_of {first second} {
+# Two poles as one pair; real ones give Q below 0.5. A complex pair comes
+# from the fit as a single factor.
+proc fit::pair_of {first {second {}}} {
     if {[lindex $first 0] eq "pair"} {
         return [lrange $first 1 2]
+    }
+    if {[lindex $second 0] ne "real" || [lindex $first 0] ne "real"} {
+        error "model_fit: '$first' and '$second' are not two poles"
     }
     set product [expr {[lindex $first 1] * [lindex $second 1]}]
     list [expr {sqrt($product)}] [expr {sqrt($product) / ([lindex $first 1] + [lindex $second 1])}]
