@@ -5,7 +5,8 @@
 module florga_model(in, outp, outn, code5, code4, code3, code2, code1, code0, half, rate, vdd, vss);
     inout in, outp, outn, code5, code4, code3, code2, code1, code0, half, rate, vdd, vss;
     electrical in, outp, outn, code5, code4, code3, code2, code1, code0, half, rate, vdd, vss;
-    electrical rgc_pole, vrgc, rgc_slope, vref, s2d_zero, s2d, s2d_slope, eq_zero, eq, eq_slope;
+    electrical rgc_pole, vrgc, rgc_slope, vref, s2d_zero, s2d, s2d_slope;
+    electrical eq_low_zero, eq_low, eq_low_slope, eq_high_zero, eq_high, eq_high_slope, eq;
     electrical pa1_zero, pa1, pa1_slope, pa2_zero, pa2, pa2_slope, outbuf;
 
     // INPUT
@@ -31,6 +32,7 @@ module florga_model(in, outp, outn, code5, code4, code3, code2, code1, code0, ha
     parameter real q_s2d = 0.3 from (0:inf);
     parameter real rload = 700 from (0:inf);        // ohm, differential load seen by the DAC
     parameter real idac_unit = 1e-6 from (0:inf);   // A, one unit of the DAC
+    parameter real voffset_pair = 0;                // V, differential, at the pair's outputs
     parameter real vsmooth = 0.02 from (0:inf);     // V, width of the code and rate thresholds
 
     // EQUALISER, RATE LOW AND RATE HIGH
@@ -59,7 +61,7 @@ module florga_model(in, outp, outn, code5, code4, code3, code2, code1, code0, ha
     parameter real voffset = 0;                     // V, differential, with the DAC balanced
     parameter real vcm = 1.05;                      // V
 
-    real iin, vmid, high, noise, units_p, units_n, idac, eq_gain, eq_tz, eq_t0, eq_damping;
+    real iin, vmid, high, noise, units_p, units_n, idac;
 
     analog begin
         // RATE
@@ -99,22 +101,24 @@ module florga_model(in, outp, outn, code5, code4, code3, code2, code1, code0, ha
         // PAIR
         // The DAC's switches hang their sb nodes on the pair's outputs, which
         // adds a pole and a zero to the outputs' own pole.
-        I(s2d_zero) <+ V(s2d_zero) - gain_s2d * (V(vrgc) - V(vref)) - rload * idac;
+        I(s2d_zero) <+ V(s2d_zero) - gain_s2d * (V(vrgc) - V(vref)) - rload * idac - voffset_pair;
         I(s2d_slope) <+ V(s2d_slope) - ddt(V(s2d)) / (`M_TWO_PI * f0_s2d);
         I(s2d) <+ V(s2d) + V(s2d_slope) / q_s2d - V(s2d_zero) - ddt(V(s2d_zero)) / (`M_TWO_PI * fz_s2d);
         I(s2d) <+ ddt(V(s2d_slope)) / (`M_TWO_PI * f0_s2d);
 
         // EQUALISER
-        // rate blends the time constants of the two sets, not their
-        // frequencies, so that a zero may change half-plane between them.
-        eq_gain = (1 - high) * gain_eq + high * gain_eq_2g5;
-        eq_tz = (1 - high) / (`M_TWO_PI * fz_eq) + high / (`M_TWO_PI * fz_eq_2g5);
-        eq_t0 = (1 - high) / (`M_TWO_PI * f0_eq) + high / (`M_TWO_PI * f0_eq_2g5);
-        eq_damping = (1 - high) / q_eq + high / q_eq_2g5;
-        I(eq_zero) <+ V(eq_zero) - eq_gain * (V(s2d) + eq_tz * ddt(V(s2d)));
-        I(eq_slope) <+ V(eq_slope) - eq_t0 * ddt(V(eq));
-        I(eq) <+ V(eq) + eq_damping * V(eq_slope) - V(eq_zero);
-        I(eq) <+ eq_t0 * ddt(V(eq_slope));
+        // Each rate has its own filter, and rate picks between their outputs,
+        // since a coefficient that follows a node puts ddt into an implicit
+        // equation that stopped the transient at its first steps.
+        I(eq_low_zero) <+ V(eq_low_zero) - gain_eq * (V(s2d) + ddt(V(s2d)) / (`M_TWO_PI * fz_eq));
+        I(eq_low_slope) <+ V(eq_low_slope) - ddt(V(eq_low)) / (`M_TWO_PI * f0_eq);
+        I(eq_low) <+ V(eq_low) + V(eq_low_slope) / q_eq - V(eq_low_zero);
+        I(eq_low) <+ ddt(V(eq_low_slope)) / (`M_TWO_PI * f0_eq);
+        I(eq_high_zero) <+ V(eq_high_zero) - gain_eq_2g5 * (V(s2d) + ddt(V(s2d)) / (`M_TWO_PI * fz_eq_2g5));
+        I(eq_high_slope) <+ V(eq_high_slope) - ddt(V(eq_high)) / (`M_TWO_PI * f0_eq_2g5);
+        I(eq_high) <+ V(eq_high) + V(eq_high_slope) / q_eq_2g5 - V(eq_high_zero);
+        I(eq_high) <+ ddt(V(eq_high_slope)) / (`M_TWO_PI * f0_eq_2g5);
+        I(eq) <+ V(eq) - (1 - high) * V(eq_low) - high * V(eq_high);
 
         // FIRST POST-AMPLIFIER
         I(pa1_zero) <+ V(pa1_zero) - gain_pa1 * (V(eq) + ddt(V(eq)) / (`M_TWO_PI * fz_pa1));

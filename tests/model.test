@@ -363,7 +363,8 @@ test bench-eq-garbled {a garbled rate-high response fails} -body {
 # RATE PIN OF THE COMPILED MODEL
 # eq alone differs between the sets, so the ratio of the chain's transimpedance
 # to that at rate low is eq's at rate high: 0.5 |1 + j f/200 MHz|. Half the
-# supply gives the blend, gain 0.75 and the mean of the zeros' time constants.
+# supply gives the mean of the two responses, 0.7604 and 1.4582 with the
+# poles at 1 THz counted.
 set ::osdi [file join $root build model florga.osdi]
 set ::dir [file join $scratch rate]
 file mkdir $::dir
@@ -411,19 +412,20 @@ test rate-pin {the rate pin selects eq's set, and half the supply blends them} -
         }
     }
     return $results
-} -result {0.5590 2.5495 0.7731 2.0198}
+} -result {0.5590 2.5495 0.7604 1.4582}
 
 # The model's offset is set so that the final code leaves the residual asked
-# for, through eq's gain at each rate.
-proc residual_of {rate code residual} {
-    set parameters {idac_unit 1e-6 rload 700 gain_eq 0.96 gain_eq_2g5 0.69 gain_pa1 1.3 gain_pa2 1.3 gain_buf 1.4}
-    dict set parameters voffset [balanced_offset $parameters $rate $code $residual]
+# for, through eq's gain at each rate. An offset at the pair's outputs passes
+# through eq's gain as the DAC does (2.366 after eq).
+set dc_parameters {idac_unit 1e-6 rload 700 gain_eq 0.96 gain_eq_2g5 0.69 gain_pa1 1.3 gain_pa2 1.3 gain_buf 1.4}
+
+proc dc_output {rate code parameters} {
     set values [dict values [dict map {name value} $parameters {format "%s=%.10g" $name $value}]]
     set sources {}
     foreach bit {5 4 3 2 1 0} {
         lappend sources "Vcode$bit code$bit 0 [expr {($code >> $bit) & 1 ? 1.2 : 0}]"
     }
-    set text {* residual at the final code
+    set text {* differential output at a code, half step on
 OSDI
 .model chain florga_model VALUES
 
@@ -442,10 +444,19 @@ echo vd = $&vd
 .endc
 .end}
     set level [expr {[rate_setting $rate level] * 1.2}]
-    set output [run_deck residual_$rate [string map [list OSDI [osdi_lines [list $::osdi]] VALUES [join $values] \
+    set output [run_deck output_${rate}_$code [string map [list OSDI [osdi_lines [list $::osdi]] VALUES [join $values] \
         LEVEL $level SOURCES [join $sources \n]] $text]]
     format %.5f [dict get [figures $output vd] vd]
 }
+
+proc residual_of {rate code residual} {
+    dc_output $rate $code [dict merge $::dc_parameters [list voffset [balanced_offset $::dc_parameters $rate $code $residual]]]
+}
+
+test pair-offset-model {an offset at the pair's outputs passes through eq's gain at each rate} -body {
+    set parameters [dict merge $dc_parameters {voffset_pair 0.001}]
+    list [dc_output low 31 $parameters] [dc_output high 31 $parameters]
+} -result {0.00227 0.00163}
 
 test balanced-offset {the balanced offset at a known code, unit and residual} -body {
     set parameters {idac_unit 1e-6 rload 700 gain_eq 1.0 gain_eq_2g5 0.5 gain_pa1 1.0 gain_pa2 2.0 gain_buf 1.0}
