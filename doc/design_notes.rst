@@ -449,6 +449,16 @@ The figures below come from ``signoff sim signoff/florga.toml model --corner COR
 - The gain costs bandwidth and headroom. tia_ac gives 874 and 875 MHz at slow_cold and slow_hot against 886, 0.15 dB of peaking, and 74.7 dBohm at fast_cold, 70.5 dBohm at the fast, hot, low-supply crossing (``signoff sim signoff/florga.toml tia_ac --corner tt,slow_cold,slow_hot,fast_cold`` at a7f5d05). The lower output common mode of the post-amplifiers takes about 30 mV from the pa2 and outbuf tails, which keep 75 to 90 mV of Vds - (Vgs - Vth) at the slow corners, close to pa1's 57 to 88 mV (operating point of the tia_ac deck on the schematic, read from the devices).
 - With the drawn DAC's small switches the model's bandwidth error rose from 1.29% to 11.4 to 12.7% at the four corners, against 10% (CI of 717a640). The sb nodes of the low bits leave the pair's outputs through their switches in the band, which bends the pair's response into a slow droop (-0.3 dB at 300 MHz, -2.1 dB at 1 GHz at tt), and the single pole fitted to it sat at 1.8 GHz with a 1.3 dB error. The pair now has a zero and a pole pair in the model and in the fit, as the post-amplifiers have, and the model bench carries the floorplan's wire loads in place of its own estimates. At fast_cold the error is 0.62% and the eye 72.3% (``signoff sim signoff/florga.toml model --corner fast_cold`` on 919dc48).
 
+The equaliser gave the model a stage between the pair and pa1 with one filter for each rate, and the model bench a transistor chain with eq at each rate. The failures below were met on the way to 557f0c0 and a6525b6.
+
+- The first run of the bench with eq stopped at tt with a Tcl error in fit::pair_of (``signoff sim signoff/florga.toml model --corner tt`` on the change that became 557f0c0). At rate low eq's two poles are a complex pair (4.8 GHz, Q 0.53 at tt), which the fit returns as one factor, while the pair's and the post-amplifiers' poles had always come back real. pair_of now takes one complex pair or two real poles and refuses anything else.
+- ngspice reads ``eq`` as its equality operator, so a vector named eq in the transistor deck gave a syntax error and no response was written (a hand run of the deck with eq added, before 557f0c0). The vector is named equaliser.
+- Each model burst starts from the dark, so the reference low-pass has to settle to the light's mean before the counted bits. At slow_hot the 2.5 Gb/s eye with 10 mV (worse polarity) was 19.6% after one PRBS7 period, 61.9% after four and 67.0% after eight, against 66.5% after sixteen or more. The bench runs sixteen periods (813 ns) at 2.5 Gb/s. The same test at 1.25 Gb/s gave 76.8% after today's four periods and 76.5% after eight or more, so today's figure there reads 0.3 points high. We left the rate-low burst as it is, since the locked eye row is judged on it. These were hand runs of the bench's run_eyes with the slow_hot parameters of a model run, on the change that became 557f0c0.
+- With the transistor chain at both rates the bench takes 37 to 39 s of CPU at tt, against 21 to 25 s for the bench of ebb5653 (each run three times, alternately, on one machine, at a6525b6). ``option noopiter`` halved the transistor decks and left every figure unchanged at tt, slow_hot and fast_cold, but at slow_cold one operating point failed gmin and source stepping and fell back to a transient operating point, which the bench refused (``signoff sim signoff/florga.toml model --corner slow_cold`` on the change that became 557f0c0). We dropped it. The eye search now starts at the counted bits rather than at the start of the trace, which saves about 3 s over the four eyes.
+- The first equaliser in the model blended the time constants of the two sets with the rate pin. OpenVAF turns a ddt whose coefficient follows a node into an implicit equation, and a calibration record deck stopped with a timestep too small at 23 ps (``signoff sim records/florga_records.toml calibration_record --corner tt -D offsets=6 -D jobs=3``, the new record on 557f0c0). The old record deck did the same with this model at 2 ps, while the model bench's own transients had run. Each set now has its own filter with constant coefficients, and the rate pin picks between their outputs. The model bench's figures are unchanged to every printed digit at the four corners (a6525b6).
+- In the same run ngspice's non-zero exit on the failed decks made xargs fail, which stopped the record before its summary. Each deck is now judged by its own log.
+- In the short record at tt (eight offsets, a6525b6), one offset at +55.1 units was left at 1.125 units in both modes (2.79 mV at rate low, 2.00 mV at rate high). Its trial at code 4 put +0.31 mV on the outputs at rate low and +0.22 mV at rate high, and the drawn comparator, whose own offset is -0.341 mV without mismatch, read both as negative. Nothing was changed, since the residual stays well inside the specification's 10 mV.
+
 Calibration controller
 ----------------------
 
