@@ -180,7 +180,7 @@ wiring: layout
 # Each block's shortest bench once at the corners that the specification's
 # ranges allow beyond the sign-off four, beside slow_cold. Not run by CI; the
 # results are recorded in doc/crossings.rst.
-CROSSING_BENCHES := rgc_dc rgc_loop bias_loop chain_ac dac_step comp_offset tia_ac tia_noise startup
+CROSSING_BENCHES := rgc_dc rgc_loop bias_loop chain_ac dac_step comp_offset tia_ac tia_noise startup eq_ac
 CROSSING_CORNERS := slow_cold,fast_hot_low,slow_bcs,slow_bcs_hot,fast_wcs
 
 .PHONY: crossings

@@ -20,7 +20,7 @@ T {nbias copy, about 0.39 mA per side at tt} 60 40 0 0 0.15 0.15 {}
 T {about 1.3 kohm, -2.5 to -3.8 dB at 100 MHz at rate high} 440 -420 0 0 0.15 0.15 {}
 T {two halves, drawn alike about the centre} 440 -400 0 0 0.15 0.15 {}
 T {about 90 fF, in use at both rates, offsets the output pole at rate low} 440 -200 0 0 0.15 0.15 {}
-T {about 70 fF, with C1 a zero near 0.6 GHz at rate high, trimmed for peaking margin once drawn} 840 -320 0 0 0.15 0.15 {}
+T {about 64 fF, with C1 a zero near 0.6 GHz at rate high, trimmed for peaking at ff with wcs passives} 840 -320 0 0 0.15 0.15 {}
 T {16 um, on-resistance well below the cap's reactance at 1.6 GHz} 840 -420 0 0 0.15 0.15 {}
 T {matched to M5} 840 -120 0 0 0.15 0.15 {}
 T {about 1.4 kohm in parallel, near 0 dB at rate low} 1240 -420 0 0 0.15 0.15 {}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 820 -430 0 1 {name=l27 lab=sp}
 C {lab_pin.sym} 780 -400 0 0 {name=l28 lab=rate}
 C {lab_pin.sym} 820 -370 0 1 {name=l29 lab=capp}
 C {lab_pin.sym} 820 -400 0 1 {name=l30 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 -280 0 0 {name=C2 model=cap_cmim w=6.7e-6 l=6.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -280 0 0 {name=C2 model=cap_cmim w=6.4e-6 l=6.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -310 0 1 {name=l31 lab=capp}
 C {lab_pin.sym} 800 -250 0 1 {name=l32 lab=capn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -160 0 0 {name=M6 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}

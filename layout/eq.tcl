@@ -72,7 +72,7 @@ widen_gate_contact m8 $switch_y
 # Both stand on the centre line, C2 over the tails and C1 over the switch
 # row and the source tracks, clear of the inputs.
 set c2_bottom -2.7
-cmim c2 [expr {$middle - 4.1}] $c2_bottom 6.7 6.7
+cmim c2 [expr {$middle - 3.8}] $c2_bottom 6.4 6.4
 cmim c1 [expr {$middle - 4.45}] [expr {$c2_bottom + 8.8}] 7.7 7.7
 
 # LOWER CHANNEL
