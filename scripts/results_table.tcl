@@ -11,6 +11,7 @@ namespace eval results {
         supply_ripple {every block extracted}
         startup       {every block extracted}
         calib_mm      {every block extracted}
+        offset_range  {every block extracted}
         whole         {every block extracted}
         rgc_dc        {extracted core, bias and reference}
         rgc_loop      {rgc schematic copy, bias and reference extracted}
@@ -58,6 +59,19 @@ namespace eval results {
         flow_violations             {Routed controller violations}
         slack_slow                  {Controller slack, slow corner}
         slack_fast                  {Controller slack, fast corner}
+        transimpedance_2g5          {Transimpedance at 100 MHz, rate high}
+        transimpedance_2g5_fast_hot_low {Transimpedance, rate high, ff and bcs at 1.14 V and 85 C}
+        bandwidth_2g5               {Bandwidth, rate high}
+        peaking_2g5                 {Peaking, rate high}
+        input_noise_2g5             {Input noise to 1.6 GHz, rate high (.noise estimate)}
+        function_2g5                {Bit errors, 127-bit PRBS7 at 2.5 Gb/s}
+        trimmed_offset_2g5          {Trimmed output offset, rate high}
+        dac_range_2g5               {DAC margin over the untrimmed offset, rate high}
+        supply_rejection_2g5        {Supply ripple to output, rate high}
+        model_bandwidth_2g5         {Model bandwidth error, rate high}
+        eye_2g5                     {Model eye opening at 2.5 Gb/s}
+        offset_range                {Untrimmed offset over the DAC half range}
+        offset_range_2g5            {Untrimmed offset over the DAC half range, rate high}
     }
 }
 
@@ -123,7 +137,8 @@ proc results::read_values {paths} {
 
 # WORST OF A CORNER
 # Samples and conditions of one corner are reduced to the value nearest the
-# bound: the largest for a max row, the smallest for a min row.
+# bound: the largest for a max row, the smallest for a min row, and the one
+# farthest from zero for a row bounded on both sides.
 proc results::worst {entries corner bound} {
     set found {}
     set count 0
@@ -131,9 +146,12 @@ proc results::worst {entries corner bound} {
         lassign $entry where value
         if {[lindex [split $where " ,"] 0] ne $corner} continue
         incr count
-        if {$found eq "" || ($bound eq "max" ? $value > $found : $value < $found)} {
-            set found $value
+        switch -- $bound {
+            max {set worse [expr {$found eq "" || $value > $found}]}
+            min {set worse [expr {$found eq "" || $value < $found}]}
+            both {set worse [expr {$found eq "" || abs($value) > abs($found)}]}
         }
+        if {$worse} {set found $value}
     }
     return [list $found $count]
 }
@@ -169,8 +187,16 @@ proc results::table {run rows values} {
             error "results_table: run $run has no figure for the row $name"
         }
         set entries [dict get $values $name]
-        set bound [expr {[dict exists $row max] ? "max" : "min"}]
-        set limit [expr {$bound eq "max" ? "at most [dict get $row max]" : "at least [dict get $row min]"}]
+        if {[dict exists $row max] && [dict exists $row min]} {
+            set bound both
+            set limit "[dict get $row min] to [dict get $row max]"
+        } elseif {[dict exists $row max]} {
+            set bound max
+            set limit "at most [dict get $row max]"
+        } else {
+            set bound min
+            set limit "at least [dict get $row min]"
+        }
         if {[dict get $row stretch]} {append limit " (stretch)"}
         set label [expr {[dict exists $labels $name] ? [dict get $labels $name] : $name}]
         if {[dict exists $row statistic]} {append label " [dict get $row statistic]"}

@@ -331,6 +331,22 @@ test results-worst-min {the smallest value of a min row, in either order} -body 
          [lindex [cells_of [results::table r $rows [results::read_values [list $first]]] "gain, worst of 2"] 6]
 } -result {64.0 64.0 {every block extracted}}
 
+test results-worst-both {the value farthest from zero of a row bounded both ways, in either order} -body {
+    set both [makeFile {
+[[spec]]
+name = "ratio"
+figure = "offset_range.ratio"
+min = -0.75
+max = 0.75
+statistic = "3sigma"
+} limits_both.toml]
+    set rows [results::read_rows [list $both]]
+    set first [values_file values_g.csv {{ratio,"tt, vdd=1.14",0.31,,schematic} {ratio,tt,-0.52,,schematic}}]
+    set second [values_file values_h.csv {{ratio,tt,-0.52,,schematic} {ratio,"tt, vdd=1.14",0.31,,schematic}}]
+    list [lrange [cells_of [results::table r $rows [results::read_values [list $first]]] "ratio 3sigma, worst of 2"] 0 4] \
+         [lindex [cells_of [results::table r $rows [results::read_values [list $second]]] "ratio 3sigma, worst of 2"] 0]
+} -result {{-0.520 {not held} {not held} {not held} {-0.75 to 0.75}} -0.520}
+
 test results-missing-row {a row without a figure in the run fails} -body {
     set rows [results::read_rows [list $limits]]
     results::table r $rows [results::read_values [list [values_file values_e.csv {gain,tt,61,dB,schematic}]]]
