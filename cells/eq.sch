@@ -11,6 +11,7 @@ T {DEGENERATION} 360 -500 0 0 0.3 0.3 {}
 T {RATE HIGH CAPACITOR} 760 -500 0 0 0.3 0.3 {}
 T {RATE LOW RESISTOR} 1160 -500 0 0 0.3 0.3 {}
 T {LOCAL INVERTER} 1160 -80 0 0 0.3 0.3 {}
+T {C2 PULL-DOWNS} 760 -60 0 0 0.3 0.3 {}
 T {WIRING} 1560 -500 0 0 0.3 0.3 {}
 T {about 670 ohm, output CM near the pair's at the slow corners} 60 -420 0 0 0.15 0.15 {}
 T {pole above 4 GHz into pa1} 60 -400 0 0 0.15 0.15 {}
@@ -26,6 +27,8 @@ T {matched to M5} 840 -120 0 0 0.15 0.15 {}
 T {about 1.4 kohm in parallel, near 0 dB at rate low} 1240 -420 0 0 0.15 0.15 {}
 T {small, its on-resistance counted in R5 and R6} 1240 -310 0 0 0.15 0.15 {}
 T {rate low turns it on} 1240 -290 0 0 0.15 0.15 {}
+T {hold C2's plates at vss at rate low, where they floated and stalled the operating point} 840 -20 0 0 0.15 0.15 {}
+T {matched to M10} 840 90 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=inp}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=inn}
 C {iopin.sym} -400 -220 0 0 {name=p3 lab=outp}
@@ -82,6 +85,16 @@ C {lab_pin.sym} 820 -190 0 1 {name=l33 lab=sn}
 C {lab_pin.sym} 780 -160 0 0 {name=l34 lab=rate}
 C {lab_pin.sym} 820 -130 0 1 {name=l35 lab=capn}
 C {lab_pin.sym} 820 -160 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l61 lab=capp}
+C {lab_pin.sym} 780 0 0 0 {name=l62 lab=rateb}
+C {lab_pin.sym} 820 30 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 820 0 0 1 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 110 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 80 0 1 {name=l65 lab=capn}
+C {lab_pin.sym} 780 110 0 0 {name=l66 lab=rateb}
+C {lab_pin.sym} 820 140 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 820 110 0 1 {name=l68 lab=vss}
 C {sg13g2_pr/rppd.sym} 1200 -400 0 0 {name=R5 w=2e-6 l=5.07e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -430 0 1 {name=l37 lab=sp}
 C {lab_pin.sym} 1200 -370 0 1 {name=l38 lab=lowp}

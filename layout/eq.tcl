@@ -44,10 +44,10 @@ set track(vss/tail) -2.4
 set track(nbias) -3.7
 
 # SWITCH ROW
-# The rate switches at the ends, the degeneration rppd halves across in
+# The rate switches near the ends, the degeneration rppd halves across in
 # two columns with the rate-low switch between them, sp on the left and sn
 # on the right. The upper resistors are set a micron outwards so that
-# their heads clear the lower ones'.
+# their heads clear the lower ones'. C2's pull-downs close the row.
 set switch_y 6.3
 set lower_y [expr {$switch_y + 1.0}]
 set upper_y [expr {$switch_y + 4.2}]
@@ -61,12 +61,18 @@ set x_right [next $bb]
 rppd_across r6 $x_right $lower_y 2 5.07
 rppd_across r4 [expr {$x_right + 1.0}] $upper_y 2 4.89
 set bb [mos m6 nmos [next [bbox r4]] $switch_y 2.0 0.13 8]
+set inverter_x [next $bb]
 
-# local inverter for the rate-low switch
-set bb [mos m9 nmos [next $bb] $switch_y 0.5 0.13 1]
-widen_gate_contact m9 $switch_y
-set bb [mos m8 pmos [next $bb] $switch_y 1.0 0.13 1]
-widen_gate_contact m8 $switch_y
+# C2 pull-downs
+# Flipped, so that each drain lands on its plate's track below the row.
+# M10 stands as close to M5 as its source vertical allows beside M5's gate,
+# and M11 mirrors it about the centre line.
+set hold_x [expr {[lindex [bbox m5] 0] - 4.3}]
+set bb [mos m10 nmos $hold_x $switch_y 0.5 0.13 1 1]
+widen_gate_contact m10 $switch_y
+lassign $bb hold_left - hold_right
+mos m11 nmos [expr {2 * $middle - $hold_right + $hold_x - $hold_left}] $switch_y 0.5 0.13 1 1
+widen_gate_contact m11 $switch_y
 
 # DEGENERATION CAPS
 # Both stand on the centre line, C2 over the tails and C1 over the switch
@@ -79,9 +85,9 @@ cmim c1 [expr {$middle - 4.45}] [expr {$c2_bottom + 8.8}] 7.7 7.7
 # The switch gates take the lowest tracks, so that their verticals stop
 # short of the pair's sources.
 set lower_nets {
-    vss/low 0.8 1 {m5.b m7.b m6.b m9.b m9.s bridge_tail.high bridge_vss.low}
+    vss/low 0.8 1 {m10.s m10.b m5.b m7.b m6.b m11.s m11.b m9.b m9.s bridge_tail.high bridge_vss.low}
     rate    0.5 1 {m5.g m6.g m9.g m8.g}
-    rateb   0.5 0 {m7.g m9.d m8.d}
+    rateb   0.5 0 {m10.g m7.g m11.g m9.d m8.d}
     sp      0.5 0 {tail_a1.d tail_a2.d pair_a1.s pair_a2.s m5.d r5.n r3.n c1.top}
     sn      0.5 0 {tail_b1.d tail_b2.d pair_b1.s pair_b2.s m6.d r6.p r4.p c1.bot}
     inp     0.5 1 {pair_a1.g pair_a2.g}
@@ -91,13 +97,22 @@ set lower_last [channel $lower_nets 12.5 $pitch {inp}]
 plates_apart c1 [expr {[lindex [bbox c1] 3] - 1.0}]
 plates_apart c2 1.0
 
+# LOCAL INVERTER
+# It stands over M11, in the corner between the channel and the loads, so
+# that the pull-downs fit in the row without widening the block.
+set inverter_y [expr {$track(rateb) + 2.4}]
+set bb [mos m9 nmos $inverter_x $inverter_y 0.5 0.13 1]
+widen_gate_contact m9 $inverter_y
+set bb [mos m8 pmos [next $bb] $inverter_y 1.0 0.13 1]
+widen_gate_contact m8 $inverter_y
+
 # SWITCH-ROW NETS
 # Each runs on a short track at the height of one of its own pickups: the
 # switches' source bars below the row, M7's drain bar, and the upper
 # resistors' heads.
 set local_nets {
-    capp   0.5 0 {m5.s c2.top}
-    capn   0.5 0 {c2.bot m6.s}
+    capp   0.5 0 {m10.d m5.s c2.top}
+    capn   0.5 0 {c2.bot m6.s m11.d}
     lown   0.5 0 {m7.s r6.n}
     lowp   0.5 0 {r5.p m7.d}
     centre 0.5 0 {r3.p r4.n}
@@ -146,8 +161,8 @@ set upper_nets {
 set upper_last [channel $upper_nets [expr {$pair_top + 2.2}] $pitch {outn outp}]
 
 # ROUTING
-# vss runs in all three channels, joined at the left end.
-set bridge_x [expr {[lindex [bbox tail_a1] 0] - 2.1}]
+# vss runs in all three channels, joined at the left end beyond M10's gate.
+set bridge_x [expr {[lindex [bbox m10] 0] - 1.6}]
 bridge bridge_tail $bridge_x $track(vss/tail) $track(vss/low)
 bridge bridge_vss $bridge_x $track(vss/low) $track(vss/high)
 
