@@ -465,6 +465,7 @@ layout/eq.tcl draws eq in rows from the bottom: the split tails as ABBA units of
 - The same lift raises the peaking at rate high to 1.41 dB at slow_cold, 0.09 dB inside the 1.5 dB budget, where the plan keeps 10% of margin. Without the capacitors of sp and sn it is 1.24 dB. They belong mostly to the devices, and taking them away would also take the rate-low bandwidth below 900 MHz, so the layout stays as drawn. In one copy of the deck a C2 of 6.7 um in place of 7 um gave 1.31 dB and 1396.7 MHz at rate high.
 - C2 is now 6.7 um square (about 70 fF) in the schematic and the layout. The peaking at rate high is 1.31, 1.28, 1.13 and 0.81 dB at slow_cold, slow_hot, tt and fast_cold, and the bandwidth at rate high 1396.6, 1353.9, 1484.2 and 1580.2 MHz, with the rate-low figures unchanged within 0.2 MHz and the crossing at 66.60 dBohm (``signoff sim signoff/florga.toml tia_ac --corner CORNER`` on 14ef7f8). The 12 MHz of rate-high bandwidth it costs falls on a row that is open anyway.
 - eq_ac at slow_hot gives -0.29 and -2.84 dB at 100 MHz and a lift of 0.79 and 5.12 dB at 1.6 GHz, at rate low and rate high, against -0.25, -2.81, 0.49 and 4.86 dB with eq's schematic. supply_ripple at slow_cold gives -0.81 dB at rate low and +1.17 dB at rate high, against -0.78 and +1.24 dB (``signoff sim signoff/florga.toml eq_ac --corner slow_hot`` and ``signoff sim signoff/florga.toml supply_ripple --corner slow_cold`` on 33521e5 and ebb5653).
+- At rate low M5 and M6 are off, and C2's plates (capp and capn) were held only by the switches' leakage and junctions. With eq extracted, the model bench's operating point at slow_cold failed gmin and source stepping and fell back to a transient operating point, which the bench refused, and tia_ac at slow_cold logged 4 failed gmin steppings (``signoff sim signoff/florga.toml model --corner slow_cold`` and ``signoff sim signoff/florga.toml tia_ac --corner slow_cold`` on 260cce8). A change of rate would also have started C2 from an unknown charge. Two NMOS pull-downs of 0.5 by 0.13 um (M10 and M11), gated by rateb, now hold the plates at vss at rate low. They close the switch row at both ends, mirrored about the centre line, and the local inverter moved over M11 into the corner between the channel and the loads. The box is 56.4 by 41.6 um (2,349 um2), and ``make floorplan`` gives the same front-end box and net lengths as before. On 2769a12 the block is clean in DRC and matches in LVS with 19 devices (``signoff run signoff/blocks.toml --only drc,lvs``), the model bench passes at slow_cold with no failed stepping, and tia_ac logs none at tt, slow_cold, slow_hot and fast_cold (``signoff sim signoff/florga.toml tia_ac --corner CORNER``). The bandwidth at rate low is now 906.0 and 932.0 MHz at slow_cold and slow_hot, against 905.7 and 931.7 MHz on 260cce8, and at rate high 1385.9 and 1345.0 MHz against 1384.6 and 1343.9 MHz. The peaking at rate high is 1.22 and 1.19 dB against 1.20 and 1.18 dB, and the transimpedance at rate high at the crossing stays at 66.60 dBohm. sp and sn carry 31.6 and 33.2 fF against 30.6 and 33.1 fF, because the rateb track now reaches M10 beside sp's track (``signoff extract signoff/blocks.toml eq`` and scripts/net_wiring.tcl on both commits).
 
 Floorplan
 ~~~~~~~~~
