@@ -1,9 +1,9 @@
 Florga datasheet
 ================
 
-Florga is the optical receiver front end of a 1.25 Gb/s fibre-link transceiver on IHP SG13G2. It turns the current of a 0.25 pF photodiode into a differential voltage for a 200 fF load, with at least 66 dBohm of transimpedance across 800 MHz, from one supply of 1.14 to 1.26 V on sg13_lv devices over 0 to 85 C. An offset calibration loop cancels the offset of the chain at start-up and on request.
+Florga is the optical receiver front end of a 1.25 Gb/s fibre-link transceiver on IHP SG13G2. It turns the current of a 0.25 pF photodiode into a differential voltage for a 200 fF load, with at least 66 dBohm of transimpedance across 800 MHz, from one supply of 1.14 to 1.26 V on sg13_lv devices over 0 to 85 C. A rate pin switches an equaliser for a 2.5 Gb/s mode. An offset calibration loop cancels the offset of the chain in both modes at start-up and on request.
 
-The input stage is a regulated cascode with cascaded local feedback. A common-gate NMOS passes the photocurrent into its rppd load, a common-source booster drives its gate, and a second booster drives a small PMOS that returns current to the input node, so the input resistance falls below that of a plain regulated cascode. A resistor-loaded pair converts to differential against a reference taken from the input stage's output through an rppd and cap_cmim low-pass, whose capacitor returns to an RC copy of the supply ripple on that output. The pair's tail has its own bias diode at a low current density. Two source-degenerated post-amplifiers and a resistor-loaded output buffer follow. A 6-bit binary PMOS steering DAC injects at the pair's loads, a StrongARM comparator senses the output, and a successive-approximation controller in SystemVerilog runs the search once the low-pass has settled.
+The input stage is a regulated cascode with cascaded local feedback. A common-gate NMOS passes the photocurrent into its rppd load, a common-source booster drives its gate, and a second booster drives a small PMOS that returns current to the input node, so the input resistance falls below that of a plain regulated cascode. A resistor-loaded pair converts to differential against a reference taken from the input stage's output through an rppd and cap_cmim low-pass, whose capacitor returns to an RC copy of the supply ripple on that output. The pair's tail has its own bias diode at a low current density. An equaliser (eq), a source-degenerated pair whose degeneration is switched by rate, follows the pair. Two source-degenerated post-amplifiers and a resistor-loaded output buffer come after it. A 6-bit binary PMOS steering DAC injects at the pair's loads, a StrongARM comparator senses the output through a clock gate, and a successive-approximation controller in SystemVerilog searches one code for each rate once the low-pass has settled.
 
 Block diagram
 -------------
@@ -11,11 +11,12 @@ Block diagram
 ::
 
    iin ──┬──────────────┐
-    PD   │  rgc         │ vrgc   ┌──────┐ s2dp/n ┌─────┐   ┌─────┐   ┌────────┐ outp/outn
-   0.25p │  (CG and two ├───┬───►│ s2d  ├───────►│ pa1 ├──►│ pa2 ├──►│ outbuf ├───┬──► 200 fF
-   +150f │  boosters)   │   │    │ pair │◄─┐     └─────┘   └─────┘   └────────┘   │
-         └──────────────┘   └──► reflp ───┘ vref   ▲ caldac (6 bits + half step)  ▼
-                                                   └── code[5:0] ◄── cal_ctrl ◄── comp
+    PD   │  rgc         │ vrgc   ┌──────┐ s2dp/n ┌────┐ eqp/n ┌─────┐   ┌─────┐   ┌────────┐ outp/outn
+   0.25p │  (CG and two ├───┬───►│ s2d  ├───────►│ eq ├──────►│ pa1 ├──►│ pa2 ├──►│ outbuf ├───┬──► 200 fF
+   +150f │  boosters)   │   │    │ pair │◄─┐     └────┘       └─────┘   └─────┘   └────────┘   │
+         └──────────────┘   └──► reflp ───┘ vref  ▲  ▲ rate                                    ▼
+                                                  │  └────────── eq_rate ◄── cal_ctrl ◄── comp (cmpen gates its clock)
+                                                  └── caldac (6 bits + half step) ◄── code[5:0]
 
 Every block is an xschem schematic (cells/) and is drawn by its own Magic script (layout/). The input stage and the pair form the core (layout/core.tcl). spice/florga.spice holds the front end, spice/wiring.spice its wire loads between blocks, taken from the floorplan (layout/floorplan.tcl), and rtl/cal_ctrl.sv the controller.
 
@@ -44,7 +45,7 @@ The analog front end (subcircuit florga):
      - 50 MHz clock, buffered on chip by an sg13g2_buf_4
    * - clk
      - output
-     - buffered clock, for the controller and the comparator
+     - buffered clock, for the controller; it runs whatever cmpen is
    * - code5 to code0
      - input
      - DAC code from the controller, through sg13g2_buf_2 buffers
@@ -54,6 +55,12 @@ The analog front end (subcircuit florga):
    * - cmp
      - output
      - comparator decision, high when outp is above outn
+   * - cmpen
+     - input
+     - enables the comparator's clock through an sg13g2_lgcp_1 clock gate, through an sg13g2_buf_2; low while data is received
+   * - rate
+     - input
+     - high for 2.5 Gb/s, through an sg13g2_buf_2; sets the equaliser
    * - vdd, vss
      - supply
      - 1.14 to 1.26 V
@@ -94,7 +101,7 @@ Operating conditions
    * - Clock
      - 50 MHz, 50 ohm source with 100 ps edges
    * - Data
-     - 1.25 Gb/s NRZ, 20 uA peak to peak
+     - 1.25 Gb/s NRZ at rate low, 2.5 Gb/s NRZ with 80 ps edges at rate high, 20 uA peak to peak
 
 The sign-off corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs passives), slow_hot (ss, 1.14 V, 85 C, wcs passives) and fast_cold (ff, 1.26 V, 0 C, bcs passives). The crossings beyond them (fast devices at 1.14 V and 85 C, slow devices with bcs passives, fast devices with wcs passives) were run once outside CI and are recorded in doc/crossings.rst.
 

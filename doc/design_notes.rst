@@ -411,7 +411,7 @@ Calibration DAC
 Equaliser
 ~~~~~~~~~
 
-layout/eq.tcl draws eq in rows from the bottom: the split tails as ABBA units of 8 and 9 fingers, a switch row, the channel with the source tracks, the pair as ABBA units with a shorted dummy at each end, and the output channel. The switch row holds M5 and M6 at its ends and the degeneration rppd across in two columns, R3 over R5 on the sp side and R4 over R6 on the sn side, with M7 between them on the centre line and the local inverter at the right end. C2 stands over the tails and C1 over the switch row, both on the centre line and clear of the inputs. The loads are four segments across beside the pair, ABBA from the bottom. The tails' drains rise past the switch row to the source tracks, and the switch gates take the lowest tracks of the channel, so that none of their verticals runs beside the pair's sources. The box is 55.8 by 41.6 um (2,324 um2).
+layout/eq.tcl draws eq in rows from the bottom: the split tails as ABBA units of 8 and 9 fingers, a switch row, the channel with the source tracks, the pair as ABBA units with a shorted dummy at each end, and the output channel. The switch row holds M5 and M6 at its ends and the degeneration rppd across in two columns, R3 over R5 on the sp side and R4 over R6 on the sn side, with M7 between them on the centre line. The local inverter first stood at the right end of the row and now stands above the channel's right end. C2 stands over the tails and C1 over the switch row, both on the centre line and clear of the inputs. The loads are four segments across beside the pair, ABBA from the bottom. The tails' drains rise past the switch row to the source tracks, and the switch gates take the lowest tracks of the channel, so that none of their verticals runs beside the pair's sources. The box was 55.8 by 41.6 um (2,324 um2), and is 56.4 by 41.6 um (2,349 um2) since the plate pull-downs below.
 
 - The first drawing (eb74915) is clean in the kit's DRC and matches its schematic in LVS, with 17 devices and 8 ports (``signoff run signoff/blocks.toml --only drc,lvs`` on 33521e5). Its inputs carry 8.8 and 7.3 fF, its outputs 9.8 and 10.1 fF, and sp and sn 30.7 and 33.5 fF, against 9.1, 7.3, 8.7, 9.9, 53.8 and 78.2 fF on the post-amplifier (``signoff extract signoff/blocks.toml eq postamp`` and scripts/net_wiring.tcl on 33521e5).
 - Most of the source nodes' capacitance lies inside the tails and the switches, not in the tracks. A 9-finger tail unit alone puts 3.4 fF between its drain and its source, gate and body (Magic, capacitance only, in a trial cell drawn with the procedures of layout/draw.tcl and not committed).
