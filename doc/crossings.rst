@@ -178,3 +178,70 @@ Failures and fixes
 - The first run of the crossings (at commit e921456) gave 63.7 dBohm at fast_hot_low and, with 1.14 V and 85 C applied to ss devices and bcs passives, 65.8 dBohm, both against 66. The post-amplifiers had been taken down to about +0.5 dB each, which left no room for low resistors and weak hot devices together. Their loads were raised from 2.5 to 3.3 um, and the run above is the one after that change. The design notes give the steps.
 - fast_hot_low is kept as a row of signoff/florga.toml (transimpedance_fast_hot_low, the fast_cold devices and passives at 1.14 V and 85 C). slow_bcs_hot cannot be held the same way, because a row can change the supply and temperature of a corner but not its passives, so it is listed in signoff/pending with its figure.
 - The slowest comparator decision, 4.8 ns at slow_bcs_hot, is inside the 8 ns at which the offset bench reads it. The 5 ns target of the plan applies at slow_cold, where it is 4.3 ns.
+
+Equaliser
+---------
+
+eq's own bench (eq_ac) and tia_ac at both rates were run at the crossings with every block extracted, eq included (``signoff sim crossings/florga_crossings.toml eq_ac tia_ac --corner fast_hot_low,slow_bcs,slow_bcs_hot,fast_wcs`` at 260cce8, nominal). The plate pull-downs added after it move the four sign-off corners by 1.5 MHz and 0.02 dB at most, and were not run at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fast_hot_low
+     - slow_bcs
+     - slow_bcs_hot
+     - fast_wcs
+     - Limit
+   * - Transimpedance at 100 MHz, rate low (dBohm)
+     - 69.26
+     - 71.29
+     - 67.36
+     - 82.15
+     - at least 66
+   * - Same, rate high (dBohm)
+     - 66.60
+     - 68.65
+     - 64.87
+     - 79.13
+     - at least 66
+   * - Bandwidth, rate low (MHz)
+     - 1055
+     - 1036
+     - 1068
+     - 920
+     - at least 800
+   * - Same, rate high (MHz)
+     - 1474
+     - 1541
+     - 1508
+     - 1425
+     - at least 1600
+   * - Peaking, rate high (dB)
+     - 0.74
+     - 0.51
+     - 0.60
+     - 1.42
+     - at most 1.5
+   * - eq's gain at 100 MHz, rate low and rate high (dB)
+     - -1.14, -3.80
+     - -0.74, -3.39
+     - -1.26, -3.77
+     - 0.28, -2.75
+     -
+   * - eq's lift at 1.6 GHz, rate high (dB)
+     - 4.21
+     - 4.28
+     - 4.15
+     - 5.45
+     -
+   * - eq's output common mode (V) and current (mA)
+     - 0.890, 0.817
+     - 0.911, 0.754
+     - 0.904, 0.769
+     - 0.964, 0.806
+     -
+
+- With eq's capacitor C2 at 6.7 um, the rate-high peaking reached 1.52 dB at fast_wcs, where fast devices meet high resistors and eq lifts most (the same command at 14ef7f8). C2 went to 6.4 um, which gives the 1.42 dB above and costs about 10 MHz of rate-high bandwidth at the slow corners.
+- At slow_bcs_hot the rate-high transimpedance is 64.87 dBohm against 66. Low resistors and weak hot devices leave the rate-low chain 1.4 dB above 66, and eq takes 2.5 dB more at rate high. A lower degeneration at rate high (R3 and R4 at 4.1 in place of 4.89 um, tried in a copy of 260cce8) gave 65.68 dBohm there, and took the rate-low bandwidth at slow_cold to 885 MHz and the rate-high one at slow_hot to 1274 MHz, so it was not kept. The case stands in signoff/pending, because no row can set a corner's passives.
+- The bandwidth at rate high misses 1600 MHz at every crossing, as at the four corners (signoff/pending).
