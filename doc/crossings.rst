@@ -242,6 +242,6 @@ eq's own bench (eq_ac) and tia_ac at both rates were run at the crossings with e
      - 0.964, 0.806
      -
 
-- With eq's capacitor C2 at 6.7 um, the rate-high peaking reached 1.52 dB at fast_wcs, where fast devices meet high resistors and eq lifts most (the same command at 14ef7f8). C2 went to 6.4 um, which gives the 1.42 dB above and costs about 10 MHz of rate-high bandwidth at the slow corners.
-- At slow_bcs_hot the rate-high transimpedance is 64.87 dBohm against 66. Low resistors and weak hot devices leave the rate-low chain 1.4 dB above 66, and eq takes 2.5 dB more at rate high. A lower degeneration at rate high (R3 and R4 at 4.1 in place of 4.89 um, tried in a copy of 260cce8) gave 65.68 dBohm there, and took the rate-low bandwidth at slow_cold to 885 MHz and the rate-high one at slow_hot to 1274 MHz, so it was not kept. The case stands in signoff/pending, because no row can set a corner's passives.
+- With eq's capacitor C2 at 6.7 um, the rate-high peaking reached 1.52 dB at fast_wcs, where fast devices meet high resistors and eq lifts most (the same command at 2a66eb9). C2 went to 6.4 um, which gives the 1.42 dB above and costs about 10 MHz of rate-high bandwidth at the slow corners.
+- At slow_bcs_hot the rate-high transimpedance is 64.87 dBohm against 66. Low resistors and weak hot devices leave the rate-low chain 1.4 dB above 66, and eq takes 2.5 dB more at rate high. A lower degeneration at rate high (R3 and R4 at 4.1 in place of 4.89 um, tried in a copy of 2a66eb9) gave 65.68 dBohm there, and took the rate-low bandwidth at slow_cold to 885 MHz and the rate-high one at slow_hot to 1274 MHz, so it was not kept. The case stands in signoff/pending, because no row can set a corner's passives.
 - The bandwidth at rate high misses 1600 MHz at every crossing, as at the four corners (signoff/pending).
