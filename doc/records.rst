@@ -3,7 +3,7 @@ Records
 
 These runs are too long for CI, so they use the Verilog-A model (model/florga.va) and are started by make targets. The model is fitted afresh in each run, block by block, from an AC run of the transistor chain at the same corner with the core extracted, exactly as the model bench does in CI (benches/model.tcl). Every record below was run at commit f3269cb on 2026-12-23, and every run ended without a failed simulation.
 
-The records below describe the front end before the equaliser, the larger DAC unit and the second search, and have not been run again in full since. The model and the calibration record now carry eq at both rates and the controller's two searches. Short runs of the new records at tt only, with eq as a schematic, gave a 10,160-bit eye of 91.57% (0.792 UI of bathtub) at 1.25 Gb/s and 90.73% (0.646 UI) at 2.5 Gb/s, and a calibration record of 8 offsets (a6525b6) with 28 cycles from busy to done, residuals within 2.79 mV at rate low and 2.00 mV at rate high, and one offset that the drawn comparator's own offset (-0.34 mV) left 1.125 units from zero (doc/design_notes.rst, Verilog-A model).
+The records below describe the front end before the equaliser, the larger DAC unit and the second search, and have not been run again in full since. The model and the calibration record now carry eq at both rates and the controller's two searches. A short calibration record at tt, with eq as a schematic, gave for 8 offsets (a6525b6) 28 cycles from busy to done, residuals within 2.79 mV at rate low and 2.00 mV at rate high, and one offset that the drawn comparator's own offset (-0.34 mV) left 1.125 units from zero (doc/design_notes.rst, Verilog-A model).
 
 Long eye and bathtub
 --------------------
