@@ -108,7 +108,7 @@ The sign-off corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs pass
 Results
 -------
 
-The tables below are written by ``make datasheet_tables`` (scripts/results_table.tcl) from the values of the sign-off run named in their first line, ``bash .ci/run`` on a clean clone of f75b9ca, which ended SIGNOFF PASS for core, blocks and florga. That run took 176.5 CPU-minutes and 30 min 26 s on a machine with 8 cores. A sampled row gives the worst of its samples at each corner, and "not held" marks a corner at which the row is not judged. The source column says what was simulated:
+The tables below are written by ``make datasheet_tables`` (scripts/results_table.tcl) from the values of the sign-off run named in their first line, ``bash .ci/run`` on a clean clone of feba588. It ended SIGNOFF PASS for core and blocks, and SIGNOFF OPEN for florga, whose two missed rows stand in signoff/pending. That run took 168.1 CPU-minutes and 23 min 7 s on a machine with 8 cores. The rows of the specification hold at rate low, and the rows named rate high are the project's own for the 2.5 Gb/s mode. A sampled row gives the worst of its samples at each corner, and "not held" marks a corner at which the row is not judged. The source column says what was simulated:
 
 - extracted core: the input stage and the pair as extracted from layout/core.tcl by Magic (capacitance only), every other block as its schematic with estimated wire loads (the core's own table),
 - every block extracted: every drawn block as extracted by Magic (capacitance only), with the floorplan's wire loads between blocks,
@@ -127,59 +127,139 @@ Each other drawn block is signed off alone in signoff/blocks.toml, nominal, driv
 
 .. include:: results_blocks.rst
 
-Every row is met. The input resistance and the model eye are stretch rows. The model eye counts the whole 10 mV of trimmed offset that the specification allows, at the polarity that closes it more. signoff/pending holds five budgets of the plan that no row holds, each missed after three recorded attempts (doc/design_notes.rst): the front end's area (53,351 against 45,000 um2), the bandwidth with every block extracted (842.1 and 870.5 MHz at slow_cold and slow_hot against 900 MHz), the redrawn core's bandwidth at the slow corners (886.5 and 909.6 MHz against 950 MHz, CI of 505e319), the wiring on the core's in, g1 and vrgc nets (47.0, 44.3 and 23.8 fF against 20 fF each), and the input pole pair (2.52 GHz with Q 0.59 at slow_hot against 3 GHz). The crossing of ss devices with bcs passives at 85 C is listed too, because no row can hold a corner's passives; it gave 70.5 dBohm with the core alone extracted (``signoff sim crossings/florga_crossings.toml tia_ac --corner slow_bcs_hot`` at 27ec713).
+Every row of the specification is met at every corner, with every block drawn and extracted. The input resistance and the model eyes are stretch rows. Each model eye counts the whole 10 mV of trimmed offset that the specification allows, at the polarity that closes it more. At rate high two rows of the project's own are missed and stand in signoff/pending:
+
+- the bandwidth, 1345 MHz at slow_hot against 1600 MHz (0.64 times 2.5 Gb/s), because the chain falls about 13 dB an octave near 1.6 GHz and a degenerated pair lifts at most 6 dB an octave, so eq's lift is held where the peaking row keeps its margin;
+- the supply rejection, +0.93 dB at slow_cold near 1.7 GHz against 0 dB, because eq lifts the ripple that reaches the pair exactly as it lifts the signal.
+
+The 2.5 Gb/s model eye, a stretch row, is 65.8% at fast_cold against 70%. signoff/pending also holds the plan's budgets that no row holds, each missed after three recorded attempts (doc/design_notes.rst): the front end's area (53,351 against 45,000 um2), the redrawn core's bandwidth at the slow corners (886.5 and 909.6 MHz against 950 MHz, CI of 505e319), the wiring on the core's in, g1 and vrgc nets (47.0, 44.3 and 23.8 fF against 20 fF each), and the input pole pair (2.52 GHz with Q 0.59 at slow_hot against 3 GHz). The crossing of ss devices with bcs passives at 85 C is listed too, because no row can hold a corner's passives: it gives 67.4 dBohm at rate low and 64.9 dBohm at rate high against 66 (doc/crossings.rst). The bandwidth with every block extracted now meets the plan's 900 MHz at rate low, with 906.0 and 932.0 MHz at slow_cold and slow_hot.
+
+2.5 Gb/s mode
+-------------
+
+The rate pin switches eq. At rate low eq gives about 0 dB at 100 MHz with a light lift near 1.6 GHz, which offsets its own output pole, so the chain keeps the figures of the 1.25 Gb/s front end. At rate high a second capacitor joins the degeneration and a parallel rppd leaves it, which gives about -3 dB at 100 MHz and a lift of 4 to 5.5 dB at 1.6 GHz. Both plates of that capacitor are pulled to vss at rate low. eq draws 0.73 to 0.83 mA.
+
+The controller searches one DAC code with eq_rate low and one with eq_rate high after reset, in 28 cycles from busy to done, and stores both. After done the code and eq_rate follow the host's rate within one cycle, so a change of rate in operation, in the light, needs no search. A change of rate after a dark gap still needs the reference's preamble (four PRBS7 periods at 1.25 Gb/s in the whole-circuit bench), because the reference low-pass then sits at the level of a zero. The whole-circuit bench changes the rate in the light, after its 1.25 Gb/s burst, and receives one PRBS7 period and then 127 counted bits at 2.5 Gb/s.
+
+The figures below come from the same CI run of feba588, every block extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - Transimpedance at 100 MHz, rate low and high (dBohm)
+     - 75.68, 72.86
+     - 79.76, 76.98
+     - 75.77, 73.20
+     - 74.52, 71.65
+   * - Bandwidth, rate low and high (MHz)
+     - 985.3, 1473
+     - 906.0, 1386
+     - 932.0, 1345
+     - 1049, 1567
+   * - Peaking at rate high (dB)
+     - 1.05
+     - 1.22
+     - 1.19
+     - 0.73
+   * - Input noise, rate low to 800 MHz and rate high to 1.6 GHz (pA/rtHz)
+     - 12.22, 13.60
+     - 10.86, 12.03
+     - 12.51, 13.99
+     - 12.49, 13.53
+   * - Bit errors of 127 bits at 1.25 and 2.5 Gb/s
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Smallest margin at the bit centres, 1.25 and 2.5 Gb/s (mV)
+     - 54.5, 40.6
+     - 87.6, 63.6
+     - 56.2, 40.6
+     - 46.7, 35.1
+   * - Model eye with 10 mV of offset, 1.25 and 2.5 Gb/s (%)
+     - 75.0, 68.3
+     - 82.4, 74.8
+     - 76.4, 66.6
+     - 71.1, 65.8
+
+The rate-high transimpedance at the fast, hot, low-supply crossing is 66.60 dBohm against 66 (a row held at fast_cold's devices and passives at 1.14 V and 85 C). The untrimmed offset over the DAC's half range, over 40 mismatch samples a corner, stays inside plus and minus 0.61 at its mean plus and minus 3 sigma in both modes, so the range covers the mean plus 4 sigma of the untrimmed offset.
 
 Supply rejection and sensitivity
 --------------------------------
 
-In the CI run of f75b9ca, with every block extracted, ripple on vdd reaches the differential output with at most -1.69 dB between 1 MHz and 2 GHz, at slow_cold, and with -2.85, -4.30 and -2.04 dB at tt, slow_hot and fast_cold (supply_ripple, input dark, DAC at mid code). The level shifter takes its current from ibias, and the reference low-pass returns its capacitor to an RC copy of the ripple on vrgc, so the pair sees little of either. The pair's tail keeps at least 110 mV of saturation margin, at slow_cold.
+In the CI run of feba588, ripple on vdd reaches the differential output with at most -0.79 dB between 1 MHz and 2 GHz at rate low, at slow_cold near 1.66 GHz, and with -2.54, -3.81 and -2.00 dB at tt, slow_hot and fast_cold (supply_ripple, input dark, DAC at mid code). At rate high eq lifts the ripple as it lifts the signal, to +0.93 dB at slow_cold, and -0.90, -2.19 and -0.46 dB at the other corners, which misses the project's 0 dB at slow_cold. The level shifter takes its current from ibias, and the reference low-pass returns its capacitor to an RC copy of the ripple on vrgc, so the pair sees little of either below 1 GHz. The pair's tail keeps at least 110 mV of saturation margin, at slow_cold.
 
-The sensitivity below is worked from the input noise row of the CI run of f75b9ca. The input current is taken as Gaussian over 800 MHz, and a bit error ratio of 1e-12 needs a peak-to-peak signal of 2Q times its rms value, with Q = 7.03. The optical modulation amplitude assumes 0.8 A/W. These figures leave out the offset and the intersymbol interference, which take part of the eye, and the noise of the decision circuit that follows the front end.
+The sensitivity below is worked from the input noise rows of the CI run of feba588. The input current is taken as Gaussian over 800 MHz at 1.25 Gb/s and over 1.6 GHz at 2.5 Gb/s, and a bit error ratio of 1e-12 needs a peak-to-peak signal of 2Q times its rms value, with Q = 7.03. The optical modulation amplitude assumes 0.8 A/W. These figures leave out the offset and the intersymbol interference, which take part of the eye, and the noise of the decision circuit that follows the front end.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Input noise (pA/rtHz)
-     - rms current in 800 MHz (nA)
+     - rms current (nA)
      - Peak to peak at 1e-12 (uA)
      - Modulation amplitude (dBm)
-   * - tt
-     - 11.5
-     - 327
-     - 4.59
-     - -22.4
-   * - slow_cold
-     - 10.3
-     - 291
-     - 4.09
-     - -22.9
-   * - slow_hot
-     - 11.7
-     - 331
-     - 4.66
-     - -22.4
-   * - fast_cold
-     - 11.9
-     - 336
-     - 4.72
-     - -22.3
+   * - tt, 1.25 Gb/s
+     - 12.22
+     - 346
+     - 4.86
+     - -22.2
+   * - slow_cold, 1.25 Gb/s
+     - 10.86
+     - 307
+     - 4.32
+     - -22.7
+   * - slow_hot, 1.25 Gb/s
+     - 12.51
+     - 354
+     - 4.97
+     - -22.1
+   * - fast_cold, 1.25 Gb/s
+     - 12.49
+     - 353
+     - 4.97
+     - -22.1
+   * - tt, 2.5 Gb/s
+     - 13.60
+     - 544
+     - 7.65
+     - -20.2
+   * - slow_cold, 2.5 Gb/s
+     - 12.03
+     - 481
+     - 6.77
+     - -20.7
+   * - slow_hot, 2.5 Gb/s
+     - 13.99
+     - 560
+     - 7.87
+     - -20.1
+   * - fast_cold, 2.5 Gb/s
+     - 13.53
+     - 541
+     - 7.61
+     - -20.2
 
 Area and power
 --------------
 
-The drawn core (input stage and pair) measures 10,937 um2, its bounding box in the same run, and is clean in the kit's DRC and matches its schematic in LVS. The controller, routed by the stock flow, holds 24 flip-flops in 3117 um2 of standard cells, 31% of a core area of 10,095 um2 inside a die of 19,163 um2 (the flow's own figures in the same run). Every other block is drawn too, and the floorplan's box is 231.5 by 230.5 um (53,351 um2, ``make floorplan`` at 86664b5), against the plan's 45,000 um2. The blocks' own boxes add up to 46,864 um2, of which the DAC, drawn with one guard ring per device, takes 8,743 um2 and the reference low-pass 13,419 um2.
+The drawn core (input stage and pair) measures 10,937 um2, its bounding box in the same run, and is clean in the kit's DRC and matches its schematic in LVS. The controller, routed by the stock flow, holds 40 flip-flops among 281 cells (4,360 um2 of cells) in a design area of 4,930 um2 (the flow's own figures, doc/calibration_controller.rst). Every other block is drawn too, eq included, and the floorplan's box is 231.5 by 230.5 um (53,351 um2, ``make floorplan`` at 33521e5), against the plan's 45,000 um2. The blocks' own boxes add up to 49,213 um2, of which the DAC, drawn with one guard ring per device, takes 8,743 um2, the reference low-pass 13,419 um2 and eq 2,349 um2.
 
-The mean supply power at tt is 7.40 mW, taken by the whole-circuit bench from done to the end of the run, which holds the data burst (CI of f75b9ca). About 2.6 mA of it is the output buffer, which drives the 200 fF load and the comparator. The same bench gives 6.45, 6.56 and 8.36 mW at slow_cold, slow_hot and fast_cold, where the power row is not held.
+The mean supply power at tt is 8.26 mW, taken by the whole-circuit bench from done to the end of the run, which holds both data bursts (CI of feba588). About 2.6 mA of it is the output buffer, which drives the 200 fF load and the comparator, and about 0.8 mA is eq. The same bench gives 7.20, 7.33 and 9.33 mW at slow_cold, slow_hot and fast_cold, where the power row is not held. The comparator's clock stops while cmpen is low, so the comparator draws nothing while data is received.
 
 Curves
 ------
 
-Each plot is written by ``make plots`` from the sign-off run of f75b9ca (``bash .ci/run`` on a clean clone), with the generator named below it.
+Each plot is written by ``make plots`` from the sign-off run of feba588 (``bash .ci/run`` on a clean clone), with the generator named below it. The curves are those of rate low, the specification's mode.
 
 .. figure:: transimpedance.png
 
-   Differential transimpedance against frequency at the four corners, every block extracted, comparator clock low (scripts/plot_zt.tcl).
+   Differential transimpedance against frequency at the four corners at rate low, every block extracted, comparator clock stopped (scripts/plot_zt.tcl).
 
 .. figure:: input_noise.png
 
@@ -199,17 +279,19 @@ Each plot is written by ``make plots`` from the sign-off run of f75b9ca (``bash 
 
 .. figure:: floorplan.png
 
-   The floorplan of the drawn blocks (``make layout_png`` from layout/floorplan.tcl at 86664b5), 231.5 by 230.5 um.
+   The floorplan of the drawn blocks, eq beside the DAC under pa1's inputs (``make layout_png`` from layout/floorplan.tcl at 2769a12), 231.5 by 230.5 um.
 
 What was not run
 ----------------
 
-- Noise is an estimate from .noise with the comparator idle in reset. ngspice has no periodic noise or periodic steady-state analysis, and its devices are silent in transient, so the sampling noise of the clocked comparator and the noise in the whole-circuit transient are not simulated.
+- Noise is an estimate from .noise with the comparator's clock stopped, as in operation. ngspice has no periodic noise or periodic steady-state analysis, and its devices are silent in transient, so the sampling noise of the clocked comparator and the noise in the whole-circuit transient are not simulated.
 - The eye comes from the Verilog-A model, not from the transistors. The whole-circuit bench on transistors counts bit errors and margins of a 127-bit burst instead. The model's noise is a white input current, and its transient carries none, so the bathtub in doc/records.rst adds Gaussian noise by calculation.
 - The model eye in CI takes the specification's whole 10 mV of trimmed offset, not an offset found by a search. doc/records.rst gives the record with the nominal chain's trimmed offset beside it.
-- Mismatch rows used fixed seeds: 20 samples a corner for the comparator offset and 6 samples a corner for the trimmed offset and the DAC margin, all at the four corners. Every other row is nominal.
-- The wiring between blocks is not drawn. Its loads are estimated from the floorplan's lengths at 0.1 fF per micron, and the clock's load from the kit buffer is an estimate.
+- Mismatch rows used fixed seeds: 20 samples a corner for the comparator offset, 6 samples a corner for the trimmed offset and the DAC margin in both modes, and 40 samples a corner for the untrimmed offset over the DAC's half range in both modes, all at the four corners. Every other row is nominal.
+- The wiring between blocks is not drawn. Its loads are estimated from the floorplan's lengths at 0.1 fF per micron, and the loads of the clock, the gated clock, rate and cmpen from the kit cells, which the floorplan does not place, are estimates.
 - The booster-loop phase margin is measured on a copy of the rgc schematic, because the loop can't be broken inside the extracted core. The extracted core's stability is shown by its peaking.
 - The controller's layout has no LVS, because the flow's LVS target fails as installed, and its DRC count leaves out the kit's global density rules, which bind the chip after fill. Its routed netlist is not simulated in any bench.
-- The crossings beyond the four corners (doc/crossings.rst) and the long records (doc/records.rst) are run by make targets outside CI. Neither was run again for this design (the rebuilt tail, the supply replica, the post-amplifiers' higher gain, the redrawn core, the drawn leaves and the DAC's smaller switches), so both give the earlier design's figures.
+- The crossings beyond the four corners (doc/crossings.rst) and the long records (doc/records.rst) are run by make targets outside CI. The crossings were run again for eq alone (eq_ac and tia_ac at both rates); the other blocks' crossing benches and the long records give an earlier design's figures, and say so.
+- The whole-circuit bench changes the rate once, in the light. A change of rate after a dark gap, a start during a burst and manual codes are covered by the controller's own bench only (doc/calibration_controller.rst).
+- No locked row holds the drawn eq alone yet. It is checked in DRC and LVS in signoff/blocks.toml and simulated extracted in every front-end bench.
 - Supply ripple is judged by an AC run with the input dark and the DAC at mid code. Its effect on the calibration search and on the comparator's decisions is not simulated.

@@ -207,7 +207,8 @@ proc results::table {run rows values} {
             lappend cells [number $value]
             set samples [expr {max($samples, $count)}]
         }
-        if {$samples > 1} {append label ", worst of $samples"}
+        # A statistic's row carries both ends of its band, not samples.
+        if {$samples > 1 && ![dict exists $row statistic]} {append label ", worst of $samples"}
         lappend out "   * - $label"
         foreach cell $cells {lappend out "     - $cell"}
         lappend out "     - $limit" "     - [lindex $entries 0 2]" "     - [source [dict get $row figure]]"

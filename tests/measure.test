@@ -343,8 +343,8 @@ statistic = "3sigma"
     set rows [results::read_rows [list $both]]
     set first [values_file values_g.csv {{ratio,"tt, vdd=1.14",0.31,,schematic} {ratio,tt,-0.52,,schematic}}]
     set second [values_file values_h.csv {{ratio,tt,-0.52,,schematic} {ratio,"tt, vdd=1.14",0.31,,schematic}}]
-    list [lrange [cells_of [results::table r $rows [results::read_values [list $first]]] "ratio 3sigma, worst of 2"] 0 4] \
-         [lindex [cells_of [results::table r $rows [results::read_values [list $second]]] "ratio 3sigma, worst of 2"] 0]
+    list [lrange [cells_of [results::table r $rows [results::read_values [list $first]]] "ratio 3sigma"] 0 4] \
+         [lindex [cells_of [results::table r $rows [results::read_values [list $second]]] "ratio 3sigma"] 0]
 } -result {{-0.520 {not held} {not held} {not held} {-0.75 to 0.75}} -0.520}
 
 test results-missing-row {a row without a figure in the run fails} -body {
