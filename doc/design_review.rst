@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times by reviewers who had no part in it: before any design work, after the first cut had been measured at typical, and after every row was met with the core drawn. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it with its present result. Each result names the run that made it. The first two rounds' results come mostly from the clean-clone CI run of 43a64dd, on the design of that time, with the core simulated as its extracted layout. The third round's come from the clean-clone CI run of 505e319, recorded in doc/corners.rst. No limit was eased.
+The plan was reviewed four times by reviewers who had no part in it: before any design work, after the first cut had been measured at typical, after every row was met with the core drawn, and before the 2.5 Gb/s mode was built. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it with its present result. Each result names the run that made it. The first two rounds' results come mostly from the clean-clone CI run of 43a64dd, on the design of that time, with the core simulated as its extracted layout. The third round's come from the clean-clone CI run of 505e319, recorded in doc/corners.rst. No limit was eased.
 
 First round
 -----------
@@ -159,7 +159,7 @@ After every row was met with the core drawn (clean clone of 59b251f), that run w
      - At 2.5 Gb/s the eye is closed, overload starts between 300 uA and 600 uA peak to peak, and the datasheet gave no sensitivity or supply rejection.
      - minor now
      - Steps 2 and 3 of the plan; the datasheet's sensitivity from the noise.
-     - The datasheet gives the supply rejection and a sensitivity of 4.2 to 4.8 uA peak to peak, -22.8 to -22.2 dBm of modulation amplitude at 0.8 A/W. The 2.5 Gb/s mode and the overload bench are left to later work.
+     - The 2.5 Gb/s mode is built (fourth round). A 127-bit PRBS7 burst at 2.5 Gb/s gives no bit error at every corner, with at least 35.1 mV of margin at the bit centres, and the datasheet gives the supply rejection at both rates and a sensitivity of 4.32 to 4.97 uA peak to peak at 1.25 Gb/s and 6.77 to 7.87 uA at 2.5 Gb/s (CI of feba588). The overload bench is left to the dynamic-range step.
    * - R24
      - A reference capacitor returned to vdd alone cannot reach 0 dB, because the level-shift current was a divider of vdd and moved the input node between about 2 and 6 MHz.
      - serious
@@ -169,19 +169,60 @@ After every row was met with the core drawn (clean clone of 59b251f), that run w
      - Harder post-amplifier degeneration cannot give both 1.6 GHz and 66 dBohm.
      - serious
      - An equaliser cell with its own gain, switched by rate.
-     - Left to the 2.5 Gb/s mode.
+     - eq sits between the pair and pa1, drawn and extracted. At rate high the transimpedance is 71.65 dBohm or more at every corner and 66.60 dBohm at the fast, hot, low-supply crossing, and the bandwidth reaches 1345 MHz at slow_hot against 1600 (open in signoff/pending, R29) (CI of feba588).
    * - R26
      - A recalibration on a change of rate is lost when start arrives outside idle.
      - serious
      - Both modes calibrated after reset, start latched in any state.
-     - Left to the 2.5 Gb/s mode.
+     - The controller searches and stores a code for each rate in 28 cycles from busy to done, and start is latched in settling, either search, the wait, hold and idle. sar_tb toggles rate and start in every phase with no failure in 5894 checks, and whole changes the rate in the light and receives 127 bits at 2.5 Gb/s with no error at every corner (CI of feba588).
    * - R27
      - The locked post-amplifier peaking row would fail if pa1 became the equaliser.
      - serious
      - The equaliser is its own cell.
-     - postamp_peaking holds on the drawn post-amplifier at the four corners in signoff/blocks.toml, at most 0.95 dB (``bash .ci/run`` on a clean clone of f75b9ca). The equaliser itself is left to the 2.5 Gb/s mode.
+     - postamp_peaking holds on the drawn post-amplifier at the four corners in signoff/blocks.toml, at most 0.96 dB, with pa1 and pa2 unchanged (``bash .ci/run`` on a clean clone of feba588).
    * - R28
      - CI on 2 cores exceeds 120 minutes on the old figures, and mismatch runs in the blocks' configuration would add more.
      - serious
      - Nominal rows for the drawn blocks, calib_mm ending after done, and a CPU budget of 200 CPU-minutes in the README.
      - The blocks' configuration holds nominal rows at the four corners. The CI run of f75b9ca, with every block extracted and the blocks' configuration, took 176.5 CPU-minutes, about 88 minutes on 2 cores, against the README's budget of 200. calib_mm does not end early (R21).
+
+Fourth round
+------------
+
+Before the 2.5 Gb/s mode was built, the plan's Step 2 was read again with the figures of every block drawn and extracted. R29 to R31 and R33 come from that reading, by arithmetic, and R32 from a larger mismatch sample than CI's. The results come from the clean-clone CI run of feba588 unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R29
+     - The chain falls 11.0 dB from 100 MHz to 1.6 GHz at slow_hot and 7.8 dB at fast_cold, while a degenerated pair's lift moves little between corners, so one lift cannot serve both, and a boost setting chosen by the bench's corner is not available to a host.
+     - serious
+     - One setting for every corner, no boost pin, a lift of 8.5 to 9 dB at slow_hot and 9.3 dB or less at fast_cold.
+     - eq has one setting, and its rate-high peaking is 0.73 to 1.22 dB at the four corners and 1.42 dB at most at the crossings (doc/crossings.rst). The lift reached only 4.1 to 5.5 dB, because near 1.6 GHz the chain falls about 13 dB an octave and a degenerated pair lifts at most 6, so more lift raised the peaking at 0.5 to 0.8 GHz first. The rate-high bandwidth is 1345 MHz at slow_hot against 1600 and stands open in signoff/pending after three recorded attempts (doc/design_notes.rst, Equaliser).
+   * - R30
+     - An eq that takes 8 dB at 100 MHz leaves about 61.6 dBohm at the fast, hot, low-supply crossing, against 66.
+     - serious
+     - Lift from gain at high frequency; eq's rate-high gain at 100 MHz of -3.8 dB or more at that crossing.
+     - eq gives -3.80 dB at 100 MHz at rate high at that crossing (eq_ac, doc/crossings.rst), and the row transimpedance_2g5_fast_hot_low gives 66.60 dBohm against 66. With ss devices and bcs passives at 85 C the rate-high chain gives 64.9 dBohm, which no row can hold and signoff/pending lists.
+   * - R31
+     - At rate high the DAC's range shrinks with eq's gain, while the offsets after eq do not, so some dice could not calibrate at 2.5 Gb/s though the fixed samples pass.
+     - serious
+     - eq near 0 dB at rate low and -3.8 dB or better at rate high; the half range covers the mean plus 4 sigma in both modes.
+     - The DAC unit was raised to about 1.8 uA (doc/design_notes.rst, Calibration DAC). offset_range prints each of 40 samples' untrimmed offset over the half range at every corner in both modes, and the rows offset_range and offset_range_2g5 hold the mean plus and minus 3 sigma within plus and minus 0.75: at worst -0.570 at rate low and -0.603 at rate high, both at slow_cold.
+   * - R32
+     - Already at rate low the half range covered about 3 sigma of the untrimmed offset at slow_cold (36.9 mV sigma against 108 mV).
+     - serious
+     - As R31, at rate low too.
+     - As R31. Before the larger unit the ratio's sigma was 0.279 over 40 samples at slow_cold, with one sample at -0.77 (doc/design_notes.rst). The trimmed offset stays within 3.99 mV at rate low and 3.23 mV at rate high over CI's six samples a corner, with at least 120.8 and 93.2 mV of DAC margin.
+   * - R33
+     - A second search in every calib_mm and whole run, a longer whole run and both rates in the AC benches would take CI past 200 CPU-minutes, and the per-bench budgets were never written.
+     - serious
+     - Each bench's share in the README; calib_mm ends soon after the last done; whole gives one PRBS7 period before the 2.5 Gb/s count; larger steps where nothing switches; comp_offset and dac_step made short.
+     - comp_offset runs its trials at a 100 ps step and dac_step is one DC sweep, which give the same figures to one trial step and 0.01 mV (doc/corners.rst). calib_mm and whole step up to 1 ns between edges, and calib_mm reads the rate-high trim two cycles after done and the rate-low trim two cycles after eq_rate falls, ending 100 ns after done, not three cycles, because the rate-low code only returns to the DAC when the host's rate falls (doc/design_notes.rst, Calibration). The clean-clone CI run of feba588 took 168.1 CPU-minutes, and the README gives each bench's share.
+
