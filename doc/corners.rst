@@ -146,10 +146,18 @@ Without TMAX, ngspice never steps further than TSTEP, so ``tran 10p`` held the w
 
 The runs were ``signoff sim signoff/florga.toml whole --corner tt -j 1``, ``signoff sim signoff/florga.toml calib_mm --corner tt --samples 0 -j 1`` (nominal) and ``signoff sim signoff/florga.toml calib_mm --corner tt --samples 2 -j 2``. The fine two-sample run was made in an export of 46080ca (``git archive``) after ``make all`` there. Every figure that a row judges agrees within 0.0004 cycles, 0.00001 mW, 0.00016 mV of trimmed offset and 0.0001 mV of DAC margin, and the bit errors and codes are equal. The eye margins, which no row judges, move by 0.008 mV at most. The fine whole run shared the machine with the fine calib_mm run, and the 155 s of the coarse one is a run alone (161 s beside another).
 
-comp_offset keeps 10 ps. Its 20 trip points at tt were identical at 50 and 100 ps except sample 2, which moved by one search step (31 uV, from 1.6932 to 1.7245 mV), and the sigma moved from 1.1523 to 1.1547 mV. The decision time at 1 mV came out 25 to 30 ps shorter. A coarser step therefore moves a judged figure, and the bench's 15 s a run is affordable. These were ``signoff sim signoff/florga.toml comp_offset --corner tt -j 1`` on the deck of 9276e09 and on that deck with ``tran 100p`` (66 s for 20 runs) and ``tran 50p`` (86 s), against 297 s at 10 ps.
+comp_offset first kept 10 ps. Its 20 trip points at tt were identical at 50 and 100 ps except sample 2, which moved by one search step (31 uV, from 1.6932 to 1.7245 mV), and the sigma moved from 1.1523 to 1.1547 mV. The decision time at 1 mV came out 25 to 30 ps shorter. These were ``signoff sim signoff/florga.toml comp_offset --corner tt -j 1`` on the deck of 9276e09 and on that deck with ``tran 100p`` (66 s for 20 runs) and ``tran 50p`` (86 s), against 297 s at 10 ps.
+
+With every block drawn, comp_offset took about a third of CI's CPU time, so it now runs at 100 ps. At slow_hot over 20 samples the sigma is 0.7496 mV at 100 ps and at 50 ps against 0.7525 mV at 10 ps, 3 of the 20 trip points move by one search step (31 uV) and the others not at all, and the slowest 1 mV decision is 4910 ps against 4928 ps. The 20 runs took 172 s of CPU time at 100 ps, 243 s at 50 ps and 891 s at 10 ps (``signoff sim signoff/florga.toml comp_offset --corner slow_hot`` on the deck of 37a3694 and that deck with the two coarser steps). The change is within the search's own resolution, which the row's 2 mV limit does not feel.
+
+dac_step now steps every code through one DC sweep, each point starting from the last, in place of a 2.56 us transient. At slow_cold the largest step is 7.2323 mV against 7.2319 mV in the transient and the mean step at the pair 1.8860 against 1.8849 mV, for 30 s of CPU time against 411 s (``signoff sim signoff/blocks.toml dac_step --corner slow_cold`` on the decks of 18520d7 and 37a3694). The transient read each code 2 ns before the next edge, where the output still moved, so the sweep reads settled outputs.
+
+calib_mm and whole step up to 1 ns between edges (``tran 100p STOP 0 1n``). At tt, nominal, calib_mm gave every figure to five digits against the 100 ps step in 133 s against 193 s, and whole every figure to four digits in 565 s against 650 s (``signoff sim signoff/florga.toml calib_mm --corner tt --samples 0`` and ``whole --corner tt``, on the circuit of 51f6cc7 with the two decks).
 
 End of calib_mm
 ~~~~~~~~~~~~~~~
+
+With the controller's two searches, done rises at 605 ns and the run ends at 705 ns. The rate-high trim is read two cycles after done and the rate-low trim two cycles after eq_rate falls (doc/design_notes.rst, Calibration). The paragraph below describes the single search of bb52cbc.
 
 With the controller built for a settle count of 2, busy rises at 45 ns and done at 305 ns (13 cycles). We tried ending calib_mm 45 ns after done and reading the trimmed output two cycles after done (commit bb52cbc, nominal at 10 ps, 142 s). The trimmed offset then read 0.0348 mV against 0.0894 mV at 480 ns. A trace of the fine run shows why. The output follows the half step with a tail of about 40 ns, and is still 0.005 mV from its final value at 480 ns. The bench therefore still runs to 500 ns, and reads the trimmed output 175 ns after done, in place of at a fixed 480 ns. A run in which done never rises fails at the measurement of done, as before, and a done later than 325 ns now fails too, because the read falls past the end. Ending at 350 ns would save about 20 s a run at 100 ps (34 s against 54 s, nominal, the deck of bb52cbc at 100 ps run directly in ngspice), or 8 CPU-minutes in CI.
 
