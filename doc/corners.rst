@@ -148,9 +148,9 @@ The runs were ``signoff sim signoff/florga.toml whole --corner tt -j 1``, ``sign
 
 comp_offset first kept 10 ps. Its 20 trip points at tt were identical at 50 and 100 ps except sample 2, which moved by one search step (31 uV, from 1.6932 to 1.7245 mV), and the sigma moved from 1.1523 to 1.1547 mV. The decision time at 1 mV came out 25 to 30 ps shorter. These were ``signoff sim signoff/florga.toml comp_offset --corner tt -j 1`` on the deck of 9276e09 and on that deck with ``tran 100p`` (66 s for 20 runs) and ``tran 50p`` (86 s), against 297 s at 10 ps.
 
-With every block drawn, comp_offset took about a third of CI's CPU time, so it now runs at 100 ps. At slow_hot over 20 samples the sigma is 0.7496 mV at 100 ps and at 50 ps against 0.7525 mV at 10 ps, 3 of the 20 trip points move by one search step (31 uV) and the others not at all, and the slowest 1 mV decision is 4910 ps against 4928 ps. The 20 runs took 172 s of CPU time at 100 ps, 243 s at 50 ps and 891 s at 10 ps (``signoff sim signoff/florga.toml comp_offset --corner slow_hot`` on the deck of 37a3694 and that deck with the two coarser steps). The change is within the search's own resolution, which the row's 2 mV limit does not feel.
+With every block drawn, comp_offset took about a third of CI's CPU time, so it now runs at 100 ps. At slow_hot over 20 samples the sigma is 0.7496 mV at 100 ps and at 50 ps against 0.7525 mV at 10 ps, 3 of the 20 trip points move by one search step (31 uV) and the others not at all, and the slowest 1 mV decision is 4910 ps against 4928 ps. The 20 runs took 174 s of CPU time at 100 ps, 243 s at 50 ps and 896 s at 10 ps (``signoff sim signoff/florga.toml comp_offset --corner slow_hot`` on the deck of 37a3694 and that deck with the two coarser steps). The change is within the search's own resolution, which the row's 2 mV limit does not feel.
 
-dac_step now steps every code through one DC sweep, each point starting from the last, in place of a 2.56 us transient. At slow_cold the largest step is 7.2323 mV against 7.2319 mV in the transient and the mean step at the pair 1.8860 against 1.8849 mV, for 30 s of CPU time against 411 s (``signoff sim signoff/blocks.toml dac_step --corner slow_cold`` on the decks of 18520d7 and 37a3694). The transient read each code 2 ns before the next edge, where the output still moved, so the sweep reads settled outputs.
+dac_step now steps every code through one DC sweep, each point starting from the last, in place of a 2.56 us transient. At slow_cold the largest step is 7.2323 mV against 7.2319 mV in the transient and the mean step at the pair 1.8860 against 1.8849 mV, for 30 s of CPU time against 412 s (``signoff sim signoff/blocks.toml dac_step --corner slow_cold`` on the decks of 18520d7 and 37a3694). The transient read each code 2 ns before the next edge, where the output still moved, so the sweep reads settled outputs.
 
 calib_mm and whole step up to 1 ns between edges (``tran 100p STOP 0 1n``). At tt, nominal, calib_mm gave every figure to five digits against the 100 ps step in 133 s against 193 s, and whole every figure to four digits in 565 s against 650 s (``signoff sim signoff/florga.toml calib_mm --corner tt --samples 0`` and ``whole --corner tt``, on the circuit of 51f6cc7 with the two decks).
 
