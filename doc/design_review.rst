@@ -214,7 +214,7 @@ Before the 2.5 Gb/s mode was built, the plan's Step 2 was read again with the fi
      - At rate high the DAC's range shrinks with eq's gain, while the offsets after eq do not, so some dice could not calibrate at 2.5 Gb/s though the fixed samples pass.
      - serious
      - eq near 0 dB at rate low and -3.8 dB or better at rate high; the half range covers the mean plus 4 sigma in both modes.
-     - The DAC unit was raised to about 1.8 uA (doc/design_notes.rst, Calibration DAC). offset_range prints each of 40 samples' untrimmed offset over the half range at every corner in both modes, and the rows offset_range and offset_range_2g5 hold the mean plus and minus 3 sigma within plus and minus 0.75: at worst -0.570 at rate low and -0.603 at rate high, both at slow_cold.
+     - The DAC unit was raised to about 1.8 uA (doc/design_notes.rst, Calibration DAC). dac_coverage prints each of 40 samples' untrimmed offset over the half range at every corner in both modes, and the rows dac_coverage and dac_coverage_2g5 hold the mean plus and minus 3 sigma within plus and minus 0.75: at worst -0.570 at rate low and -0.603 at rate high, both at slow_cold.
    * - R32
      - Already at rate low the half range covered about 3 sigma of the untrimmed offset at slow_cold (36.9 mV sigma against 108 mV).
      - serious

@@ -11,7 +11,7 @@ namespace eval results {
         supply_ripple {every block extracted}
         startup       {every block extracted}
         calib_mm      {every block extracted}
-        offset_range  {every block extracted}
+        dac_coverage  {every block extracted}
         whole         {every block extracted}
         rgc_dc        {extracted core, bias and reference}
         rgc_loop      {rgc schematic copy, bias and reference extracted}
@@ -70,8 +70,8 @@ namespace eval results {
         supply_rejection_2g5        {Supply ripple to output, rate high}
         model_bandwidth_2g5         {Model bandwidth error, rate high}
         eye_2g5                     {Model eye opening at 2.5 Gb/s}
-        offset_range                {Untrimmed offset over the DAC half range}
-        offset_range_2g5            {Untrimmed offset over the DAC half range, rate high}
+        dac_coverage                {Untrimmed offset over the DAC half range}
+        dac_coverage_2g5            {Untrimmed offset over the DAC half range, rate high}
     }
 }
 

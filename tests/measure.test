@@ -335,7 +335,7 @@ test results-worst-both {the value farthest from zero of a row bounded both ways
     set both [makeFile {
 [[spec]]
 name = "ratio"
-figure = "offset_range.ratio"
+figure = "dac_coverage.ratio"
 min = -0.75
 max = 0.75
 statistic = "3sigma"

@@ -1,4 +1,4 @@
-* offset_range: untrimmed output offset over the DAC's half range, dark, operating point, at both rates
+* dac_coverage: untrimmed output offset over the DAC's half range at both rates, dark, operating point
 
 .include ../spice/florga.spice
 
