@@ -405,7 +405,7 @@ Calibration DAC
 - The switches are now as small as a drop of about 60 mV allows: 0.5 by 0.5 um for bits 0 and 1 and the half-step unit (about 20 kohm), 0.5 by 0.25 um for bit 2, 0.5 by 0.13 um for bit 3, 1 um for bit 4 and 2 um for bit 5. The low bits' sb nodes then leave the outputs above a few hundred MHz, and the smaller switches carry less junction. The largest drop is 58 mV at slow_cold, and the sb nodes sit at most at 0.931 V, which leaves the unit sources 0.21 V. In the same deck the sizes gave 830.7 MHz, and with the redrawn steering row extracted 835.2 MHz. The sb nodes carry 97.4 fF and the outputs 11.3 and 10.9 fF, and the box is 108.6 by 96.1 um (10,438 um2).
 - The front end's configuration now simulates the drawn DAC. With the floorplan's loads of this layout tia_ac gives 834.5 MHz at slow_cold (``signoff sim signoff/florga.toml tia_ac --corner slow_cold`` on bb6f4fd).
 - dac_step now reads the front end's output through pa1, pa2, the buffer and the comparator, and prints max_step_mv (3.93 mV at tt and 4.67 mV at slow_cold on the DAC's schematic, 2a4d989).
-- The half range covered too little of the untrimmed offset. Over 40 mismatch samples of the operating-point bench now called dac_coverage at slow_cold the untrimmed offset had a sigma of 32.5 mV against a half range of 106 to 138 mV, so the ratio of the two had a sigma of 0.279 and reached -0.77 (``signoff sim signoff/florga.toml offset_range --corner slow_cold --samples 40`` on the DAC of 417a4ea). The local reference copy M0 went from 1.28 to 2.56 um, which raises the unit to about 1.8 uA. At slow_cold the step at the pair's outputs rose from 1.07 to 1.90 mV a code, the steps of codes 0 to 32 and 32 to 63 agree within 0.5%, and the sb nodes reach at most 1.004 V (hand deck at slow_cold with the DAC's schematic, ``--schematic``). 3.2 um left 1% of compression at the top codes and was not kept. The ratio's sigma fell to 0.173, at most 0.49 in size (the same bench at 37a3694). The switches now drop 31 to 86 mV at slow_cold, the DAC draws 127 uA, and the layout changed in M0 alone (DRC and LVS clean, ``signoff run signoff/blocks.toml --only drc,lvs`` at 37a3694).
+- The half range covered too little of the untrimmed offset. Over 40 mismatch samples of the operating-point bench now called dac_coverage at slow_cold the untrimmed offset had a sigma of 32.5 mV against a half range of 106 to 138 mV, so the ratio of the two had a sigma of 0.279 and reached -0.77 (``signoff sim signoff/florga.toml offset_range --corner slow_cold --samples 40`` on the DAC of 417a4ea). The local reference copy M0 went from 1.28 to 2.56 um, which raises the unit to about 1.8 uA. At slow_cold the step at the pair's outputs rose from 1.07 to 1.90 mV a code, the steps of codes 0 to 32 and 32 to 63 agree within 0.5%, and the sb nodes reach at most 1.004 V (hand deck at slow_cold with the DAC's schematic, ``--schematic``). 3.2 um left 1% of compression at the top codes and was not kept. The ratio's sigma fell to 0.173, at most 0.49 in size (the same bench at 37a3694). With the drawn DAC extracted in the front end and every code high, the switches drop 30.9, 58.9, 67.7, 83.6, 84.7 and 85.8 mV for bits 0 to 5 at slow_cold (32.3 to 71.6 mV at fast_cold), and the sb nodes reach at most 1.003 V, which leaves the unit sources 0.137 V (a hand deck through ``signoff sim signoff/florga.toml`` at 6fde08a, not committed). The DAC draws 127 uA, and the layout changed in M0 alone (DRC and LVS clean, ``signoff run signoff/blocks.toml --only drc,lvs`` at 37a3694).
 - dac_step steps all 128 code states through one DC sweep in place of a 2.56 us transient, each point starting from the last. At slow_cold the largest step was 7.2323 against 7.2319 mV and the mean step 1.8860 against 1.8849 mV, for 30 s of CPU time against 412 s (``signoff sim signoff/blocks.toml dac_step --corner slow_cold`` on the decks of 18520d7 and 37a3694). The transient read each code 2 ns before the next edge, where the output still moved, so its half-step spread of 0.41 LSB falls to 0.03 LSB in the sweep.
 
 Equaliser
