@@ -42,8 +42,8 @@ C {lab_pin.sym} 600 -70 0 1 {name=l12 lab=vss}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R4 w=2e-6 l=1.24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l13 lab=replica2}
 C {lab_pin.sym} 400 30 0 1 {name=l14 lab=replica}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C4 model=cap_cmim w=6.4e-6 l=6.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C4 model=cap_cmim w=7.6e-6 l=7.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 1 {name=l15 lab=replica}
 C {lab_pin.sym} 600 30 0 1 {name=l16 lab=vss}
 T {with the pair's gate, sets the last pole} 680 20 0 0 0.15 0.15 {}
-T {6.4 um, because the bottom plate of C1 adds about 29 fF here} 680 40 0 0 0.15 0.15 {}
+T {7.6 um, tuned with eq in the chain at both rates, where the worst ripple lies near 1.7 GHz} 680 40 0 0 0.15 0.15 {}

@@ -11,7 +11,7 @@ join_column {c2b c2a}
 
 set x [expr {[lindex [bbox c2b] 2] + 2.0}]
 set y 0
-foreach {name w l} {c4 6.4 6.4 c3 25.7 25.7 c1 32 66.99} {
+foreach {name w l} {c4 7.6 7.6 c3 25.7 25.7 c1 32 66.99} {
     set y [expr {[lindex [cmim_large $name $x $y $w $l] 3] + 1.8}]
 }
 
