@@ -692,5 +692,5 @@ The trials below were hand runs of the tia_ac and supply_ripple decks as signoff
 - With 780 ohm loads eq's outputs sat at 0.82 to 0.83 V at the slow corners against 0.86 to 0.89 V at the pair's outputs, which took 48 mV from pa1's tail Vds at slow_cold (0.191 against 0.239 V). The loads went to about 670 ohm and the pair to 0.15 um, which lifted the outputs to 0.863 and 0.870 V and eq's own sources by about 20 mV.
 - With C1 out, rate low fell to 811 MHz at slow_cold, because nothing offset eq's output pole. C1 of 75 fF gave 883 MHz with -1.14 dB of supply rejection there, and 90 fF gives 907.7 MHz with -0.78 dB, which keeps 0.5 dB of margin.
 - Cap switches of 4 and 8 um cost about 57 and 24 MHz at slow_hot at rate high, because their on-resistance in series with C2 cut the lift at 1.6 GHz. They are 16 um.
-- The supply rejection at rate high is +1.24 dB at slow_cold near 1.74 GHz against 0 dB. The ripple reaches the pair as the difference of vrgc and vref, which rises from -28.3 dB per volt of vdd at 100 MHz to -15.8 dB at 2 GHz at slow_cold (hand run without eq), and eq lifts it as it lifts the signal. At rate low the worst point is already at 1.66 GHz. eq cannot tell the ripple from the signal, so only the reference's supply replica above 1 GHz can recover this.
+- The supply rejection at rate high is +1.24 dB at slow_cold near 1.74 GHz against 0 dB. The ripple reaches the pair as the difference of vrgc and vref, which rises from -28.3 dB per volt of vdd at 100 MHz to -15.8 dB at 2 GHz at slow_cold (hand run without eq), and eq lifts it as it lifts the signal. At rate low the worst point is already at 1.66 GHz. eq cannot tell the ripple from the signal, so only the reference's supply replica above 1 GHz can recover this. A larger last replica capacitor in the reference low-pass did (Reference low-pass, above).
 - startup was not run through the configuration, because its deck still carries the old pin list. A hand run of its deck at slow_hot with cmpen and rate tied low gave 45.77 cycles to 0.25 mV (settle_count.tcl on its trace, at b989f81).
