@@ -374,6 +374,23 @@ proc next {bbox} {
     return [expr {[lindex $bbox 2] + $gap}]
 }
 
+# A pair of 2 um by 0.15 um fingers as ABBA units of five, with a shorted
+# two-finger dummy at each end, centred on middle. Returns the last box.
+proc abba_pair_row {middle y} {
+    global gap
+    set units {pair_dl 2 0 pair_a1 5 2 pair_b1 5 2 pair_b2 5 2 pair_a2 5 2 pair_dr 2 0}
+    set width 0
+    foreach {name fingers tap} $units {
+        set width [expr {$width + ($fingers * 0.53 + 1.94) + $gap}]
+    }
+    set x [expr {$middle - ($width - $gap) / 2.0 + 0.46}]
+    foreach {name fingers tap} $units {
+        set bb [mos $name nmos $x $y 2.0 0.15 $fingers 0 $tap]
+        set x [next $bb]
+    }
+    return $bb
+}
+
 proc bridge {name x low high} {
     global pickup
     set pickup($name.low) [list $x $high]

@@ -35,15 +35,7 @@ set lower_last [channel $lower_nets $lower_first $pitch {inp}]
 # its middle stripe, away from the gate strap, to keep drain-to-gate coupling
 # off the input.
 set pair_y [expr {$lower_last + 2.2}]
-set width 0
-foreach {name fingers} {pair_dl 2 pair_a1 5 pair_b1 5 pair_b2 5 pair_a2 5 pair_dr 2} {
-    set width [expr {$width + ($fingers * 0.53 + 1.94) + $gap}]
-}
-set x [expr {$middle - ($width - $gap) / 2.0 + 0.46}]
-foreach {name fingers tap} {pair_dl 2 0 pair_a1 5 2 pair_b1 5 2 pair_b2 5 2 pair_a2 5 2 pair_dr 2 0} {
-    set bb [mos $name nmos $x $pair_y 2.0 0.15 $fingers 0 $tap]
-    set x [next $bb]
-}
+set bb [abba_pair_row $middle $pair_y]
 set pair_top [lindex $bb 3]
 
 # UPPER CHANNEL
