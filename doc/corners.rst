@@ -169,73 +169,93 @@ signoff's help gives no way to set the order in which runs start, and the order 
 CPU time of one CI run
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Each bench was run once at tt with the decks of commit 9276e09, one at a time beside at most one other run of ours. Runs per CI are corners times samples, with the reruns of the planted faults. The degeneration-capacitor fault reruns tia_ac and the level-shifter fault reruns rgc_dc at four corners, the read-early fault reruns sar_tb once, and tia_ac also runs at the fast, hot, low-supply crossing.
+Each bench was run once at tt on the tree of feba588 with ``/usr/bin/time`` around ``signoff sim CONFIG BENCH --corner tt -j 1``, three such calls at a time on this 8-core machine, and the CPU time of one run is that call's user and system time over its runs. Runs per CI are corners times samples, with the reruns of the planted faults. Each call also holds signoff's own work, about 2 s, and the slow corners take longer than tt, so the sum is an estimate. The CI run's own total is given in the README.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs per CI
-     - CPU time of one run (s)
+     - CPU time of one run at tt (s)
      - In all (CPU-min)
-   * - comp_offset
-     - 80 (4 x 20)
-     - 14.9
-     - 19.8
    * - calib_mm
      - 24 (4 x 6)
-     - 37.2
-     - 14.9
+     - 172.0
+     - 68.8
    * - whole
      - 4
-     - 155.3
-     - 10.4
+     - 635.9
+     - 42.4
+   * - dac_coverage
+     - 160 (4 x 40)
+     - 10.6
+     - 28.4
+   * - comp_offset
+     - 80 (4 x 20), and 4 nominal in blocks
+     - 9.5 and 11.7
+     - 13.4
+   * - startup
+     - 8 (4, and 4 in blocks)
+     - 48.2
+     - 6.4
+   * - tia_ac
+     - 13 (4, one crossing, 8 for two faults)
+     - 23.0
+     - 5.0
    * - sar_flow
      - 1
-     - 86.0
-     - 1.4
-   * - tia_ac
-     - 9 (4, one crossing, 4 fault)
-     - 6.7
-     - 1.0
-   * - startup
-     - 4
-     - 9.7
-     - 0.6
-   * - sar_tb
-     - 2 (1, 1 fault)
-     - 17.4
-     - 0.6
+     - 228.0
+     - 3.8
    * - model
      - 4
-     - 6.7
-     - 0.4
-   * - rgc_dc
-     - 8 (4, 4 fault)
-     - 2.5
-     - 0.3
+     - 41.7
+     - 2.8
+   * - sar_tb
+     - 2 (1, 1 fault)
+     - 60.7
+     - 2.0
+   * - dac_step
+     - 4 in blocks
+     - 22.2
+     - 1.5
+   * - supply_ripple
+     - 4
+     - 20.9
+     - 1.4
    * - tia_noise
      - 4
-     - 3.7
-     - 0.2
+     - 19.9
+     - 1.3
+   * - outbuf_ac
+     - 4 in blocks
+     - 12.5
+     - 0.8
    * - bias_loop
+     - 8 (4, and 4 in blocks)
+     - 6.1
+     - 0.8
+   * - postamp_ac
+     - 4 in blocks
+     - 8.2
+     - 0.5
+   * - rgc_dc
+     - 8 (4, 4 fault)
+     - 3.7
+     - 0.5
+   * - core_ac
      - 4
-     - 1.4
-     - 0.1
+     - 3.6
+     - 0.2
    * - rgc_loop
      - 4
-     - 1.2
-     - 0.1
-   * - make all, script tests, core.toml, fault builds
-     - 1
-     - 42
-     - 0.7
+     - 2.5
+     - 0.2
    * - Sum
      -
      -
-     - 50.6 of 200
+     - 180.3 of 200
 
-The last row is ``make all`` in a fresh export (17.3 s), the four script suites of ``make test`` (``tclsh tests/measure.test``, ``model.test``, ``plots.test`` and ``logic.test``, 0.7 s together; two plot tests failed in that timing run because gnuplot was not installed on the machine yet, and .ci/run installs it), ``signoff run signoff/core.toml`` (20.5 s, SIGNOFF PASS) and ``make netlist layout`` twice for the faults' builds (1.9 s each). The checks of signoff/florga.toml other than its benches (extraction, LVS, lock) are not in the sum. In the core's run all of them together with core_ac and its fault took 20.5 s. comp_offset's runs were 20 samples in one call, calib_mm's were two samples two at a time, and sar_tb and sar_flow use two cores for part of their run. The other corners were not timed.
+The checks of the configurations other than their benches (extraction, DRC, LVS, lock), ``make all`` and the script suites of ``make test`` are not in the sum. The paragraphs below give earlier runs, with the benches of their commits.
 
 The CPU time of a run depends on what else the machine runs. The fine calib_mm run took 227 s nominal beside the whole run, and 157 s a sample two at a time. CI on a clean clone of 59b251f took about 330 CPU-minutes on a machine shared with other runs, where the same benches at the fine step add up to 125 CPU-minutes here (whole, calib_mm and comp_offset alone). A shared machine that doubles these times still stays inside the budget.
 
