@@ -108,7 +108,7 @@ The sign-off corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs pass
 Results
 -------
 
-The tables below are written by ``make datasheet_tables`` (scripts/results_table.tcl) from the values of the sign-off run named in their first line, ``bash .ci/run`` on a clean clone of feba588. It ended SIGNOFF PASS for core and blocks, and SIGNOFF OPEN for florga, whose two missed rows stand in signoff/pending. That run took 168.1 CPU-minutes and 23 min 7 s on a machine with 8 cores. The rows of the specification hold at rate low, and the rows named rate high are the project's own for the 2.5 Gb/s mode. A sampled row gives the worst of its samples at each corner, and "not held" marks a corner at which the row is not judged. The source column says what was simulated:
+The tables below are written by ``make datasheet_tables`` (scripts/results_table.tcl) from the values of the sign-off run named in their first line, ``bash .ci/run`` on a clean clone of 10cc000. It ended SIGNOFF PASS for core and blocks, and SIGNOFF OPEN for florga, whose one missed row stands in signoff/pending. That run took 171.5 CPU-minutes and 23 min 33 s on a machine with 8 cores. The rows of the specification hold at rate low, and the rows named rate high are the project's own for the 2.5 Gb/s mode. A sampled row gives the worst of its samples at each corner, and "not held" marks a corner at which the row is not judged. The source column says what was simulated:
 
 - extracted core: the input stage and the pair as extracted from layout/core.tcl by Magic (capacitance only), every other block as its schematic with estimated wire loads (the core's own table),
 - every block extracted: every drawn block as extracted by Magic (capacitance only), with the floorplan's wire loads between blocks,
@@ -127,12 +127,9 @@ Each other drawn block is signed off alone in signoff/blocks.toml, nominal, driv
 
 .. include:: results_blocks.rst
 
-Every row of the specification is met at every corner, with every block drawn and extracted. The input resistance and the model eyes are stretch rows. Each model eye counts the whole 10 mV of trimmed offset that the specification allows, at the polarity that closes it more. At rate high two rows of the project's own are missed and stand in signoff/pending:
+Every row of the specification is met at every corner, with every block drawn and extracted. The input resistance and the model eyes are stretch rows. Each model eye counts the whole 10 mV of trimmed offset that the specification allows, at the polarity that closes it more. At rate high one row of the project's own is missed and stands in signoff/pending: the bandwidth, 1345 MHz at slow_hot against 1600 MHz (0.64 times 2.5 Gb/s). Near 1.6 GHz the chain falls about 13 dB an octave and a degenerated pair lifts at most 6 dB an octave, so eq's lift is held where the peaking row keeps its margin.
 
-- the bandwidth, 1345 MHz at slow_hot against 1600 MHz (0.64 times 2.5 Gb/s), because the chain falls about 13 dB an octave near 1.6 GHz and a degenerated pair lifts at most 6 dB an octave, so eq's lift is held where the peaking row keeps its margin;
-- the supply rejection, +0.93 dB at slow_cold near 1.7 GHz against 0 dB, because eq lifts the ripple that reaches the pair exactly as it lifts the signal.
-
-The 2.5 Gb/s model eye, a stretch row, is 65.8% at fast_cold against 70%. signoff/pending also holds the plan's budgets that no row holds, each missed after three recorded attempts (doc/design_notes.rst): the front end's area (53,351 against 45,000 um2), the redrawn core's bandwidth at the slow corners (886.5 and 909.6 MHz against 950 MHz, CI of 505e319), the wiring on the core's in, g1 and vrgc nets (47.0, 44.3 and 23.8 fF against 20 fF each), and the input pole pair (2.52 GHz with Q 0.59 at slow_hot against 3 GHz). The crossing of ss devices with bcs passives at 85 C is listed too, because no row can hold a corner's passives: it gives 67.4 dBohm at rate low and 64.9 dBohm at rate high against 66 (doc/crossings.rst). The bandwidth with every block extracted now meets the plan's 900 MHz at rate low, with 906.0 and 932.0 MHz at slow_cold and slow_hot.
+The 2.5 Gb/s model eye, a stretch row, is 65.8% at fast_cold against 70%. signoff/pending also holds the plan's budgets that no row holds, each missed after three recorded attempts (doc/design_notes.rst): the front end's area (53,351 against 45,000 um2), the redrawn core's bandwidth at the slow corners (886.5 and 909.6 MHz against 950 MHz, CI of 505e319), the wiring on the core's in, g1 and vrgc nets (47.0, 44.3 and 23.8 fF against 20 fF each), and the input pole pair (2.52 GHz with Q 0.59 at slow_hot against 3 GHz). The crossing of ss devices with bcs passives at 85 C is listed too, because no row can hold a corner's passives: it gives 67.4 dBohm at rate low and 64.9 dBohm at rate high against 66 (doc/crossings.rst). The bandwidth with every block extracted now meets the plan's 900 MHz at rate low, with 905.4 and 931.4 MHz at slow_cold and slow_hot.
 
 2.5 Gb/s mode
 -------------
@@ -141,7 +138,7 @@ The rate pin switches eq. At rate low eq gives about 0 dB at 100 MHz with a ligh
 
 The controller searches one DAC code with eq_rate low and one with eq_rate high after reset, in 28 cycles from busy to done, and stores both. After done the code and eq_rate follow the host's rate within one cycle, so a change of rate in operation, in the light, needs no search. A change of rate after a dark gap still needs the reference's preamble (four PRBS7 periods at 1.25 Gb/s in the whole-circuit bench), because the reference low-pass then sits at the level of a zero. The whole-circuit bench changes the rate in the light, after its 1.25 Gb/s burst, and receives one PRBS7 period and then 127 counted bits at 2.5 Gb/s.
 
-The figures below come from the same CI run of feba588, every block extracted.
+The figures below come from the same CI run of 10cc000, every block extracted.
 
 .. list-table::
    :header-rows: 1
@@ -157,20 +154,20 @@ The figures below come from the same CI run of feba588, every block extracted.
      - 75.77, 73.20
      - 74.52, 71.65
    * - Bandwidth, rate low and high (MHz)
-     - 985.3, 1473
-     - 906.0, 1386
-     - 932.0, 1345
-     - 1049, 1567
+     - 984.6, 1473
+     - 905.4, 1386
+     - 931.4, 1345
+     - 1048, 1566
    * - Peaking at rate high (dB)
-     - 1.05
-     - 1.22
+     - 1.04
+     - 1.21
      - 1.19
      - 0.73
    * - Input noise, rate low to 800 MHz and rate high to 1.6 GHz (pA/rtHz)
-     - 12.22, 13.60
+     - 12.22, 13.59
      - 10.86, 12.03
-     - 12.51, 13.99
-     - 12.49, 13.53
+     - 12.51, 13.98
+     - 12.48, 13.52
    * - Bit errors of 127 bits at 1.25 and 2.5 Gb/s
      - 0, 0
      - 0, 0
@@ -178,7 +175,7 @@ The figures below come from the same CI run of feba588, every block extracted.
      - 0, 0
    * - Smallest margin at the bit centres, 1.25 and 2.5 Gb/s (mV)
      - 54.5, 40.6
-     - 87.6, 63.6
+     - 87.6, 63.7
      - 56.2, 40.6
      - 46.7, 35.1
    * - Model eye with 10 mV of offset, 1.25 and 2.5 Gb/s (%)
@@ -192,9 +189,9 @@ The rate-high transimpedance at the fast, hot, low-supply crossing is 66.60 dBoh
 Supply rejection and sensitivity
 --------------------------------
 
-In the CI run of feba588, ripple on vdd reaches the differential output with at most -0.79 dB between 1 MHz and 2 GHz at rate low, at slow_cold near 1.66 GHz, and with -2.54, -3.81 and -2.00 dB at tt, slow_hot and fast_cold (supply_ripple, input dark, DAC at mid code). At rate high eq lifts the ripple as it lifts the signal, to +0.93 dB at slow_cold, and -0.90, -2.19 and -0.46 dB at the other corners, which misses the project's 0 dB at slow_cold. The level shifter takes its current from ibias, and the reference low-pass returns its capacitor to an RC copy of the ripple on vrgc, so the pair sees little of either below 1 GHz. The pair's tail keeps at least 110 mV of saturation margin, at slow_cold.
+In the CI run of 10cc000, ripple on vdd reaches the differential output with at most -1.24 dB between 1 MHz and 2 GHz at rate low, at slow_cold near 815 MHz, and with -4.26, -4.27 and -3.44 dB at tt, slow_hot and fast_cold (supply_ripple, input dark, DAC at mid code). At rate high eq lifts the ripple as it lifts the signal, to -0.47 dB at slow_cold near 1.18 GHz, and -2.59, -3.92 and -1.91 dB at the other corners. The level shifter takes its current from ibias, and the reference low-pass returns its capacitor to an RC copy of the ripple on vrgc, whose last capacitor is sized for the ripple near 1.7 GHz that eq lifts (doc/design_notes.rst, Reference low-pass), so the pair sees little of either. The pair's tail keeps at least 110 mV of saturation margin, at slow_cold.
 
-The sensitivity below is worked from the input noise rows of the CI run of feba588. The input current is taken as Gaussian over 800 MHz at 1.25 Gb/s and over 1.6 GHz at 2.5 Gb/s, and a bit error ratio of 1e-12 needs a peak-to-peak signal of 2Q times its rms value, with Q = 7.03. The optical modulation amplitude assumes 0.8 A/W. These figures leave out the offset and the intersymbol interference, which take part of the eye, and the noise of the decision circuit that follows the front end.
+The sensitivity below is worked from the input noise rows of the CI run of 10cc000. The input current is taken as Gaussian over 800 MHz at 1.25 Gb/s and over 1.6 GHz at 2.5 Gb/s, and a bit error ratio of 1e-12 needs a peak-to-peak signal of 2Q times its rms value, with Q = 7.03. The optical modulation amplitude assumes 0.8 A/W. These figures leave out the offset and the intersymbol interference, which take part of the eye, and the noise of the decision circuit that follows the front end.
 
 .. list-table::
    :header-rows: 1
@@ -220,14 +217,14 @@ The sensitivity below is worked from the input noise rows of the CI run of feba5
      - 4.97
      - -22.1
    * - fast_cold, 1.25 Gb/s
-     - 12.49
+     - 12.48
      - 353
-     - 4.97
+     - 4.96
      - -22.1
    * - tt, 2.5 Gb/s
-     - 13.60
+     - 13.59
      - 544
-     - 7.65
+     - 7.64
      - -20.2
    * - slow_cold, 2.5 Gb/s
      - 12.03
@@ -235,14 +232,14 @@ The sensitivity below is worked from the input noise rows of the CI run of feba5
      - 6.77
      - -20.7
    * - slow_hot, 2.5 Gb/s
-     - 13.99
-     - 560
-     - 7.87
+     - 13.98
+     - 559
+     - 7.86
      - -20.1
    * - fast_cold, 2.5 Gb/s
-     - 13.53
+     - 13.52
      - 541
-     - 7.61
+     - 7.60
      - -20.2
 
 Area and power
@@ -250,12 +247,12 @@ Area and power
 
 The drawn core (input stage and pair) measures 10,937 um2, its bounding box in the same run, and is clean in the kit's DRC and matches its schematic in LVS. The controller, routed by the stock flow, holds 40 flip-flops among 281 cells (4,360 um2 of cells) in a design area of 4,930 um2 (the flow's own figures, doc/calibration_controller.rst). Every other block is drawn too, eq included, and the floorplan's box is 231.5 by 230.5 um (53,351 um2, ``make floorplan`` at 33521e5), against the plan's 45,000 um2. The blocks' own boxes add up to 49,213 um2, of which the DAC, drawn with one guard ring per device, takes 8,743 um2, the reference low-pass 13,419 um2 and eq 2,349 um2.
 
-The mean supply power at tt is 8.26 mW, taken by the whole-circuit bench from done to the end of the run, which holds both data bursts (CI of feba588). About 2.6 mA of it is the output buffer, which drives the 200 fF load and the comparator, and about 0.8 mA is eq. The same bench gives 7.20, 7.33 and 9.33 mW at slow_cold, slow_hot and fast_cold, where the power row is not held. The comparator's clock stops while cmpen is low, so the comparator draws nothing while data is received.
+The mean supply power at tt is 8.26 mW, taken by the whole-circuit bench from done to the end of the run, which holds both data bursts (CI of 10cc000). About 2.6 mA of it is the output buffer, which drives the 200 fF load and the comparator, and about 0.8 mA is eq. The same bench gives 7.20, 7.33 and 9.33 mW at slow_cold, slow_hot and fast_cold, where the power row is not held. The comparator's clock stops while cmpen is low, so the comparator draws nothing while data is received.
 
 Curves
 ------
 
-Each plot is written by ``make plots`` from the sign-off run of feba588 (``bash .ci/run`` on a clean clone), with the generator named below it. The curves are those of rate low, the specification's mode.
+Each plot is written by ``make plots`` from the sign-off run of 10cc000 (``bash .ci/run`` on a clean clone), with the generator named below it. The curves are those of rate low, the specification's mode.
 
 .. figure:: transimpedance.png
 

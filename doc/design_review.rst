@@ -159,7 +159,7 @@ After every row was met with the core drawn (clean clone of 59b251f), that run w
      - At 2.5 Gb/s the eye is closed, overload starts between 300 uA and 600 uA peak to peak, and the datasheet gave no sensitivity or supply rejection.
      - minor now
      - Steps 2 and 3 of the plan; the datasheet's sensitivity from the noise.
-     - The 2.5 Gb/s mode is built (fourth round). A 127-bit PRBS7 burst at 2.5 Gb/s gives no bit error at every corner, with at least 35.1 mV of margin at the bit centres, and the datasheet gives the supply rejection at both rates and a sensitivity of 4.32 to 4.97 uA peak to peak at 1.25 Gb/s and 6.77 to 7.87 uA at 2.5 Gb/s (CI of feba588). The overload bench is left to the dynamic-range step.
+     - The 2.5 Gb/s mode is built (fourth round). A 127-bit PRBS7 burst at 2.5 Gb/s gives no bit error at every corner, with at least 35.1 mV of margin at the bit centres, and the datasheet gives the supply rejection at both rates and a sensitivity of 4.32 to 4.97 uA peak to peak at 1.25 Gb/s and 6.77 to 7.86 uA at 2.5 Gb/s (CI of 10cc000). The overload bench is left to the dynamic-range step.
    * - R24
      - A reference capacitor returned to vdd alone cannot reach 0 dB, because the level-shift current was a divider of vdd and moved the input node between about 2 and 6 MHz.
      - serious
@@ -169,17 +169,17 @@ After every row was met with the core drawn (clean clone of 59b251f), that run w
      - Harder post-amplifier degeneration cannot give both 1.6 GHz and 66 dBohm.
      - serious
      - An equaliser cell with its own gain, switched by rate.
-     - eq sits between the pair and pa1, drawn and extracted. At rate high the transimpedance is 71.65 dBohm or more at every corner and 66.60 dBohm at the fast, hot, low-supply crossing, and the bandwidth reaches 1345 MHz at slow_hot against 1600 (open in signoff/pending, R29) (CI of feba588).
+     - eq sits between the pair and pa1, drawn and extracted. At rate high the transimpedance is 71.65 dBohm or more at every corner and 66.60 dBohm at the fast, hot, low-supply crossing, and the bandwidth reaches 1345 MHz at slow_hot against 1600 (open in signoff/pending, R29) (CI of 10cc000).
    * - R26
      - A recalibration on a change of rate is lost when start arrives outside idle.
      - serious
      - Both modes calibrated after reset, start latched in any state.
-     - The controller searches and stores a code for each rate in 28 cycles from busy to done, and start is latched in settling, either search, the wait, hold and idle. sar_tb toggles rate and start in every phase with no failure in 5894 checks, and whole changes the rate in the light and receives 127 bits at 2.5 Gb/s with no error at every corner (CI of feba588).
+     - The controller searches and stores a code for each rate in 28 cycles from busy to done, and start is latched in settling, either search, the wait, hold and idle. sar_tb toggles rate and start in every phase with no failure in 5894 checks, and whole changes the rate in the light and receives 127 bits at 2.5 Gb/s with no error at every corner (CI of 10cc000).
    * - R27
      - The locked post-amplifier peaking row would fail if pa1 became the equaliser.
      - serious
      - The equaliser is its own cell.
-     - postamp_peaking holds on the drawn post-amplifier at the four corners in signoff/blocks.toml, at most 0.96 dB, with pa1 and pa2 unchanged (``bash .ci/run`` on a clean clone of feba588).
+     - postamp_peaking holds on the drawn post-amplifier at the four corners in signoff/blocks.toml, at most 0.96 dB, with pa1 and pa2 unchanged (``bash .ci/run`` on a clean clone of 10cc000).
    * - R28
      - CI on 2 cores exceeds 120 minutes on the old figures, and mismatch runs in the blocks' configuration would add more.
      - serious
@@ -189,7 +189,7 @@ After every row was met with the core drawn (clean clone of 59b251f), that run w
 Fourth round
 ------------
 
-Before the 2.5 Gb/s mode was built, the plan's Step 2 was read again with the figures of every block drawn and extracted. R29 to R31 and R33 come from that reading, by arithmetic, and R32 from a larger mismatch sample than CI's. The results come from the clean-clone CI run of feba588 unless another run is named.
+Before the 2.5 Gb/s mode was built, the plan's Step 2 was read again with the figures of every block drawn and extracted. R29 to R31 and R33 come from that reading, by arithmetic, and R32 from a larger mismatch sample than CI's. The results come from the clean-clone CI run of 10cc000 unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +204,7 @@ Before the 2.5 Gb/s mode was built, the plan's Step 2 was read again with the fi
      - The chain falls 11.0 dB from 100 MHz to 1.6 GHz at slow_hot and 7.8 dB at fast_cold, while a degenerated pair's lift moves little between corners, so one lift cannot serve both, and a boost setting chosen by the bench's corner is not available to a host.
      - serious
      - One setting for every corner, no boost pin, a lift of 8.5 to 9 dB at slow_hot and 9.3 dB or less at fast_cold.
-     - eq has one setting, and its rate-high peaking is 0.73 to 1.22 dB at the four corners and 1.42 dB at most at the crossings (doc/crossings.rst). The lift reached only 4.1 to 5.5 dB, because near 1.6 GHz the chain falls about 13 dB an octave and a degenerated pair lifts at most 6, so more lift raised the peaking at 0.5 to 0.8 GHz first. The rate-high bandwidth is 1345 MHz at slow_hot against 1600 and stands open in signoff/pending after three recorded attempts (doc/design_notes.rst, Equaliser).
+     - eq has one setting, and its rate-high peaking is 0.73 to 1.21 dB at the four corners and 1.42 dB at most at the crossings (doc/crossings.rst). The lift reached only 4.1 to 5.5 dB, because near 1.6 GHz the chain falls about 13 dB an octave and a degenerated pair lifts at most 6, so more lift raised the peaking at 0.5 to 0.8 GHz first. The rate-high bandwidth is 1345 MHz at slow_hot against 1600 and stands open in signoff/pending after three recorded attempts (doc/design_notes.rst, Equaliser).
    * - R30
      - An eq that takes 8 dB at 100 MHz leaves about 61.6 dBohm at the fast, hot, low-supply crossing, against 66.
      - serious
@@ -224,5 +224,5 @@ Before the 2.5 Gb/s mode was built, the plan's Step 2 was read again with the fi
      - A second search in every calib_mm and whole run, a longer whole run and both rates in the AC benches would take CI past 200 CPU-minutes, and the per-bench budgets were never written.
      - serious
      - Each bench's share in the README; calib_mm ends soon after the last done; whole gives one PRBS7 period before the 2.5 Gb/s count; larger steps where nothing switches; comp_offset and dac_step made short.
-     - comp_offset runs its trials at a 100 ps step and dac_step is one DC sweep, which give the same figures to one trial step and 0.01 mV (doc/corners.rst). calib_mm and whole step up to 1 ns between edges, and calib_mm reads the rate-high trim two cycles after done and the rate-low trim two cycles after eq_rate falls, ending 100 ns after done, not three cycles, because the rate-low code only returns to the DAC when the host's rate falls (doc/design_notes.rst, Calibration). The clean-clone CI run of feba588 took 168.1 CPU-minutes, and the README gives each bench's share.
+     - comp_offset runs its trials at a 100 ps step and dac_step is one DC sweep, which give the same figures to one trial step and 0.01 mV (doc/corners.rst). calib_mm and whole step up to 1 ns between edges, and calib_mm reads the rate-high trim two cycles after done and the rate-low trim two cycles after eq_rate falls, ending 100 ns after done, not three cycles, because the rate-low code only returns to the DAC when the host's rate falls (doc/design_notes.rst, Calibration). The clean-clone CI run of 10cc000 took 171.5 CPU-minutes, about 86 minutes on 2 cores, and the README gives each bench's share.
 
