@@ -182,7 +182,7 @@ Failures and fixes
 Equaliser
 ---------
 
-eq's own bench (eq_ac) and tia_ac at both rates were run at the crossings with every block extracted, eq included (``signoff sim crossings/florga_crossings.toml eq_ac tia_ac --corner fast_hot_low,slow_bcs,slow_bcs_hot,fast_wcs`` at 260cce8, nominal). The plate pull-downs added after it move the four sign-off corners by 1.5 MHz and 0.02 dB at most, and were not run at the crossings.
+eq's own bench (eq_ac) and tia_ac at both rates were run at the crossings with every block extracted, eq included (``signoff sim crossings/florga_crossings.toml eq_ac tia_ac --corner fast_hot_low,slow_bcs,slow_bcs_hot,fast_wcs`` at 260cce8, nominal). The plate pull-downs added after it move the four sign-off corners by 2 MHz and 0.02 dB at most, and the reference's larger last capacitor (C4) moves the bandwidth by less than 1 MHz. Neither was run at the crossings.
 
 .. list-table::
    :header-rows: 1

@@ -375,7 +375,7 @@ Reference low-pass
 - C2 (88.3 um square) is larger than the kit's largest MIM (5,625 um2), so it is drawn as two 75 by 51.98 um caps, and C1 as 32 by 66.99 um at the area of its 46.3 um square.
 - Drawn, the ladder no longer matched vrgc: supply_rejection gave +2.69 dB at slow_cold against -0.40 dB (1f9fac4 with the drawn reference, run sr_sc0). C1's bottom plate, on the replica node, adds about 29 fF there (23.6 fF to the substrate and 5.2 fF to vss) against about 106 fF of C4. A sweep of C4 at slow_cold gave +1.21, +0.08, -0.77, -0.40 and +0.03 dB at 7.6, 7.0, 6.4, 6.0 and 5.6 um. At 6.4 um (dafa59b) the row gives -0.77, -0.82, -1.96 and -3.38 dB at slow_cold, fast_cold, tt and slow_hot.
 - The input was first taken to a channel track 73 um inside the block. The resistor now lies at the block's right edge with the input labelled on its head (8766990), where vrgc of the core arrives, and in carries 1.5 fF.
-- With eq in the chain the worst ripple moved from near 770 MHz to 1.6 to 2 GHz, and at rate high, where eq lifts it as it lifts the signal, supply_rejection_2g5 gave +0.93 dB at slow_cold against 0 dB (CI of feba588). A larger C4 lets vref follow vrgc better there. Each trial below changed C4 in the schematic and the layout of a copy of 6fde08a and ran ``signoff sim signoff/florga.toml supply_ripple`` at each corner and tia_ac at slow_cold. C4 of 7.6 um is kept: both rates then keep at least 0.47 dB at every corner, and the bandwidth moves by less than 1 MHz.
+- With eq in the chain the worst ripple moved from near 770 MHz to 1.6 to 2 GHz, and at rate high, where eq lifts it as it lifts the signal, supply_rejection_2g5 gave +0.93 dB at slow_cold against 0 dB (CI of feba588). A larger C4 lets vref follow vrgc better there. Each trial below changed C4 in the schematic and the layout of a copy of 185e994 and ran ``signoff sim signoff/florga.toml supply_ripple`` at each corner and tia_ac at slow_cold. C4 of 7.6 um is kept: both rates then keep at least 0.47 dB at every corner, and the bandwidth moves by less than 1 MHz.
 
 .. list-table::
    :header-rows: 1
