@@ -72,7 +72,7 @@ The project needs the `signoff` command, which is installed on the design machin
 - Main job, the whole-circuit bench at typical: `make all && signoff sim signoff/florga.toml whole --corner tt`
 - Tests, as .ci/run calls them: `make test`
 
-CI on a clean clone of 10cc000, run as `HOME=$(mktemp -d) CI=true /usr/bin/time -f '%e s wall, %U s user + %S s system CPU' bash .ci/run` on a machine with 8 cores (nproc), passed (exit 0), with core and blocks ending SIGNOFF PASS and florga SIGNOFF OPEN on its one pending row. It took 1,413 s (23 min 33 s) of wall time and 10,290 s of CPU time (10,213 s user, 76 s system), 171.5 CPU-minutes against a budget of 200. On a machine with 2 cores that is about 86 minutes, inside the 120 allowed. The run of feba588, with the reference's smaller last capacitor, the DAC-range bench under its first name and otherwise the same circuits and benches, took 168.1 CPU-minutes and 23 min 7 s.
+CI on a clean clone of 10cc000, run as `HOME=$(mktemp -d) CI=true /usr/bin/time -f '%e s wall, %U s user + %S s system CPU' bash .ci/run` on a machine with 8 cores (nproc), passed (exit 0), with core and blocks ending SIGNOFF PASS and florga SIGNOFF OPEN on its one pending row. It took 1,413 s (23 min 33 s) of wall time and 10,290 s of CPU time (10,213 s user, 76 s system), 171.5 CPU-minutes against a budget of 200. On a machine with 2 cores that is about 86 minutes, inside the 120 allowed. CI on a clean clone of 4d5e8f7, the same circuits and benches with only documents changed, run the same way on the same 8-core machine, also passed (exit 0) with the same verdicts and the same value for every row. It took 1,464 s (24 min 24 s) of wall time and 10,674 s of CPU time (10,598 s user, 75 s system), 177.9 CPU-minutes, about 89 minutes on 2 cores. The run of feba588, with the reference's smaller last capacitor, the DAC-range bench under its first name and otherwise the same circuits and benches, took 168.1 CPU-minutes and 23 min 7 s.
 
 Each bench's share below is the CPU time of one run at tt on the tree of feba588, times its runs in one CI run (doc/corners.rst gives the method). The shares add up to about 180 CPU-minutes, a little above the measured total, because each call holds signoff's own start-up and the corners differ. The checks other than the benches (extraction, DRC, LVS) and the build are not in them.
 
