@@ -60,6 +60,7 @@ set deck {* bias_loop: replica loop gain of the bias cell, broken at the M8 gate
 .include HEADER
 .include NETLIST
 .include BREAK
+.include LOOP_GAIN
 .param vdd=VDD
 
 Vsup vsup 0 {vdd}
@@ -93,9 +94,7 @@ let tv = -v(xdut.otao)/v(gbreak)
 alter Vinj ac = 0
 alter Iinj ac = 1
 ac dec 40 1e3 1e10
-let ti = i(vinj)/(1 + i(vinj))
-let tv2 = ac1.tv
-let t = (tv2*ti - 1)/(tv2 + ti + 2)
+let t = loop_gain(ac1.tv, i(vinj))
 let tmag = db(t)
 let tph = 180/pi*cph(t)
 let t0_db = tmag[0]
@@ -124,6 +123,7 @@ proc main {} {
     set path [file join $dir bias_loop.sp]
     set handle [open $path w]
     puts $handle [string map [list HEADER [setting SIGNOFF_HEADER] NETLIST $netlist BREAK $break_file \
+        LOOP_GAIN [file normalize benches/double_injection.inc] \
         VDD [setting SIGNOFF_VDD]] $::deck]
     close $handle
     set log [file join $dir bias_loop.log]

@@ -1,6 +1,7 @@
 * rgc booster loop gain, Middlebrook double injection at the MB1 gate
 .param vdd=1.2
 .include ../build/netlist/rgc_break.spice
+.include double_injection.inc
 
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.2
@@ -32,9 +33,7 @@ let tv = -v(xdut.gb1)/v(gbreak)
 alter Vinj ac = 0
 alter Iinj ac = 1
 ac dec 40 1e6 1e11
-let ti = i(vinj)/(1 + i(vinj))
-let tv2 = ac1.tv
-let t = (tv2*ti - 1)/(tv2 + ti + 2)
+let t = loop_gain(ac1.tv, i(vinj))
 let tmag = db(t)
 let tph = 180/pi*cph(t)
 

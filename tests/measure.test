@@ -394,4 +394,81 @@ test wiring-command {the command exits non-zero on a net with no capacitor} -bod
     exec tclsh [file join $root scripts net_wiring.tcl] [file join $root tests cases wiring_three_nets.spice] d
 } -returnCodes error -match glob -result {*no capacitor on net d*}
 
+# DOUBLE INJECTION
+# Two transconductors, each into a resistor and capacitor, close a loop whose
+# gain is T0 / ((1 + jf/f1)(1 + jf/f2)). The loop is broken between the second
+# stage's output (rs, cs) and a load (rl, cl) with the same time constant, so
+# both sides keep a finite impedance and f2 belongs to rs || rl.
+proc known_loop {rs rl} {
+    set deck [string map [list FORMULA [file join $::root benches double_injection.inc] RS $rs RL $rl] {* known loop
+.include FORMULA
+Gfirst first 0 inject 0 10m
+Rfirst first 0 1k
+Cfirst first 0 16p
+Gsecond 0 return first 0 20m
+Rreturn return 0 RS
+Creturn return 0 0.2p
+Rload inject 0 RL
+Cload inject 0 0.2p
+Vinj return inject dc 0 ac 1
+Iinj 0 inject dc 0 ac 0
+.control
+set num_threads=1
+ac dec 100 1e5 1e11
+let tv = -v(return)/v(inject)
+alter Vinj ac = 0
+alter Iinj ac = 1
+ac dec 100 1e5 1e11
+let t = loop_gain(ac1.tv, i(vinj))
+let tmag = db(t)
+let tph = 180/pi*cph(t)
+meas ac ugf when tmag=0 fall=last
+meas ac phu find tph at=ugf
+let pm_deg = 180 + phu
+echo pm_deg = $&pm_deg
+echo ugf = $&ugf
+.endc
+.end
+}]
+    set path [makeFile $deck known_loop.sp]
+    set output [exec ngspice -b $path 2>@1]
+    foreach name {pm_deg ugf} {
+        if {[llength [set found [regexp -all -inline -line "^$name = (\\S+)\\s*$" $output]]] != 2
+                || ![string is double -strict [lindex $found 1]]} {
+            error "known loop: no single $name in\n$output"
+        }
+        lappend figures [lindex $found 1]
+    }
+    return $figures
+}
+
+# the same loop worked by hand: |T| = 1 is a quadratic in f^2
+proc loop_margin {rs rl} {
+    set parallel [expr {$rs * $rl / ($rs + $rl)}]
+    set gain [expr {10e-3 * 1e3 * 20e-3 * $parallel}]
+    set f1 [expr {1 / (2 * acos(-1) * 1e3 * 16e-12)}]
+    set f2 [expr {1 / (2 * acos(-1) * $parallel * 0.4e-12)}]
+    set a [expr {1 / ($f1 * $f1 * $f2 * $f2)}]
+    set b [expr {1 / ($f1 * $f1) + 1 / ($f2 * $f2)}]
+    set c [expr {1 - $gain * $gain}]
+    set ugf [expr {sqrt((-$b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a))}]
+    set margin [expr {180 - (atan($ugf / $f1) + atan($ugf / $f2)) * 180 / acos(-1)}]
+    list $margin $ugf
+}
+
+proc margin_error {rs rl} {
+    lassign [known_loop $rs $rl] margin ugf
+    lassign [loop_margin $rs $rl] expected_margin expected_ugf
+    list [format %.2f $expected_margin] [expr {abs($margin - $expected_margin) < 0.1}] \
+        [expr {abs($ugf / $expected_ugf - 1) < 0.002}]
+}
+
+test injection-equal-sides {equal impedances each side of the break give the loop's margin} -body {
+    margin_error 1e3 1e3
+} -result {48.17 1 1}
+
+test injection-heavy-return {a returning side four times the load, and the reverse, give each loop's margin} -body {
+    list [margin_error 4e3 1e3] [margin_error 1e3 4e3]
+} -result {{31.84 1 1} {31.84 1 1}}
+
 cleanupTests
