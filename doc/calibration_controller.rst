@@ -43,7 +43,7 @@ Ports
    * - start
      - input
      - 1
-     - A rising edge, in any state, recalibrates once the controller is idle.
+     - A rising edge, in any state, recalibrates once the controller is idle. The host asserts it, input dark, after a change of temperature.
    * - hold
      - input
      - 1

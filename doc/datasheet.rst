@@ -1,7 +1,7 @@
 Florga datasheet
 ================
 
-Florga is the optical receiver front end of a 1.25 Gb/s fibre-link transceiver on IHP SG13G2. It turns the current of a 0.25 pF photodiode into a differential voltage for a 200 fF load, with at least 66 dBohm of transimpedance across 800 MHz, from one supply of 1.14 to 1.26 V on sg13_lv devices over 0 to 85 C. A rate pin switches an equaliser for a 2.5 Gb/s mode. An offset calibration loop cancels the offset of the chain in both modes at start-up and on request.
+Florga is the optical receiver front end of a 1.25 Gb/s fibre-link transceiver on IHP SG13G2. It turns the current of a 0.25 pF photodiode into a differential voltage for a 200 fF load, with at least 66 dBohm of transimpedance across 800 MHz, from one supply of 1.14 to 1.26 V on sg13_lv devices over 0 to 85 C. A rate pin switches an equaliser for a 2.5 Gb/s mode. An offset calibration loop cancels the offset of the chain in both modes at start-up and on request. The trimmed offset holds at the temperature of the calibration. A code found at 85 C and kept at 0 C leaves more than the specification's 10 mV, so the host recalibrates with start, input dark, after a change of temperature.
 
 The input stage is a regulated cascode with cascaded local feedback. A common-gate NMOS passes the photocurrent into its rppd load, a common-source booster drives its gate, and a second booster drives a small PMOS that returns current to the input node, so the input resistance falls below that of a plain regulated cascode. A resistor-loaded pair converts to differential against a reference taken from the input stage's output through an rppd and cap_cmim low-pass, whose capacitor returns to an RC copy of the supply ripple on that output. The pair's tail has its own bias diode at a low current density. An equaliser (eq), a source-degenerated pair whose degeneration is switched by rate, follows the pair. Two source-degenerated post-amplifiers and a resistor-loaded output buffer come after it. A 6-bit binary PMOS steering DAC injects at the pair's loads, a StrongARM comparator senses the output through a clock gate, and a successive-approximation controller in SystemVerilog searches one code for each rate once the low-pass has settled.
 
