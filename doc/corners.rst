@@ -10,7 +10,7 @@ Signal path
 
 The bandwidth is the worse of two AC runs, with the comparator clock held low and held high. It is 989, 887, 910 and 1078 MHz at tt, slow_cold, slow_hot and fast_cold, with at most 0.14 dB of peaking. The drawn core alone, loaded by reflp, pa1 and the DAC at mid code (core_ac), gives 0.012, 0.023, 0.019 and 0.006 dB of peaking.
 
-rgc_loop breaks the booster loop inside a copy of the rgc schematic, so it can't run on the extracted core. It gives a phase margin of 77.3 deg or more, and an input pole pair of 2.96, 3.19, 2.52 and 3.23 GHz with Q of 0.58, 0.53, 0.59 and 0.61. The nested loops of the drawn core are judged by the peaking rows.
+rgc_loop breaks the booster loop inside a copy of the rgc schematic, so it can't run on the extracted core. Its phase margin is 69.1, 69.9, 69.6 and 68.4 deg (clean-clone CI run of 1215377), and it gives an input pole pair of 2.96, 3.19, 2.52 and 3.23 GHz with Q of 0.58, 0.53, 0.59 and 0.61. The nested loops of the drawn core are judged by the peaking rows.
 
 The pair's tail keeps 257, 110, 189 and 349 mV of Vds - (Vgs - Vth), and vdd ripple reaches the output with -1.88, -0.40, -2.82 and -0.46 dB at worst between 1 MHz and 2 GHz.
 

@@ -40,7 +40,7 @@ Beyond the four sign-off corners, the specification's ranges allow fast devices 
 Results
 -------
 
-Every figure below comes from ``make crossings`` at commit 2dd11a8 (extracted core, every other block on its schematic). The nominal run is given for the row benches. chain_ac, dac_step and comp_offset carry no row at these corners and ran as five mismatch samples each, so their ranges over the samples are given.
+Every figure below comes from ``make crossings`` at commit 2dd11a8 (extracted core, every other block on its schematic). The loop phase margins of that run are left out, because its loop benches took the double injection's current ratio with the wrong sign (doc/design_notes.rst, Loop-gain benches), and rgc_loop and bias_loop were not run again at the crossings. The nominal run is given for the row benches. chain_ac, dac_step and comp_offset carry no row at these corners and ran as five mismatch samples each, so their ranges over the samples are given.
 
 .. list-table::
    :header-rows: 1
@@ -87,13 +87,6 @@ Every figure below comes from ``make crossings`` at commit 2dd11a8 (extracted co
      - 27.7
      - 26.9
      - at most 50 (stretch)
-   * - Booster-loop phase margin (deg)
-     - 78.1
-     - 81.0
-     - 79.9
-     - 79.4
-     - 75.9
-     - at least 45
    * - Input pole pair (GHz, Q)
      - 3.12, 0.50
      - 2.37, 0.63
@@ -115,13 +108,6 @@ Every figure below comes from ``make crossings`` at commit 2dd11a8 (extracted co
      - 30.5
      - 42.5
      - at most 50
-   * - Bias-loop phase margin (deg)
-     - 84.2
-     - 83.9
-     - 83.7
-     - 83.8
-     - 83.4
-     - at least 45
    * - Comparator offset, sigma of 5 samples (mV)
      - 0.75
      - 1.28

@@ -694,3 +694,8 @@ The trials below were hand runs of the tia_ac and supply_ripple decks as signoff
 - Cap switches of 4 and 8 um cost about 57 and 24 MHz at slow_hot at rate high, because their on-resistance in series with C2 cut the lift at 1.6 GHz. They are 16 um.
 - The supply rejection at rate high is +1.24 dB at slow_cold near 1.74 GHz against 0 dB. The ripple reaches the pair as the difference of vrgc and vref, which rises from -28.3 dB per volt of vdd at 100 MHz to -15.8 dB at 2 GHz at slow_cold (hand run without eq), and eq lifts it as it lifts the signal. At rate low the worst point is already at 1.66 GHz. eq cannot tell the ripple from the signal, so only the reference's supply replica above 1 GHz can recover this. A larger last replica capacitor in the reference low-pass did (Reference low-pass, above).
 - startup was not run through the configuration, because its deck still carries the old pin list. A hand run of its deck at slow_hot with cmpen and rate tied low gave 45.77 cycles to 0.25 mV (settle_count.tcl on its trace, at b989f81).
+
+Loop-gain benches
+-----------------
+
+- rgc_loop and bias_loop took the double injection's current ratio as i(vinj)/(1 + i(vinj)). Vinj runs from the returning node to the injected node, so i(vinj) is the current that the returning side sends into the injected node and 1 + i(vinj) the current into the forward side, and the ratio is -i(vinj)/(1 + i(vinj)). The missing sign matters little only where the forward side's impedance is far above the returning side's, so the booster loop read 77.4 deg at tt and the bias loop 80.2 deg (CI of 10cc000). Both benches now take the loop gain from benches/double_injection.inc, and tests/measure.test checks it on two transconductors with poles, broken where both sides keep a finite impedance. The old ratio gave 139.9 deg there against 48.2 deg worked by hand, and the corrected one gives 48.17 deg. The clean-clone CI run of 1215377 gives 69.1, 69.9, 69.6 and 68.4 deg for the booster loop and 79.5, 79.5, 82.6 and 77.3 deg for the bias loop at tt, slow_cold, slow_hot and fast_cold. The phase margins given above in these notes were read with the old ratio.

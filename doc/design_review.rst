@@ -226,3 +226,28 @@ Before the 2.5 Gb/s mode was built, the plan's Step 2 was read again with the fi
      - Each bench's share in the README; calib_mm ends soon after the last done; whole gives one PRBS7 period before the 2.5 Gb/s count; larger steps where nothing switches; comp_offset and dac_step made short.
      - comp_offset runs its trials at a 100 ps step and dac_step is one DC sweep, which give the same figures to one trial step and 0.01 mV (doc/corners.rst). calib_mm and whole step up to 1 ns between edges, and calib_mm reads the rate-high trim two cycles after done and the rate-low trim two cycles after eq_rate falls, ending 100 ns after done, not three cycles, because the rate-low code only returns to the DAC when the host's rate falls (doc/design_notes.rst, Calibration). The clean-clone CI run of 10cc000 took 171.5 CPU-minutes, about 86 minutes on 2 cores, and the README gives each bench's share.
 
+
+Later findings
+--------------
+
+R34 and R35 came from runs outside CI after the fourth round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R34
+     - The loop benches' current ratio lacked its minus sign, so the booster margin read 77.4 deg.
+     - minor
+     - Ti = -i/(1 + i), tested on a known loop.
+     - rgc_loop gives 68.4 deg or more (CI of 1215377).
+   * - R35
+     - A code found at 85 C leaves over 10 mV at 0 C, since the chain's gain outgrows the DAC step on cooling.
+     - minor
+     - The host recalibrates, input dark, after a temperature change.
+     - Stated in the datasheet; not simulated.

@@ -10,7 +10,7 @@ Florga is the optical receiver front end of a 1.25 Gb/s fibre-link transceiver o
 
 ## Results
 
-doc/datasheet.rst is the datasheet, with every row at every corner, the pins and the controller's ports, the 2.5 Gb/s mode, the main curves, and what was not run. Its tables and the figures below come from `bash .ci/run` on a clean clone of commit 10cc000 (2026-12-24). It ended SIGNOFF PASS for core and blocks, and SIGNOFF OPEN for florga, whose one missed row, the bandwidth of the 2.5 Gb/s mode, stands in signoff/pending. Every block is drawn and extracted in every figure below, eq and the DAC included, with the wire loads between blocks from the floorplan, except where the table names fewer blocks.
+doc/datasheet.rst is the datasheet, with every row at every corner, the pins and the controller's ports, the 2.5 Gb/s mode, the main curves, and what was not run. Its tables and the figures below come from `bash .ci/run` on a clean clone of commit 1215377 (2026-12-24). It ended SIGNOFF PASS for core and blocks, and SIGNOFF OPEN for florga, whose one missed row, the bandwidth of the 2.5 Gb/s mode, stands in signoff/pending. Every block is drawn and extracted in every figure below, eq and the DAC included, with the wire loads between blocks from the floorplan, except where the table names fewer blocks.
 
 | Figure | Worst corner | Value | Blocks extracted | Limit |
 |---|---|---|---|---|
@@ -30,8 +30,8 @@ doc/datasheet.rst is the datasheet, with every row at every corner, the pins and
 | Calibration of both rates, busy to done | every corner | 28 cycles | every block | at most 40 |
 | Bit errors of a 127-bit PRBS7 burst at 1.25 Gb/s | every corner | 0 | every block | 0 |
 | Mean supply power from done | tt | 8.26 mW | every block | at most 10 mW |
-| Booster-loop phase margin | fast_cold | 77.3 deg | rgc schematic copy | at least 45 deg |
-| Bias replica-loop phase margin | fast_cold | 78.0 deg | bias, core, reference, DAC | at least 45 deg |
+| Booster-loop phase margin | fast_cold | 68.4 deg | rgc schematic copy | at least 45 deg |
+| Bias replica-loop phase margin | fast_cold | 77.3 deg | bias, core, reference, DAC | at least 45 deg |
 | Comparator offset sigma, 20 samples | fast_cold | 0.77 mV | comparator | at most 2 mV |
 | Model bandwidth error against the transistors | slow_cold | 1.62% | every block | at most 10% |
 | Model eye with 10 mV of offset, 127-bit PRBS7 (stretch) | fast_cold | 71.1% | every block | at least 70% |
@@ -55,7 +55,7 @@ At rate high, the 2.5 Gb/s mode, the project's own rows give:
 | Model bandwidth error | slow_cold | 3.10% | at most 10% |
 | Model eye at 2.5 Gb/s with 10 mV of offset (stretch) | fast_cold | 65.8% | at least 70%, missed |
 
-The drawn blocks alone (signoff/blocks.toml, nominal, each driven and loaded by the drawn core and its neighbours) give at worst 0.96 dB of post-amplifier peaking, 0 dB of buffer peaking, -0.65 mV of comparator offset, a largest DAC step of 7.32 mV at the output, 45.8 cycles of start-up and 78.0 deg of bias-loop phase margin, all met. The model rows compare the Verilog-A model, fitted at each corner and at both rates, with the transistor chain in the same run, and the model eyes count the whole 10 mV of trimmed offset that the specification allows, at the polarity that closes each more. The controller's rows come from its own bench and its OpenROAD flow, described in doc/calibration_controller.rst. The planted faults are caught: in the core's schematic and layout, in the comparator's layout (a cross-coupled cap on the wrong drain, caught by LVS), in the post-amplifier's schematic and layout (the degeneration cap left out, caught by the bandwidth row), in the equaliser's schematic and layout (its rate-high capacitor's width typed 16.4 um in place of 6.4 um, caught by the rate-high peaking row) and in the controller.
+The drawn blocks alone (signoff/blocks.toml, nominal, each driven and loaded by the drawn core and its neighbours) give at worst 0.96 dB of post-amplifier peaking, 0 dB of buffer peaking, -0.65 mV of comparator offset, a largest DAC step of 7.32 mV at the output, 45.8 cycles of start-up and 77.3 deg of bias-loop phase margin, all met. The model rows compare the Verilog-A model, fitted at each corner and at both rates, with the transistor chain in the same run, and the model eyes count the whole 10 mV of trimmed offset that the specification allows, at the polarity that closes each more. The controller's rows come from its own bench and its OpenROAD flow, described in doc/calibration_controller.rst. The planted faults are caught: in the core's schematic and layout, in the comparator's layout (a cross-coupled cap on the wrong drain, caught by LVS), in the post-amplifier's schematic and layout (the degeneration cap left out, caught by the bandwidth row), in the equaliser's schematic and layout (its rate-high capacitor's width typed 16.4 um in place of 6.4 um, caught by the rate-high peaking row) and in the controller.
 
 Every block is drawn by its own Magic script in layout/, with the shared procedures of layout/draw.tcl, and each is clean in the kit's DRC and matches its schematic in LVS. The core (layout/core.tcl) measures 10,937 um2 and eq 2,349 um2. The other blocks are signed off alone in signoff/blocks.toml. layout/floorplan.tcl places them in the order of the signal, and the front end's area is the floorplan's box, 231.5 by 230.5 um or 53,351 um2 (`make floorplan` at 2769a12). That misses the plan's 45,000 um2: the blocks' own boxes add up to 49,213 um2, of which the DAC, drawn with one guard ring per device, takes 8,743 um2 and the reference low-pass 13,419 um2. doc/core_layout.png and doc/floorplan.png show the core and the floorplan, and are written by `make layout_png` (layout/plot.py).
 
@@ -72,7 +72,7 @@ The project needs the `signoff` command, which is installed on the design machin
 - Main job, the whole-circuit bench at typical: `make all && signoff sim signoff/florga.toml whole --corner tt`
 - Tests, as .ci/run calls them: `make test`
 
-CI on a clean clone of 10cc000, run as `HOME=$(mktemp -d) CI=true /usr/bin/time -f '%e s wall, %U s user + %S s system CPU' bash .ci/run` on a machine with 8 cores (nproc), passed (exit 0), with core and blocks ending SIGNOFF PASS and florga SIGNOFF OPEN on its one pending row. It took 1,413 s (23 min 33 s) of wall time and 10,290 s of CPU time (10,213 s user, 76 s system), 171.5 CPU-minutes against a budget of 200. On a machine with 2 cores that is about 86 minutes, inside the 120 allowed. CI on a clean clone of 4d5e8f7, the same circuits and benches with only documents changed, run the same way on the same 8-core machine, also passed (exit 0) with the same verdicts and the same value for every row. It took 1,464 s (24 min 24 s) of wall time and 10,674 s of CPU time (10,598 s user, 75 s system), 177.9 CPU-minutes, about 89 minutes on 2 cores. The run of feba588, with the reference's smaller last capacitor, the DAC-range bench under its first name and otherwise the same circuits and benches, took 168.1 CPU-minutes and 23 min 7 s.
+CI on a clean clone of 1215377, run as `HOME=$(mktemp -d) CI=true /usr/bin/time -f '%e s wall, %U s user + %S s system CPU' bash .ci/run` on a machine with 8 cores (nproc), passed (exit 0), with core and blocks ending SIGNOFF PASS and florga SIGNOFF OPEN on its one pending row. It took 2,308 s (38 min 28 s) of wall time and 16,827 s of CPU time (16,737 s user, 90 s system), 280.5 CPU-minutes, over the budget of 200. On a machine with 2 cores of that speed it would take about 140 minutes, over the 120 allowed. That machine runs each bench more slowly than the one behind the table below: startup at tt took 67.6 s of CPU time there (`signoff sim signoff/florga.toml startup --corner tt -j 1` at 1215377) against 48.2 s. On the earlier machine the clean-clone CI run of 10cc000, whose CI differs from that of 1215377 only by the loop benches' current ratio and the loop-gain test's three short ngspice runs, took 1,413 s (23 min 33 s) and 171.5 CPU-minutes, about 86 minutes on 2 cores.
 
 Each bench's share below is the CPU time of one run at tt on the tree of feba588, times its runs in one CI run (doc/corners.rst gives the method). The shares add up to about 180 CPU-minutes, a little above the measured total, because each call holds signoff's own start-up and the corners differ. The checks other than the benches (extraction, DRC, LVS) and the build are not in them.
 
