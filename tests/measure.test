@@ -397,8 +397,8 @@ test wiring-command {the command exits non-zero on a net with no capacitor} -bod
 # DOUBLE INJECTION
 # Two transconductors, each into a resistor and capacitor, close a loop whose
 # gain is T0 / ((1 + jf/f1)(1 + jf/f2)). The loop is broken between the second
-# stage's output (rs, cs) and a load (rl, cl) with the same time constant, so
-# both sides keep a finite impedance and f2 belongs to rs || rl.
+# stage's output and a load, each a resistor (rs, rl) with 0.2 pF, so both
+# sides keep a finite impedance and f2 belongs to rs || rl with 0.4 pF.
 proc known_loop {rs rl} {
     set deck [string map [list FORMULA [file join $::root benches double_injection.inc] RS $rs RL $rl] {* known loop
 .include FORMULA
