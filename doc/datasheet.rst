@@ -291,4 +291,5 @@ What was not run
 - The crossings beyond the four corners (doc/crossings.rst) and the long records (doc/records.rst) are run by make targets outside CI. The crossings were run again for eq alone (eq_ac and tia_ac at both rates); the other blocks' crossing benches and the long records give an earlier design's figures, and say so.
 - The whole-circuit bench changes the rate once, in the light. A change of rate after a dark gap, a start during a burst and manual codes are covered by the controller's own bench only (doc/calibration_controller.rst).
 - No locked row holds the drawn eq alone yet. It is checked in DRC and LVS in signoff/blocks.toml and simulated extracted in every front-end bench.
+- No bench keeps a trim code across a change of temperature. The advice to recalibrate after one, in the first paragraph, comes from runs outside CI that no bench of the project repeats.
 - Supply ripple is judged by an AC run with the input dark and the DAC at mid code. Its effect on the calibration search and on the comparator's decisions is not simulated.
