@@ -16,8 +16,7 @@ Vclk clksrc 0 dc 0
 Rclk clksrc clkin 50
 
 * RATE
-.param rate=0
-Vrate rate 0 dc {rate*vdd}
+Vrate rate 0 dc 0
 
 * DARK PHOTODIODE AND LOAD
 Cdiode in 0 0.25p
@@ -30,25 +29,20 @@ xdut in outp outn ibias clkin clk c5 0 0 0 0 0 0 cmp 0 rate vdd 0 florga
 
 .control
 set num_threads=1
+
+* CODES 32 AND 0 AT EACH RATE
+* One sweep, rate low first, so that only the first point needs a full
+* operating point and each other starts from the last.
+let supply = @vsup[dc]
+let down = -supply
+dc vc5 $&supply 0 $&down vrate 0 $&supply $&supply
+let vout = v(outp) - v(outn)
 let code32 = vector(2)
 let code0 = vector(2)
-let state = 0
-
-* rate low first, then rate high, on the same mismatch sample; reset restores
-* the code to 32
-while state < 2
-  if state = 1
-    alterparam rate=1
-    reset
-  end
-  op
-  let code32[state] = v(outp) - v(outn)
-  alter vc5 dc = 0
-  op
-  let code0[state] = v(outp) - v(outn)
-  destroy all
-  let state = state + 1
-end
+let code32[0] = vout[0]
+let code0[0] = vout[1]
+let code32[1] = vout[2]
+let code0[1] = vout[3]
 
 * FIGURES
 * The half step is off, so code 32 leaves the output one unit from balance.
