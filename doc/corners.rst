@@ -152,6 +152,10 @@ With every block drawn, comp_offset took about a third of CI's CPU time, so it n
 
 dac_step now steps every code through one DC sweep, each point starting from the last, in place of a 2.56 us transient. At slow_cold the largest step is 7.2323 mV against 7.2319 mV in the transient and the mean step at the pair 1.8860 against 1.8849 mV, for 30 s of CPU time against 412 s (``signoff sim signoff/blocks.toml dac_step --corner slow_cold`` on the decks of 18520d7 and 37a3694). The transient read each code 2 ns before the next edge, where the output still moved, so the sweep reads settled outputs.
 
+dac_coverage reads codes 32 and 0 at both rates through one DC sweep, so only its first point needs a full operating point. Over the 160 samples of the four corners every figure agrees with the four separate operating points of the clean-clone CI run of 1215377 within a relative 1.5e-5, and the rows give the same -0.5703623 and -0.603075 (``signoff sim signoff/florga.toml dac_coverage --corner tt,slow_cold,slow_hot,fast_cold`` on the deck of b6bbeef). The run deck of tt sample 1 takes 4.2 s of CPU time in ngspice against 10.5 s.
+
+A relative tolerance of 1e-3 in calib_mm, in place of the configuration's 1e-4, halved its CPU time (113 s against 234 s in ngspice for the run deck of tt sample 1) but was not taken. At fast_cold sample 5 both searches ended one code higher, with 4.35 mV of trimmed offset at rate low against 1.26 mV, while every other figure of the 24 samples agreed within 2 uV (``signoff sim signoff/florga.toml calib_mm`` at the four corners with ``.option reltol=1e-3`` added to the deck of 9149d15, against the clean-clone CI run of 1215377).
+
 calib_mm and whole step up to 1 ns between edges (``tran 100p STOP 0 1n``). At tt, nominal, calib_mm gave every figure to five digits against the 100 ps step in 133 s against 193 s, and whole every figure to four digits in 565 s against 650 s (``signoff sim signoff/florga.toml calib_mm --corner tt --samples 0`` and ``whole --corner tt``, on the circuit of 51f6cc7 with the two decks).
 
 End of calib_mm
