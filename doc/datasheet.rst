@@ -108,7 +108,7 @@ The sign-off corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, 0 C, wcs pass
 Results
 -------
 
-The tables below are written by ``make datasheet_tables`` (scripts/results_table.tcl) from the values of the sign-off run named in their first line, ``bash .ci/run`` on a clean clone of 1215377. It ended SIGNOFF PASS for core and blocks, and SIGNOFF OPEN for florga, whose one missed row stands in signoff/pending. That run took 280.5 CPU-minutes and 38 min 28 s on a machine with 8 cores. The rows of the specification hold at rate low, and the rows named rate high are the project's own for the 2.5 Gb/s mode. A sampled row gives the worst of its samples at each corner, and "not held" marks a corner at which the row is not judged. The source column says what was simulated:
+The tables below are written by ``make datasheet_tables`` (scripts/results_table.tcl) from the values of the sign-off run named in their first line, ``bash .ci/run`` on a clean clone of 1be6671. It ended SIGNOFF PASS for core and blocks, and SIGNOFF OPEN for florga, whose one missed row stands in signoff/pending. That run took 195.8 CPU-minutes and 99 min 0 s on 2 cores. The rows of the specification hold at rate low, and the rows named rate high are the project's own for the 2.5 Gb/s mode. A sampled row gives the worst of its samples at each corner, and "not held" marks a corner at which the row is not judged. The source column says what was simulated:
 
 - extracted core: the input stage and the pair as extracted from layout/core.tcl by Magic (capacitance only), every other block as its schematic with estimated wire loads (the core's own table),
 - every block extracted: every drawn block as extracted by Magic (capacitance only), with the floorplan's wire loads between blocks,
@@ -189,9 +189,9 @@ The rate-high transimpedance at the fast, hot, low-supply crossing is 66.60 dBoh
 Supply rejection and sensitivity
 --------------------------------
 
-In the CI run of 1215377, ripple on vdd reaches the differential output with at most -1.24 dB between 1 MHz and 2 GHz at rate low, at slow_cold near 815 MHz, and with -4.26, -4.27 and -3.44 dB at tt, slow_hot and fast_cold (supply_ripple, input dark, DAC at mid code). At rate high eq lifts the ripple as it lifts the signal, to -0.47 dB at slow_cold near 1.18 GHz, and -2.59, -3.92 and -1.91 dB at the other corners. The level shifter takes its current from ibias, and the reference low-pass returns its capacitor to an RC copy of the ripple on vrgc, whose last capacitor is sized for the ripple near 1.7 GHz that eq lifts (doc/design_notes.rst, Reference low-pass), so the pair sees little of either. The pair's tail keeps at least 110 mV of saturation margin, at slow_cold.
+In the CI run of 1be6671, ripple on vdd reaches the differential output with at most -1.24 dB between 1 MHz and 2 GHz at rate low, at slow_cold near 815 MHz, and with -4.26, -4.27 and -3.44 dB at tt, slow_hot and fast_cold (supply_ripple, input dark, DAC at mid code). At rate high eq lifts the ripple as it lifts the signal, to -0.47 dB at slow_cold near 1.18 GHz, and -2.59, -3.92 and -1.91 dB at the other corners. The level shifter takes its current from ibias, and the reference low-pass returns its capacitor to an RC copy of the ripple on vrgc, whose last capacitor is sized for the ripple near 1.7 GHz that eq lifts (doc/design_notes.rst, Reference low-pass), so the pair sees little of either. The pair's tail keeps at least 110 mV of saturation margin, at slow_cold.
 
-The sensitivity below is worked from the input noise rows of the CI run of 1215377. The input current is taken as Gaussian over 800 MHz at 1.25 Gb/s and over 1.6 GHz at 2.5 Gb/s, and a bit error ratio of 1e-12 needs a peak-to-peak signal of 2Q times its rms value, with Q = 7.03. The optical modulation amplitude assumes 0.8 A/W. These figures leave out the offset and the intersymbol interference, which take part of the eye, and the noise of the decision circuit that follows the front end.
+The sensitivity below is worked from the input noise rows of the CI run of 1be6671. The input current is taken as Gaussian over 800 MHz at 1.25 Gb/s and over 1.6 GHz at 2.5 Gb/s, and a bit error ratio of 1e-12 needs a peak-to-peak signal of 2Q times its rms value, with Q = 7.03. The optical modulation amplitude assumes 0.8 A/W. These figures leave out the offset and the intersymbol interference, which take part of the eye, and the noise of the decision circuit that follows the front end.
 
 .. list-table::
    :header-rows: 1
@@ -247,7 +247,7 @@ Area and power
 
 The drawn core (input stage and pair) measures 10,937 um2, its bounding box in the same run, and is clean in the kit's DRC and matches its schematic in LVS. The controller, routed by the stock flow, holds 40 flip-flops among 281 cells (4,360 um2 of cells) in a design area of 4,930 um2 (the flow's own figures, doc/calibration_controller.rst). Every other block is drawn too, eq included, and the floorplan's box is 231.5 by 230.5 um (53,351 um2, ``make floorplan`` at 33521e5), against the plan's 45,000 um2. The blocks' own boxes add up to 49,213 um2, of which the DAC, drawn with one guard ring per device, takes 8,743 um2, the reference low-pass 13,419 um2 and eq 2,349 um2.
 
-The mean supply power at tt is 8.26 mW, taken by the whole-circuit bench from done to the end of the run, which holds both data bursts (CI of 1215377). About 2.6 mA of it is the output buffer, which drives the 200 fF load and the comparator, and about 0.8 mA is eq. The same bench gives 7.20, 7.33 and 9.33 mW at slow_cold, slow_hot and fast_cold, where the power row is not held. The comparator's clock stops while cmpen is low, so the comparator draws nothing while data is received.
+The mean supply power at tt is 8.26 mW, taken by the whole-circuit bench from done to the end of the run, which holds both data bursts (CI of 1be6671). About 2.6 mA of it is the output buffer, which drives the 200 fF load and the comparator, and about 0.8 mA is eq. The same bench gives 7.20, 7.33 and 9.33 mW at slow_cold, slow_hot and fast_cold, where the power row is not held. The comparator's clock stops while cmpen is low, so the comparator draws nothing while data is received.
 
 Curves
 ------

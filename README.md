@@ -10,7 +10,7 @@ Florga is the optical receiver front end of a 1.25 Gb/s fibre-link transceiver o
 
 ## Results
 
-doc/datasheet.rst is the datasheet, with every row at every corner, the pins and the controller's ports, the 2.5 Gb/s mode, the main curves, and what was not run. Its tables and the figures below come from `bash .ci/run` on a clean clone of commit 1215377 (2026-12-24). It ended SIGNOFF PASS for core and blocks, and SIGNOFF OPEN for florga, whose one missed row, the bandwidth of the 2.5 Gb/s mode, stands in signoff/pending. Every block is drawn and extracted in every figure below, eq and the DAC included, with the wire loads between blocks from the floorplan, except where the table names fewer blocks.
+doc/datasheet.rst is the datasheet, with every row at every corner, the pins and the controller's ports, the 2.5 Gb/s mode, the main curves, and what was not run. Its tables and the figures below come from `bash .ci/run` on a clean clone of commit 1be6671 (2026-12-24). It ended SIGNOFF PASS for core and blocks, and SIGNOFF OPEN for florga, whose one missed row, the bandwidth of the 2.5 Gb/s mode, stands in signoff/pending. Every block is drawn and extracted in every figure below, eq and the DAC included, with the wire loads between blocks from the floorplan, except where the table names fewer blocks.
 
 | Figure | Worst corner | Value | Blocks extracted | Limit |
 |---|---|---|---|---|
@@ -72,9 +72,9 @@ The project needs the `signoff` command, which is installed on the design machin
 - Main job, the whole-circuit bench at typical: `make all && signoff sim signoff/florga.toml whole --corner tt`
 - Tests, as .ci/run calls them: `make test`
 
-CI on a clean clone of 1215377, run as `HOME=$(mktemp -d) CI=true /usr/bin/time -f '%e s wall, %U s user + %S s system CPU' bash .ci/run` on a machine with 8 cores (nproc), passed (exit 0), with core and blocks ending SIGNOFF PASS and florga SIGNOFF OPEN on its one pending row. It took 2,308 s (38 min 28 s) of wall time and 16,827 s of CPU time (16,737 s user, 90 s system), 280.5 CPU-minutes, over the budget of 200. On a machine with 2 cores of that speed it would take about 140 minutes, over the 120 allowed. That machine runs each bench more slowly than the one behind the table below: startup at tt took 67.6 s of CPU time there (`signoff sim signoff/florga.toml startup --corner tt -j 1` at 1215377) against 48.2 s. On the earlier machine the clean-clone CI run of 10cc000, whose CI differs from that of 1215377 only by the loop benches' current ratio and the loop-gain test's three short ngspice runs, took 1,413 s (23 min 33 s) and 171.5 CPU-minutes, about 86 minutes on 2 cores.
+CI on a clean clone of 1be6671, with the shared lock beside it, run as `HOME=$(mktemp -d) CI=true /usr/bin/time -f '%e s wall, %U s user + %S s system CPU' bash .ci/run` under `taskset -c 0,1`, so on 2 cores (nproc 2), passed (exit 0). core and blocks ended SIGNOFF PASS and florga SIGNOFF OPEN on its one pending row. It took 5,940 s (99 min 0 s) of wall time and 11,749 s of CPU time (11,688 s user, 61 s system), 195.8 CPU-minutes, inside the 120 minutes allowed and the budget of 200 CPU-minutes. The same 2-core run of 2e93bee, before dac_coverage read its codes in one sweep (doc/corners.rst), took 7,024 s (117 min 4 s) and 231.7 CPU-minutes, with other runs on the machine's other cores for its last 35 minutes. A clean-clone run of 1215377 on all 8 cores of the same machine took 2,308 s (38 min 28 s) and 280.5 CPU-minutes, because eight runs at a time each run more slowly: from the runs' file times, a calib_mm run took about 316 s there and 247 s on 2 cores. On the machine of the earlier runs, the clean-clone run of 10cc000 took 1,413 s and 171.5 CPU-minutes on 8 cores.
 
-Each bench's share below is the CPU time of one run at tt on the tree of feba588, times its runs in one CI run (doc/corners.rst gives the method). The shares add up to about 180 CPU-minutes, a little above the measured total, because each call holds signoff's own start-up and the corners differ. The checks other than the benches (extraction, DRC, LVS) and the build are not in them.
+Each bench's share below is the CPU time of one run at tt on the tree of feba588, times its runs in one CI run (doc/corners.rst gives the method). The shares add up to about 180 CPU-minutes, a little above the measured total, because each call holds signoff's own start-up and the corners differ. The checks other than the benches (extraction, DRC, LVS) and the build are not in them. dac_coverage has since been cut to about 40% of its CPU time a run (doc/corners.rst).
 
 | Bench | Runs per CI | CPU-minutes | Share |
 |---|---|---|---|
